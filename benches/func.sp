@@ -12,6 +12,7 @@ set wr_singlescale
 
 * TEST-MODE RESPONSE AT PIN AND PAD
 op
+let rest = 1e9*i(vmout)
 let thermal = 1.380649e-23*(v(tempc)+273.15)/1.602176634e-19
 let f0 = i(vmbias)/(2*pi*1.3*thermal*10p)
 let f10 = 10*f0
@@ -21,7 +22,8 @@ set f0 = $&f0
 set f10 = $&f10
 set tstep = $&tstep
 set tstop = $&tstop
-echo "f0 $f0" > op.txt
+echo "iout_rest_na $&rest" > op.txt
+echo "f0 $f0" >> op.txt
 ac dec 60 100 1meg
 let pin = abs(i(vmout))
 let pad = abs(i(vmpad))

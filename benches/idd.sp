@@ -10,6 +10,8 @@ xdut vdd 0 iin itst ibias idc test iout ipad flonda
 set num_threads=1
 set wr_singlescale
 op
+let rest = 1e9*i(vmout)
+echo "iout_rest_na $&rest" > op.txt
 tran 5u 1m
 let supply = -i(vdd)
 wrdata supply.txt supply

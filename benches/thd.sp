@@ -10,6 +10,8 @@ xdut vdd 0 iin itst ibias idc test iout ipad flonda
 set num_threads=1
 set wr_singlescale
 op
+let rest = 1e9*i(vmout)
+echo "iout_rest_na $&rest" > op.txt
 ac dec 100 1k 100k
 let mag = abs(i(vmout))
 meas ac top max mag
@@ -22,7 +24,7 @@ let tstop = 20/peak_hz
 set tone = $&peak_hz
 set tstep = $&tstep
 set tstop = $&tstop
-echo "tone $tone" > op.txt
+echo "tone $tone" >> op.txt
 alterparam tone_freq = $tone
 reset
 op

@@ -9,6 +9,7 @@ import numpy as np
 from flonda_meas import measure
 
 I_DC = 20e-9
+REST_TOLERANCE = 0.2
 
 
 def run_dir():
@@ -48,11 +49,27 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def operating_point(folder):
+    """Read op.txt and check the pin current of the deck's first operating point.
+
+    The operating point converges only by source stepping, and ngspice goes on
+    from a false one without a word, so the run fails unless the pin rests
+    within 20% of I_DC there.
+    """
+    values = read_scalars(os.path.join(folder, "op.txt"))
+    (rest,) = need(values, "iout_rest_na")
+    low, high = 1e9 * I_DC * (1 - REST_TOLERANCE), 1e9 * I_DC * (1 + REST_TOLERANCE)
+    if not low <= rest <= high:
+        raise measure.MeasureError(f"pin rests at {rest:.4g} nA in the operating point, outside {low:.4g} to {high:.4g} nA")
+    emit("iout_rest_na", rest)
+    return values
+
+
 # BENCHES
 
 def ac(folder):
+    bias, temp = need(operating_point(folder), "ibias", "temp")
     freq, mag = measure.read_columns(os.path.join(folder, "response.txt"), 2)
-    bias, temp = need(read_scalars(os.path.join(folder, "op.txt")), "ibias", "temp")
     centre, top = measure.peak(freq, mag)
     emit("f0_hz", centre)
     emit("f0_err_pct", measure.error_pct(centre, measure.nominal_f0(bias, temp)))
@@ -62,6 +79,7 @@ def ac(folder):
 
 
 def quiescent(folder):
+    operating_point(folder)
     for setting in ("1k", "8k"):
         time, current = measure.read_columns(os.path.join(folder, f"rest_{setting}.txt"), 2)
         stop = float(time[-1])
@@ -73,8 +91,8 @@ def quiescent(folder):
 
 
 def thd(folder):
+    (tone,) = need(operating_point(folder), "tone")
     time, current = measure.read_columns(os.path.join(folder, "tone.txt"), 2)
-    (tone,) = need(read_scalars(os.path.join(folder, "op.txt")), "tone")
     emit("thd_pct", measure.thd_pct(time, current, tone))
     start = float(time[-1]) - 8 / tone
     emit("iout_min_na", 1e9 * float(np.min(current[time >= start])))
@@ -82,7 +100,7 @@ def thd(folder):
 
 
 def tgain(folder):
-    pad, pin = need(read_scalars(os.path.join(folder, "op.txt")), "ipad", "iout")
+    pad, pin = need(operating_point(folder), "ipad", "iout")
     if pin <= 0:
         raise measure.MeasureError("no output current in test mode")
     emit("gain", pad / pin)
@@ -90,13 +108,14 @@ def tgain(folder):
 
 
 def idd(folder):
+    operating_point(folder)
     time, current = measure.read_columns(os.path.join(folder, "supply.txt"), 2)
     stop = float(time[-1])
     emit("idd_ua", 1e6 * measure.mean_over(time, current, stop / 2, stop))
 
 
 def func(folder):
-    (centre,) = need(read_scalars(os.path.join(folder, "op.txt")), "f0")
+    (centre,) = need(operating_point(folder), "f0")
     selections = []
     for mode in ("normal", "test"):
         time, current = measure.read_columns(os.path.join(folder, f"{mode}.txt"), 2)

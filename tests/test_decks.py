@@ -30,6 +30,17 @@ def expanded(path, seen=None):
 
 
 DECKS = [bench["deck"] for bench in config()["bench"] if "deck" in bench]
+POSTS = {bench["deck"]: bench.get("post", "") for bench in config()["bench"] if "deck" in bench}
+ANALYSES = ("op", "ac", "dc", "tran", "noise", "foreach")
+REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func")
+
+
+def control(text):
+    """Commands of the deck's control block, without comments."""
+    block = re.search(r"^\.control\n(.*?)^\.endc", text, re.MULTILINE | re.DOTALL)
+    assert block, "no control block"
+    return [line.strip() for line in block.group(1).splitlines() if line.strip() and not line.startswith("*")]
+
 
 SOURCE_MODEL = [
     r"^rbias ibias 0 1t$", r"^cbias ibias 0 1p$",
@@ -68,6 +79,19 @@ def test_deck_has_a_title_and_no_own_models(deck):
     assert first.startswith("* ")
     text = expanded(os.path.join(ROOT, deck))
     assert ".lib " not in text.lower()
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_from_an_operating_point_records_the_rest_current(deck):
+    commands = control(expanded(os.path.join(ROOT, deck)))
+    analyses = [index for index, line in enumerate(commands) if line.split()[0] in ANALYSES]
+    if commands[analyses[0]] != "op":
+        return
+    following = analyses[1] if len(analyses) > 1 else len(commands)
+    between = commands[analyses[0] + 1:following]
+    assert "let rest = 1e9*i(vmout)" in between, deck
+    assert 'echo "iout_rest_na $&rest" > op.txt' in between, deck
+    assert POSTS[deck].split()[-1] in REST_CHECKED, deck
 
 
 def test_top_level_puts_no_multiplier_on_own_cells():

@@ -196,7 +196,7 @@ def test_short_row_fails(tmp_path):
 def test_ac_post_prints_figures(tmp_path, monkeypatch, capsys):
     mag = bandpass(FREQ, 7800.0, 2.1)
     write(tmp_path, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, mag)))
-    write(tmp_path, "op.txt", "ibias 1.69e-08\ntemp 27\n")
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 1.69e-08\ntemp 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ac"]) == 0
     lines = printed(capsys)
@@ -212,7 +212,7 @@ def test_ac_post_without_its_files_fails(tmp_path, monkeypatch):
 def test_ac_post_with_a_missing_scalar_fails(tmp_path, monkeypatch):
     mag = bandpass(FREQ, 7800.0, 2.1)
     write(tmp_path, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, mag)))
-    write(tmp_path, "op.txt", "ibias 1.69e-08\n")
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 1.69e-08\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ac"]) == 1
 
@@ -237,7 +237,7 @@ def test_func_post_takes_the_smaller_selection(tmp_path, monkeypatch, capsys):
     write_tones(tmp_path, "test.txt", 5e-7, 0.1e-7, centre)
     write(tmp_path, "test_pin.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
     write(tmp_path, "test_pad.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8400.0, 2.0, 100))))
-    write(tmp_path, "op.txt", f"f0 {centre}\n")
+    write(tmp_path, "op.txt", f"iout_rest_na 20.1\nf0 {centre}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "func"]) == 0
     lines = printed(capsys)
@@ -275,7 +275,7 @@ def test_func_post_picks_the_worse_mode_in_either_order(tmp_path, monkeypatch, c
         write_tones(tmp_path, f"{mode}.txt", 5e-9, 0.5e-9 if mode == worse else 0.05e-9)
     for name in ("pin", "pad"):
         write(tmp_path, f"test_{name}.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
-    write(tmp_path, "op.txt", "f0 8000\n")
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nf0 8000\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "func"]) == 0
     lines = printed(capsys)
@@ -299,3 +299,78 @@ def test_stab_post_reports_the_smallest_margin_in_either_order(tmp_path, monkeyp
     assert post.main(["post", "stab"]) == 0
     lines = printed(capsys)
     assert float(lines["pm_deg"]) == pytest.approx(51.8, abs=0.5)
+
+
+# OPERATING POINT
+
+def write_response(folder):
+    write(folder, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 2000.0, 2.0))))
+
+
+@pytest.mark.parametrize("rest, code", [(20.2, 0), (16.5, 0), (23.5, 0), (0.4, 1), (15.5, 1), (24.5, 1), (60.0, 1)])
+def test_ac_post_checks_the_rest_current(tmp_path, monkeypatch, capsys, rest, code):
+    write_response(tmp_path)
+    write(tmp_path, "op.txt", f"iout_rest_na {rest}\nibias 4.2e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == code
+    if code == 0:
+        assert float(printed(capsys)["iout_rest_na"]) == pytest.approx(rest)
+
+
+def test_ac_post_without_the_rest_current_fails(tmp_path, monkeypatch):
+    write_response(tmp_path)
+    write(tmp_path, "op.txt", "ibias 4.2e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
+def test_garbled_rest_current_fails(tmp_path, monkeypatch):
+    write_response(tmp_path)
+    write(tmp_path, "op.txt", "iout_rest_na nan\nibias 4.2e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
+@pytest.mark.parametrize("rest, code", [("iout_rest_na 19.8\n", 0), ("iout_rest_na 0.4\n", 1), ("iout_rest_na 60\n", 1), ("", 1)])
+def test_tgain_post_checks_the_test_mode_rest_current(tmp_path, monkeypatch, rest, code):
+    write(tmp_path, "op.txt", rest + "ipad 2.0e-06\niout 2.0e-08\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tgain"]) == code
+
+
+@pytest.mark.parametrize("rest, code", [("iout_rest_na 20.3\n", 0), ("iout_rest_na 0.4\n", 1), ("", 1)])
+def test_idd_post_checks_the_rest_current(tmp_path, monkeypatch, rest, code):
+    time = np.linspace(0, 1e-3, 201)
+    write(tmp_path, "supply.txt", "".join(f"{t:.8e} 3.7e-07\n" for t in time))
+    write(tmp_path, "op.txt", rest)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "idd"]) == code
+
+
+@pytest.mark.parametrize("rest, code", [("iout_rest_na 20.1\n", 0), ("iout_rest_na 60\n", 1), ("", 1)])
+def test_quiescent_post_checks_the_rest_current(tmp_path, monkeypatch, rest, code):
+    time = np.linspace(0, 4e-3, 401)
+    for setting in ("1k", "8k"):
+        write(tmp_path, f"rest_{setting}.txt", "".join(f"{t:.8e} 2.01e-08\n" for t in time))
+    write(tmp_path, "op.txt", rest)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "quiescent"]) == code
+
+
+@pytest.mark.parametrize("rest, code", [("iout_rest_na 21\n", 0), ("iout_rest_na 0.4\n", 1), ("", 1)])
+def test_thd_post_checks_the_rest_current(tmp_path, monkeypatch, rest, code):
+    write_tones(tmp_path, "tone.txt", 10e-9, 0.0)
+    write(tmp_path, "op.txt", rest + "tone 8000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "thd"]) == code
+
+
+@pytest.mark.parametrize("rest, code", [("iout_rest_na 20.5\n", 0), ("iout_rest_na 60\n", 1), ("", 1)])
+def test_func_post_checks_the_test_mode_rest_current(tmp_path, monkeypatch, rest, code):
+    for mode in ("normal", "test"):
+        write_tones(tmp_path, f"{mode}.txt", 5e-9, 0.5e-9)
+    for name in ("pin", "pad"):
+        write(tmp_path, f"test_{name}.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
+    write(tmp_path, "op.txt", rest + "f0 8000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == code
