@@ -8,12 +8,16 @@ rtemp tempc 0 1meg
 * BIAS SOURCES
 * Cascoded current sources: 1 TOhm with 1 pF. The PTAT bias follows the
 * simulation temperature. With ramp=1 the supply and these sources rise
-* together from zero.
-bbias 0 ibiasm i={ibias27}*(temper+273.15)/300.15*(1-{ramp}+{ramp}*min(1, time/{tramp}))
+* together from zero. Each source is absent between its _off and _on times
+* (ibias_off, ibias_on), with 10 us edges, while its source impedance stays.
+* The defaults never remove a source. A deck sets its own windows after
+* including this file, because ngspice takes the last .param of a name.
+.param ibias_off=1e3 ibias_on=1e3 idc_off=1e3 idc_on=1e3
+bbias 0 ibiasm i={ibias27}*(temper+273.15)/300.15*(1-{ramp}+{ramp}*min(1, time/{tramp}))*(1-min(1, max(0, (time-{ibias_off})/10u))+min(1, max(0, (time-{ibias_on})/10u)))
 vmbias ibiasm ibias 0
 rbias ibias 0 1t
 cbias ibias 0 1p
-bdc 0 idcm i={idc}*(1-{ramp}+{ramp}*min(1, time/{tramp}))
+bdc 0 idcm i={idc}*(1-{ramp}+{ramp}*min(1, time/{tramp}))*(1-min(1, max(0, (time-{idc_off})/10u))+min(1, max(0, (time-{idc_on})/10u)))
 vmdc idcm idc 0
 rdc idc 0 1t
 cdc idc 0 1p

@@ -181,6 +181,20 @@ def settle_time(time, signal, target, tolerance=0.1):
     return float(time[last + 1])
 
 
+def absent_window(time, source):
+    """Start and end of the one span in which a source is below half its first value."""
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    if source[0] <= 0:
+        raise MeasureError("source is not present at the start of the record")
+    low = source < source[0] / 2
+    falls = np.nonzero(~low[:-1] & low[1:])[0]
+    rises = np.nonzero(low[:-1] & ~low[1:])[0]
+    if falls.size != 1 or rises.size != 1 or low[-1]:
+        raise MeasureError(f"expected one absent window inside the record, found {falls.size} falls and {rises.size} returns")
+    return float(time[falls[0] + 1]), float(time[rises[0] + 1])
+
+
 def mean_over(time, signal, start, stop):
     """Time average of a record between two instants."""
     grid, samples = uniform(time, signal, start, stop, 2000)

@@ -159,8 +159,42 @@ def startup(folder):
     emit("settle_ms", max(worst))
 
 
+def absent(folder):
+    operating_point(folder)
+    time, pin, supply, bias, reference = measure.read_columns(os.path.join(folder, "absent.txt"), 5)
+    windows = {"ibias": measure.absent_window(time, bias), "idc": measure.absent_window(time, reference)}
+    if not windows["ibias"][1] < windows["idc"][0]:
+        raise measure.MeasureError("ibias must return before idc goes absent")
+    before = time < windows["ibias"][0]
+    try:
+        measure.settle_time(time[before], pin[before], I_DC, 0.1)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"not in normal operation before ibias goes absent: {error}") from None
+
+    # SUPPLY WHILE ABSENT
+    supplies = []
+    for name, (start, stop) in windows.items():
+        level = 1e6 * measure.mean_over(time, supply, (start + stop) / 2, stop)
+        emit(f"idd_{name}_absent_ua", level)
+        supplies.append(level)
+    emit("idd_ua", max(supplies))
+
+    # RECOVERY
+    recoveries = []
+    ends = {"ibias": windows["idc"][0], "idc": math.inf}
+    for name, (_, back) in windows.items():
+        after = (time >= back) & (time < ends[name])
+        try:
+            recovery = 1e3 * (measure.settle_time(time[after], pin[after], I_DC, 0.1) - back)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"no recovery after {name} returns: {error}") from None
+        emit(f"recovery_{name}_ms", recovery)
+        recoveries.append(recovery)
+    emit("recovery_ms", max(recoveries))
+
+
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
-           "func": func, "stab": stab, "startup": startup}
+           "func": func, "stab": stab, "startup": startup, "absent": absent}
 
 
 def main(argv):

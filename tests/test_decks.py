@@ -32,7 +32,7 @@ def expanded(path, seen=None):
 DECKS = [bench["deck"] for bench in config()["bench"] if "deck" in bench]
 POSTS = {bench["deck"]: bench.get("post", "") for bench in config()["bench"] if "deck" in bench}
 ANALYSES = ("op", "ac", "dc", "tran", "noise", "foreach")
-REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func")
+REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func", "absent")
 
 
 def control(text):
@@ -50,7 +50,11 @@ SOURCE_MODEL = [
     r"^rtest testd test 1k$",
     r"^xload iload iload vload vload sky130_fd_pr__pfet_01v8 ", r"^cload iout 0 0\.1p$",
     r"^rpad padn padv 1k$", r"^cpad padn 0 5p$",
-    r"^bbias 0 ibiasm i=\{ibias27\}\*\(temper\+273\.15\)/300\.15",
+    r"^bbias 0 ibiasm i=\{ibias27\}\*\(temper\+273\.15\)/300\.15\*\(1-\{ramp\}\+\{ramp\}\*min\(1, time/\{tramp\}\)\)"
+    r"\*\(1-min\(1, max\(0, \(time-\{ibias_off\}\)/10u\)\)\+min\(1, max\(0, \(time-\{ibias_on\}\)/10u\)\)\)$",
+    r"^bdc 0 idcm i=\{idc\}\*\(1-\{ramp\}\+\{ramp\}\*min\(1, time/\{tramp\}\)\)"
+    r"\*\(1-min\(1, max\(0, \(time-\{idc_off\}\)/10u\)\)\+min\(1, max\(0, \(time-\{idc_on\}\)/10u\)\)\)$",
+    r"^vmbias ibiasm ibias 0$", r"^vmdc idcm idc 0$",
 ]
 
 
@@ -79,6 +83,17 @@ def test_deck_has_a_title_and_no_own_models(deck):
     assert first.startswith("* ")
     text = expanded(os.path.join(ROOT, deck))
     assert ".lib " not in text.lower()
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_sets_absent_windows_after_the_defaults(deck):
+    lines = expanded(os.path.join(ROOT, deck)).splitlines()
+    windows = [index for index, line in enumerate(lines)
+               if line.lower().startswith(".param") and re.search(r"\b(ibias|idc)_(off|on)\s*=", line)]
+    assert windows, f"{deck}: no absent windows"
+    default = windows[0]
+    assert lines[default] == ".param ibias_off=1e3 ibias_on=1e3 idc_off=1e3 idc_on=1e3", deck
+    assert all(index > default for index in windows[1:]), deck
 
 
 @pytest.mark.parametrize("deck", DECKS)

@@ -374,3 +374,87 @@ def test_func_post_checks_the_test_mode_rest_current(tmp_path, monkeypatch, rest
     write(tmp_path, "op.txt", rest + "f0 8000\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "func"]) == code
+
+
+# ABSENT INPUTS
+
+def write_absent(folder, ibias=(4e-3, 3.6e-6), idc=(6e-3, 0.2e-6), final=20e-9):
+    """Record of the absent bench: ibias gone from 5 to 15 ms, idc from 40 to 50 ms.
+
+    Each pair is the recovery time to within 10% of I_DC and the supply while absent.
+    """
+    time = np.arange(7501) * 10e-6
+    bias = np.where((time >= 5e-3) & (time < 15e-3), 0.0, 2.113e-9)
+    reference = np.where((time >= 40e-3) & (time < 50e-3), 0.0, 20e-9)
+    supply = np.full_like(time, 0.37e-6)
+    supply[bias == 0] = ibias[1]
+    supply[reference == 0] = idc[1]
+    pin = np.full_like(time, 20e-9)
+    pin[bias == 0] = 2e-9
+    pin[reference == 0] = 0.0
+    after = (time >= 15e-3) & (time < 40e-3)
+    pin[after] = 20e-9 + 20e-9 * np.exp(-(time[after] - 15e-3) * math.log(10) / ibias[0])
+    after = time >= 50e-3
+    pin[after] = final - final * np.exp(-(time[after] - 50e-3) * math.log(10) / idc[0])
+    rows = zip(time, pin, supply, bias, reference)
+    write(folder, "absent.txt", "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    write(folder, "op.txt", "iout_rest_na 20.2\n")
+
+
+def test_absent_post_of_a_known_record(tmp_path, monkeypatch, capsys):
+    write_absent(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 0
+    lines = printed(capsys)
+    assert float(lines["idd_ibias_absent_ua"]) == pytest.approx(3.6, rel=2e-3)
+    assert float(lines["idd_idc_absent_ua"]) == pytest.approx(0.2, rel=2e-3)
+    assert float(lines["idd_ua"]) == pytest.approx(3.6, rel=2e-3)
+    assert float(lines["recovery_ibias_ms"]) == pytest.approx(4.0, abs=0.02)
+    assert float(lines["recovery_idc_ms"]) == pytest.approx(6.0, abs=0.02)
+    assert float(lines["recovery_ms"]) == pytest.approx(6.0, abs=0.02)
+
+
+@pytest.mark.parametrize("worse", ["ibias", "idc"])
+def test_absent_post_picks_the_worse_input_in_either_order(tmp_path, monkeypatch, capsys, worse):
+    slow, fast = (9e-3, 1.5e-6), (2e-3, 0.4e-6)
+    write_absent(tmp_path, ibias=slow if worse == "ibias" else fast, idc=slow if worse == "idc" else fast)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 0
+    lines = printed(capsys)
+    assert float(lines["idd_ua"]) == pytest.approx(1.5, rel=2e-3)
+    assert float(lines["recovery_ms"]) == pytest.approx(9.0, abs=0.02)
+
+
+def test_absent_post_fails_without_recovery(tmp_path, monkeypatch):
+    write_absent(tmp_path, final=30e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 1
+
+
+def test_absent_post_fails_when_an_input_never_goes(tmp_path, monkeypatch):
+    write_absent(tmp_path)
+    rows = [line.split() for line in open(os.path.join(tmp_path, "absent.txt"))]
+    write(tmp_path, "absent.txt", "".join(" ".join(row[:4] + ["2.0e-08"]) + "\n" for row in rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 1
+
+
+def test_absent_post_without_its_record_fails(tmp_path, monkeypatch):
+    write(tmp_path, "op.txt", "iout_rest_na 20.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 1
+
+
+def test_absent_post_with_a_garbled_record_fails(tmp_path, monkeypatch):
+    write_absent(tmp_path)
+    with open(os.path.join(tmp_path, "absent.txt"), "a") as handle:
+        handle.write("7.5e-02 2.0e-08 x 2.1e-09 2.0e-08\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 1
+
+
+def test_absent_post_from_a_false_operating_point_fails(tmp_path, monkeypatch):
+    write_absent(tmp_path)
+    write(tmp_path, "op.txt", "iout_rest_na 0.4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "absent"]) == 1
