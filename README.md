@@ -56,13 +56,37 @@ Magic and signs the rows off after extraction.
 
 ## Use
 
-    make          # netlists from the xschem schematics into build/netlist
-    make check    # what CI runs: netlists, the Python tests and signoff run
+    make            # netlists from the xschem schematics into build/netlist
+    make check      # what CI runs: netlists, the Python tests and signoff run
+    make demo       # the pin response at tt, in build/demo/response.png
+    make crossings  # the shortest benches where the corner ranges cross
 
 `make demo` runs the three small-signal benches at tt and plots the pin
-response into `build/demo/response.png` (it needs matplotlib). While
-designing, one bench at one corner is
+response (it needs matplotlib). While designing, one bench at one corner is
 `signoff sim signoff/flonda.toml ac8k --corner tt --samples 0`.
+
+`make crossings` is run once before the corners count as closed, not in CI.
+It runs ac1k, ac8k, thd, quiescent, tgain, idd, stab, startup and absent on
+the nominal seed at the corners below, which `benches/crossings.toml` adds to
+the configuration, and stab alone at the 250 Hz setting at tt. Each case
+leaves its log in `build/crossings/`, and `build/crossings/summary.txt`
+tabulates the row verdicts. The target fails when any verdict is not met or
+any case does not finish.
+
+| Case | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_lowv | ss | 1.62 V | 70 C | typical |
+| ff_cold_highv | ff | 1.98 V | 0 C | typical |
+| ff_hot_lowv | ff | 1.62 V | 70 C | typical |
+| ss_cold_rclow | ss | 1.62 V | 0 C | low |
+| ff_hot_rchigh | ff | 1.98 V | 70 C | high |
+| stab250 | tt | 1.8 V | 27 C | typical, with ibias27 = 0.528 nA |
+
+The rows that take mismatch samples are repeated there on the nominal seed
+(skirt, quiescent output and test-mode gain), because `--samples 0` leaves
+the locked ones out. In the stab250 case `--at` moves the deck's first
+setting to 250 Hz, so its figures named `_1k` belong to 250 Hz, and its
+stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
 
 ## Tools
 
@@ -84,7 +108,7 @@ OPEN.
 |---|---|
 | `xschem/` | one schematic a leaf cell: `flonda_damped`, `flonda_lossless`, `flonda_bias`, `flonda_insw`, `flonda_tmirror` |
 | `flonda.spice` | top level, wiring only, with estimated wire loads |
-| `benches/` | ngspice decks, one a bench, and the shared source model `harness.sp` |
+| `benches/` | ngspice decks, one a bench, the shared source model `harness.sp`, and `crossings.toml` |
 | `flonda_meas/` | measurements that the benches' post step runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements and the decks, and the planted faults |
