@@ -2,6 +2,7 @@ CELLS := flonda_damped flonda_lossless flonda_bias flonda_insw flonda_tmirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
@@ -26,6 +27,7 @@ signoff: netlists
 check: netlists test signoff
 
 demo: netlists
+	$(PIP) numpy matplotlib
 	$(PYTHON) -m flonda_meas.demo
 
 # Once before the corners count as closed, not in CI. A row that misses at a

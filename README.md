@@ -61,8 +61,10 @@ Magic and signs the rows off after extraction.
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
 
-`make demo` runs the three small-signal benches at tt and plots the pin
-response (it needs matplotlib). While designing, one bench at one corner is
+`make demo` installs numpy and matplotlib with pip, runs the three
+small-signal benches at tt and plots the pin response. CI runs it after
+`make check`, so it keeps working on a fresh machine. While designing, one
+bench at one corner is
 `signoff sim signoff/flonda.toml ac8k --corner tt --samples 0`.
 
 `make crossings` is run once before the corners count as closed, not in CI.
@@ -97,10 +99,11 @@ stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
 | signoff | the project's sign-off, `signoff run signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and xschem symbols |
 | Python 3 with numpy and pytest | measurements in `flonda_meas/` and their tests in `tests/` |
+| matplotlib | the plot of `make demo` |
 
-`.ci/run` installs the Python packages, prints `signoff/pending` and calls
-`make check`. With open rows in `signoff/pending`, the verdict is SIGNOFF
-OPEN.
+`.ci/run` installs the Python packages, prints `signoff/pending`, calls
+`make check` and then `make demo`. With open rows in `signoff/pending`, the
+verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
 
