@@ -52,9 +52,9 @@ def emit(name, value):
 def operating_point(folder):
     """Read op.txt and check the pin current of the deck's first operating point.
 
-    The operating point converges only by source stepping, and ngspice goes on
-    from a false one without a word, so the run fails unless the pin rests
-    within 20% of I_DC there.
+    The operating point converges only by gmin or source stepping, and ngspice
+    goes on from a false one without a word, so the run fails unless the pin
+    rests within 20% of I_DC there.
     """
     values = read_scalars(os.path.join(folder, "op.txt"))
     (rest,) = need(values, "iout_rest_na")
