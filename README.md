@@ -41,11 +41,11 @@ capacitors low). Mismatch rows take 30 fixed seeds at each corner.
 | Quiescent output, 1 kHz, worst of 90 seeds | within 10% | -8.2% to +8.9% | | | met |
 | Quiescent output, 8 kHz, worst of 90 seeds | within 10% | -8.4% to +8.4% | | | met |
 | THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 3.22% | 2.86% | 3.47% | missed, pending |
-| THD, 1 kHz setting, tone I_DC/2 at the peak | 2% max | 2.34% | | | missed, pending |
+| THD, 1 kHz setting, tone I_DC/2 at the peak | 2% max | 2.34% | 1.98% | 2.58% | missed, pending |
 | Test-mode gain, worst of 90 seeds | 94 to 106 | 97.1 to 105.4 | | | met |
 | Supply current, 8 kHz setting | 1 uA max | 0.368 uA | | | met |
-| Supply current with ibias or idc absent | 1 uA max | 1.10 uA | | | missed, pending |
-| Recovery after ibias or idc returns | 20 ms max | 5.1 ms | | | met at tt |
+| Supply current with ibias or idc absent | 1 uA max | 1.10 uA | 1.67 uA | 0.134 uA | missed, pending |
+| Recovery after ibias or idc returns | 20 ms max | 5.1 ms | 8.6 ms | 3.5 ms | met |
 | Whole channel, f0 over 10 f0 | 20 dB min | 32.9 dB | 29.9 dB | 32.9 dB | met |
 | Smallest loop phase margin | 45 deg min | 70.9 deg | 72.9 deg | 68.9 deg | met |
 | Start-up to within 10% of I_DC | 20 ms max | 7.7 ms | 13.1 ms | 5.0 ms | met |
@@ -53,15 +53,19 @@ capacitors low). Mismatch rows take 30 fixed seeds at each corner.
 
 The THD figure also prints the smallest pin current during the tone (11.0 nA
 at tt), and the whole-channel bench prints the pad against pin f0 in test mode
-(-0.11% at tt). The rows of the project (THD at 1 kHz and the two rows with an
-input absent) have been run at tt only. In the absent bench ibias is removed
-for 10 ms and then idc, each followed by 25 ms of recovery. Without ibias the
-channel draws 1.10 uA at tt (0.73 uA without idc). Every bench that starts
-from an operating point fails unless the pin rests within 20% of I_DC there,
-because ngspice reaches that point only by gmin or source stepping and goes on
-from a false one without a word. `signoff/pending` lists what is not met or
-not built yet, with the figure and the reason. The next revision draws the two
-sections in Magic and signs the rows off after extraction.
+(-0.11% at tt). `signoff/pending` lists what is not met or not built yet, with
+the figure and the reason. The next revision draws the two sections in Magic
+and signs the rows off after extraction.
+
+The rows of the project (THD at 1 kHz and the two rows with an input absent)
+were run with `signoff sim` on the nominal seed at each corner. The absent
+bench removes ibias for 10 ms and then idc, each followed by 25 ms of
+recovery. The supply figure is the larger of the two windows, which is ibias
+at tt (0.73 uA without idc) and idc at ss_cold.
+
+Every bench that starts from an operating point fails unless the pin rests
+within 20% of I_DC there, because ngspice reaches that point only by gmin or
+source stepping and goes on from a false one without a word.
 
 ## Use
 
