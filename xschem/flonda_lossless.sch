@@ -139,7 +139,7 @@ T {INTEGRATING CAPACITOR} -100 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 1 {name=l87 lab=z2}
 C {lab_pin.sym} 0 780 0 1 {name=l88 lab=vp}
-T {21 units of 20 um, 17.1 pF} 40 700 0 0 0.2 0.2 {}
+T {22 units of 20 um, 17.9 pF} 40 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 750 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l89 lab=z2}
 C {lab_pin.sym} 420 780 0 1 {name=l90 lab=vp}
@@ -200,226 +200,245 @@ C {lab_pin.sym} 1260 1380 0 1 {name=l126 lab=vp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1350 0 0 {name=C21 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1320 0 1 {name=l127 lab=z2}
 C {lab_pin.sym} 1680 1380 0 1 {name=l128 lab=vp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1350 0 0 {name=C22 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1320 0 1 {name=l129 lab=z2}
+C {lab_pin.sym} 2100 1380 0 1 {name=l130 lab=vp}
 T {SUBTRACTION LOOP} -100 1710 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MS1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l129 lab=s9}
-C {lab_pin.sym} -20 1820 0 0 {name=l130 lab=b2}
-C {lab_pin.sym} 20 1850 0 1 {name=l131 lab=n2}
-C {lab_pin.sym} 20 1820 0 1 {name=l132 lab=n2}
+C {lab_pin.sym} 20 1790 0 1 {name=l131 lab=s9}
+C {lab_pin.sym} -20 1820 0 0 {name=l132 lab=b2}
+C {lab_pin.sym} 20 1850 0 1 {name=l133 lab=n2}
+C {lab_pin.sym} 20 1820 0 1 {name=l134 lab=n2}
 T {4 units at 5/4 I_b, sized with MS5 to MS7 so the moderate-inversion terms of the DC loop cancel} 40 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1820 0 0 {name=MS2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1790 0 1 {name=l133 lab=s9}
-C {lab_pin.sym} 400 1820 0 0 {name=l134 lab=b2}
-C {lab_pin.sym} 440 1850 0 1 {name=l135 lab=n2}
-C {lab_pin.sym} 440 1820 0 1 {name=l136 lab=n2}
+C {lab_pin.sym} 440 1790 0 1 {name=l135 lab=s9}
+C {lab_pin.sym} 400 1820 0 0 {name=l136 lab=b2}
+C {lab_pin.sym} 440 1850 0 1 {name=l137 lab=n2}
+C {lab_pin.sym} 440 1820 0 1 {name=l138 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1820 0 0 {name=MS3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1790 0 1 {name=l137 lab=s9}
-C {lab_pin.sym} 820 1820 0 0 {name=l138 lab=b2}
-C {lab_pin.sym} 860 1850 0 1 {name=l139 lab=n2}
-C {lab_pin.sym} 860 1820 0 1 {name=l140 lab=n2}
+C {lab_pin.sym} 860 1790 0 1 {name=l139 lab=s9}
+C {lab_pin.sym} 820 1820 0 0 {name=l140 lab=b2}
+C {lab_pin.sym} 860 1850 0 1 {name=l141 lab=n2}
+C {lab_pin.sym} 860 1820 0 1 {name=l142 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1820 0 0 {name=MS4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 1 {name=l141 lab=s9}
-C {lab_pin.sym} 1240 1820 0 0 {name=l142 lab=b2}
-C {lab_pin.sym} 1280 1850 0 1 {name=l143 lab=n2}
-C {lab_pin.sym} 1280 1820 0 1 {name=l144 lab=n2}
+C {lab_pin.sym} 1280 1790 0 1 {name=l143 lab=s9}
+C {lab_pin.sym} 1240 1820 0 0 {name=l144 lab=b2}
+C {lab_pin.sym} 1280 1850 0 1 {name=l145 lab=n2}
+C {lab_pin.sym} 1280 1820 0 1 {name=l146 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1820 0 0 {name=MS5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1790 0 1 {name=l145 lab=z2}
-C {lab_pin.sym} 1660 1820 0 0 {name=l146 lab=vdc}
-C {lab_pin.sym} 1700 1850 0 1 {name=l147 lab=n2}
-C {lab_pin.sym} 1700 1820 0 1 {name=l148 lab=n2}
+C {lab_pin.sym} 1700 1790 0 1 {name=l147 lab=z2}
+C {lab_pin.sym} 1660 1820 0 0 {name=l148 lab=vdc}
+C {lab_pin.sym} 1700 1850 0 1 {name=l149 lab=n2}
+C {lab_pin.sym} 1700 1820 0 1 {name=l150 lab=n2}
 T {3 units, take I_DC' I_b / I_x out of z2} 1720 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1820 0 0 {name=MS6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1790 0 1 {name=l149 lab=z2}
-C {lab_pin.sym} 2080 1820 0 0 {name=l150 lab=vdc}
-C {lab_pin.sym} 2120 1850 0 1 {name=l151 lab=n2}
-C {lab_pin.sym} 2120 1820 0 1 {name=l152 lab=n2}
+C {lab_pin.sym} 2120 1790 0 1 {name=l151 lab=z2}
+C {lab_pin.sym} 2080 1820 0 0 {name=l152 lab=vdc}
+C {lab_pin.sym} 2120 1850 0 1 {name=l153 lab=n2}
+C {lab_pin.sym} 2120 1820 0 1 {name=l154 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1820 0 0 {name=MS7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 1790 0 1 {name=l153 lab=z2}
-C {lab_pin.sym} 2500 1820 0 0 {name=l154 lab=vdc}
-C {lab_pin.sym} 2540 1850 0 1 {name=l155 lab=n2}
-C {lab_pin.sym} 2540 1820 0 1 {name=l156 lab=n2}
+C {lab_pin.sym} 2540 1790 0 1 {name=l155 lab=z2}
+C {lab_pin.sym} 2500 1820 0 0 {name=l156 lab=vdc}
+C {lab_pin.sym} 2540 1850 0 1 {name=l157 lab=n2}
+C {lab_pin.sym} 2540 1820 0 1 {name=l158 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 1820 0 0 {name=MQ1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 1790 0 1 {name=l157 lab=d9}
-C {lab_pin.sym} 2920 1820 0 0 {name=l158 lab=b2}
-C {lab_pin.sym} 2960 1850 0 1 {name=l159 lab=s9}
-C {lab_pin.sym} 2960 1820 0 1 {name=l160 lab=z2}
+C {lab_pin.sym} 2960 1790 0 1 {name=l159 lab=d9}
+C {lab_pin.sym} 2920 1820 0 0 {name=l160 lab=b2}
+C {lab_pin.sym} 2960 1850 0 1 {name=l161 lab=s9}
+C {lab_pin.sym} 2960 1820 0 1 {name=l162 lab=z2}
 T {15 units at the level-shift density, in the z2 pocket, hold s9 at z2 so MS1 and MS5 see the same V_DS} 2980 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2120 0 0 {name=MQ2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2090 0 1 {name=l161 lab=d9}
-C {lab_pin.sym} -20 2120 0 0 {name=l162 lab=b2}
-C {lab_pin.sym} 20 2150 0 1 {name=l163 lab=s9}
-C {lab_pin.sym} 20 2120 0 1 {name=l164 lab=z2}
+C {lab_pin.sym} 20 2090 0 1 {name=l163 lab=d9}
+C {lab_pin.sym} -20 2120 0 0 {name=l164 lab=b2}
+C {lab_pin.sym} 20 2150 0 1 {name=l165 lab=s9}
+C {lab_pin.sym} 20 2120 0 1 {name=l166 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2120 0 0 {name=MQ3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2090 0 1 {name=l165 lab=d9}
-C {lab_pin.sym} 400 2120 0 0 {name=l166 lab=b2}
-C {lab_pin.sym} 440 2150 0 1 {name=l167 lab=s9}
-C {lab_pin.sym} 440 2120 0 1 {name=l168 lab=z2}
+C {lab_pin.sym} 440 2090 0 1 {name=l167 lab=d9}
+C {lab_pin.sym} 400 2120 0 0 {name=l168 lab=b2}
+C {lab_pin.sym} 440 2150 0 1 {name=l169 lab=s9}
+C {lab_pin.sym} 440 2120 0 1 {name=l170 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2120 0 0 {name=MQ4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2090 0 1 {name=l169 lab=d9}
-C {lab_pin.sym} 820 2120 0 0 {name=l170 lab=b2}
-C {lab_pin.sym} 860 2150 0 1 {name=l171 lab=s9}
-C {lab_pin.sym} 860 2120 0 1 {name=l172 lab=z2}
+C {lab_pin.sym} 860 2090 0 1 {name=l171 lab=d9}
+C {lab_pin.sym} 820 2120 0 0 {name=l172 lab=b2}
+C {lab_pin.sym} 860 2150 0 1 {name=l173 lab=s9}
+C {lab_pin.sym} 860 2120 0 1 {name=l174 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2120 0 0 {name=MQ5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2090 0 1 {name=l173 lab=d9}
-C {lab_pin.sym} 1240 2120 0 0 {name=l174 lab=b2}
-C {lab_pin.sym} 1280 2150 0 1 {name=l175 lab=s9}
-C {lab_pin.sym} 1280 2120 0 1 {name=l176 lab=z2}
+C {lab_pin.sym} 1280 2090 0 1 {name=l175 lab=d9}
+C {lab_pin.sym} 1240 2120 0 0 {name=l176 lab=b2}
+C {lab_pin.sym} 1280 2150 0 1 {name=l177 lab=s9}
+C {lab_pin.sym} 1280 2120 0 1 {name=l178 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2120 0 0 {name=MQ6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2090 0 1 {name=l177 lab=d9}
-C {lab_pin.sym} 1660 2120 0 0 {name=l178 lab=b2}
-C {lab_pin.sym} 1700 2150 0 1 {name=l179 lab=s9}
-C {lab_pin.sym} 1700 2120 0 1 {name=l180 lab=z2}
+C {lab_pin.sym} 1700 2090 0 1 {name=l179 lab=d9}
+C {lab_pin.sym} 1660 2120 0 0 {name=l180 lab=b2}
+C {lab_pin.sym} 1700 2150 0 1 {name=l181 lab=s9}
+C {lab_pin.sym} 1700 2120 0 1 {name=l182 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2120 0 0 {name=MQ7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2090 0 1 {name=l181 lab=d9}
-C {lab_pin.sym} 2080 2120 0 0 {name=l182 lab=b2}
-C {lab_pin.sym} 2120 2150 0 1 {name=l183 lab=s9}
-C {lab_pin.sym} 2120 2120 0 1 {name=l184 lab=z2}
+C {lab_pin.sym} 2120 2090 0 1 {name=l183 lab=d9}
+C {lab_pin.sym} 2080 2120 0 0 {name=l184 lab=b2}
+C {lab_pin.sym} 2120 2150 0 1 {name=l185 lab=s9}
+C {lab_pin.sym} 2120 2120 0 1 {name=l186 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 2120 0 0 {name=MQ8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 2090 0 1 {name=l185 lab=d9}
-C {lab_pin.sym} 2500 2120 0 0 {name=l186 lab=b2}
-C {lab_pin.sym} 2540 2150 0 1 {name=l187 lab=s9}
-C {lab_pin.sym} 2540 2120 0 1 {name=l188 lab=z2}
+C {lab_pin.sym} 2540 2090 0 1 {name=l187 lab=d9}
+C {lab_pin.sym} 2500 2120 0 0 {name=l188 lab=b2}
+C {lab_pin.sym} 2540 2150 0 1 {name=l189 lab=s9}
+C {lab_pin.sym} 2540 2120 0 1 {name=l190 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 2120 0 0 {name=MQ9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 2090 0 1 {name=l189 lab=d9}
-C {lab_pin.sym} 2920 2120 0 0 {name=l190 lab=b2}
-C {lab_pin.sym} 2960 2150 0 1 {name=l191 lab=s9}
-C {lab_pin.sym} 2960 2120 0 1 {name=l192 lab=z2}
+C {lab_pin.sym} 2960 2090 0 1 {name=l191 lab=d9}
+C {lab_pin.sym} 2920 2120 0 0 {name=l192 lab=b2}
+C {lab_pin.sym} 2960 2150 0 1 {name=l193 lab=s9}
+C {lab_pin.sym} 2960 2120 0 1 {name=l194 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=MQ10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2390 0 1 {name=l193 lab=d9}
-C {lab_pin.sym} -20 2420 0 0 {name=l194 lab=b2}
-C {lab_pin.sym} 20 2450 0 1 {name=l195 lab=s9}
-C {lab_pin.sym} 20 2420 0 1 {name=l196 lab=z2}
+C {lab_pin.sym} 20 2390 0 1 {name=l195 lab=d9}
+C {lab_pin.sym} -20 2420 0 0 {name=l196 lab=b2}
+C {lab_pin.sym} 20 2450 0 1 {name=l197 lab=s9}
+C {lab_pin.sym} 20 2420 0 1 {name=l198 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2420 0 0 {name=MQ11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2390 0 1 {name=l197 lab=d9}
-C {lab_pin.sym} 400 2420 0 0 {name=l198 lab=b2}
-C {lab_pin.sym} 440 2450 0 1 {name=l199 lab=s9}
-C {lab_pin.sym} 440 2420 0 1 {name=l200 lab=z2}
+C {lab_pin.sym} 440 2390 0 1 {name=l199 lab=d9}
+C {lab_pin.sym} 400 2420 0 0 {name=l200 lab=b2}
+C {lab_pin.sym} 440 2450 0 1 {name=l201 lab=s9}
+C {lab_pin.sym} 440 2420 0 1 {name=l202 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2420 0 0 {name=MQ12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2390 0 1 {name=l201 lab=d9}
-C {lab_pin.sym} 820 2420 0 0 {name=l202 lab=b2}
-C {lab_pin.sym} 860 2450 0 1 {name=l203 lab=s9}
-C {lab_pin.sym} 860 2420 0 1 {name=l204 lab=z2}
+C {lab_pin.sym} 860 2390 0 1 {name=l203 lab=d9}
+C {lab_pin.sym} 820 2420 0 0 {name=l204 lab=b2}
+C {lab_pin.sym} 860 2450 0 1 {name=l205 lab=s9}
+C {lab_pin.sym} 860 2420 0 1 {name=l206 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MQ13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2390 0 1 {name=l205 lab=d9}
-C {lab_pin.sym} 1240 2420 0 0 {name=l206 lab=b2}
-C {lab_pin.sym} 1280 2450 0 1 {name=l207 lab=s9}
-C {lab_pin.sym} 1280 2420 0 1 {name=l208 lab=z2}
+C {lab_pin.sym} 1280 2390 0 1 {name=l207 lab=d9}
+C {lab_pin.sym} 1240 2420 0 0 {name=l208 lab=b2}
+C {lab_pin.sym} 1280 2450 0 1 {name=l209 lab=s9}
+C {lab_pin.sym} 1280 2420 0 1 {name=l210 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2420 0 0 {name=MQ14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2390 0 1 {name=l209 lab=d9}
-C {lab_pin.sym} 1660 2420 0 0 {name=l210 lab=b2}
-C {lab_pin.sym} 1700 2450 0 1 {name=l211 lab=s9}
-C {lab_pin.sym} 1700 2420 0 1 {name=l212 lab=z2}
+C {lab_pin.sym} 1700 2390 0 1 {name=l211 lab=d9}
+C {lab_pin.sym} 1660 2420 0 0 {name=l212 lab=b2}
+C {lab_pin.sym} 1700 2450 0 1 {name=l213 lab=s9}
+C {lab_pin.sym} 1700 2420 0 1 {name=l214 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2420 0 0 {name=MQ15 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2390 0 1 {name=l213 lab=d9}
-C {lab_pin.sym} 2080 2420 0 0 {name=l214 lab=b2}
-C {lab_pin.sym} 2120 2450 0 1 {name=l215 lab=s9}
-C {lab_pin.sym} 2120 2420 0 1 {name=l216 lab=z2}
+C {lab_pin.sym} 2120 2390 0 1 {name=l215 lab=d9}
+C {lab_pin.sym} 2080 2420 0 0 {name=l216 lab=b2}
+C {lab_pin.sym} 2120 2450 0 1 {name=l217 lab=s9}
+C {lab_pin.sym} 2120 2420 0 1 {name=l218 lab=z2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2520 2420 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2540 2390 0 1 {name=l217 lab=n2}
-C {lab_pin.sym} 2500 2420 0 0 {name=l218 lab=g10}
-C {lab_pin.sym} 2540 2450 0 1 {name=l219 lab=r1}
-C {lab_pin.sym} 2540 2420 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 2540 2390 0 1 {name=l219 lab=n2}
+C {lab_pin.sym} 2500 2420 0 0 {name=l220 lab=g10}
+C {lab_pin.sym} 2540 2450 0 1 {name=l221 lab=r1}
+C {lab_pin.sym} 2540 2420 0 1 {name=l222 lab=vss}
 T {thick oxide, keeps V_DS of MS1 above 0.15 V} 2560 2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 2420 0 0 {name=MZ1 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2960 2390 0 1 {name=l221 lab=r1}
-C {lab_pin.sym} 2920 2420 0 0 {name=l222 lab=gsink}
-C {lab_pin.sym} 2960 2450 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 2960 2420 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 2960 2390 0 1 {name=l223 lab=r1}
+C {lab_pin.sym} 2920 2420 0 0 {name=l224 lab=gsink}
+C {lab_pin.sym} 2960 2450 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 2960 2420 0 1 {name=l226 lab=vss}
 T {lvt switch from the I_b sink mirror gate, some 30 I_b when saturated; opens the regulation path when ibias is absent} 2980 2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2720 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2690 0 1 {name=l225 lab=g10}
-C {lab_pin.sym} 0 2750 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 0 2690 0 1 {name=l227 lab=g10}
+C {lab_pin.sym} 0 2750 0 1 {name=l228 lab=vss}
 T {0.8 pF sets the n2 loop pole below the s9 cascode pole} 40 2670 0 0 0.2 0.2 {}
 T {DC REFERENCE DIODE} -100 3080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3190 0 0 {name=MD1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3160 0 1 {name=l227 lab=dcd}
-C {lab_pin.sym} -20 3190 0 0 {name=l228 lab=vdc}
-C {lab_pin.sym} 20 3220 0 1 {name=l229 lab=vp}
-C {lab_pin.sym} 20 3190 0 1 {name=l230 lab=vp}
-T {11 units at I_DC, centre the pin at I_DC} 40 3140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3160 0 1 {name=l229 lab=dcd}
+C {lab_pin.sym} -20 3190 0 0 {name=l230 lab=vdc}
+C {lab_pin.sym} 20 3220 0 1 {name=l231 lab=vp}
+C {lab_pin.sym} 20 3190 0 1 {name=l232 lab=vp}
+T {11 units at I_DC} 40 3140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3190 0 0 {name=MD2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3160 0 1 {name=l231 lab=dcd}
-C {lab_pin.sym} 400 3190 0 0 {name=l232 lab=vdc}
-C {lab_pin.sym} 440 3220 0 1 {name=l233 lab=vp}
-C {lab_pin.sym} 440 3190 0 1 {name=l234 lab=vp}
+C {lab_pin.sym} 440 3160 0 1 {name=l233 lab=dcd}
+C {lab_pin.sym} 400 3190 0 0 {name=l234 lab=vdc}
+C {lab_pin.sym} 440 3220 0 1 {name=l235 lab=vp}
+C {lab_pin.sym} 440 3190 0 1 {name=l236 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3190 0 0 {name=MD3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3160 0 1 {name=l235 lab=dcd}
-C {lab_pin.sym} 820 3190 0 0 {name=l236 lab=vdc}
-C {lab_pin.sym} 860 3220 0 1 {name=l237 lab=vp}
-C {lab_pin.sym} 860 3190 0 1 {name=l238 lab=vp}
+C {lab_pin.sym} 860 3160 0 1 {name=l237 lab=dcd}
+C {lab_pin.sym} 820 3190 0 0 {name=l238 lab=vdc}
+C {lab_pin.sym} 860 3220 0 1 {name=l239 lab=vp}
+C {lab_pin.sym} 860 3190 0 1 {name=l240 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3190 0 0 {name=MD4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3160 0 1 {name=l239 lab=dcd}
-C {lab_pin.sym} 1240 3190 0 0 {name=l240 lab=vdc}
-C {lab_pin.sym} 1280 3220 0 1 {name=l241 lab=vp}
-C {lab_pin.sym} 1280 3190 0 1 {name=l242 lab=vp}
+C {lab_pin.sym} 1280 3160 0 1 {name=l241 lab=dcd}
+C {lab_pin.sym} 1240 3190 0 0 {name=l242 lab=vdc}
+C {lab_pin.sym} 1280 3220 0 1 {name=l243 lab=vp}
+C {lab_pin.sym} 1280 3190 0 1 {name=l244 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 3190 0 0 {name=MD5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3160 0 1 {name=l243 lab=dcd}
-C {lab_pin.sym} 1660 3190 0 0 {name=l244 lab=vdc}
-C {lab_pin.sym} 1700 3220 0 1 {name=l245 lab=vp}
-C {lab_pin.sym} 1700 3190 0 1 {name=l246 lab=vp}
+C {lab_pin.sym} 1700 3160 0 1 {name=l245 lab=dcd}
+C {lab_pin.sym} 1660 3190 0 0 {name=l246 lab=vdc}
+C {lab_pin.sym} 1700 3220 0 1 {name=l247 lab=vp}
+C {lab_pin.sym} 1700 3190 0 1 {name=l248 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 3190 0 0 {name=MD6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3160 0 1 {name=l247 lab=dcd}
-C {lab_pin.sym} 2080 3190 0 0 {name=l248 lab=vdc}
-C {lab_pin.sym} 2120 3220 0 1 {name=l249 lab=vp}
-C {lab_pin.sym} 2120 3190 0 1 {name=l250 lab=vp}
+C {lab_pin.sym} 2120 3160 0 1 {name=l249 lab=dcd}
+C {lab_pin.sym} 2080 3190 0 0 {name=l250 lab=vdc}
+C {lab_pin.sym} 2120 3220 0 1 {name=l251 lab=vp}
+C {lab_pin.sym} 2120 3190 0 1 {name=l252 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 3190 0 0 {name=MD7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 3160 0 1 {name=l251 lab=dcd}
-C {lab_pin.sym} 2500 3190 0 0 {name=l252 lab=vdc}
-C {lab_pin.sym} 2540 3220 0 1 {name=l253 lab=vp}
-C {lab_pin.sym} 2540 3190 0 1 {name=l254 lab=vp}
+C {lab_pin.sym} 2540 3160 0 1 {name=l253 lab=dcd}
+C {lab_pin.sym} 2500 3190 0 0 {name=l254 lab=vdc}
+C {lab_pin.sym} 2540 3220 0 1 {name=l255 lab=vp}
+C {lab_pin.sym} 2540 3190 0 1 {name=l256 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 3190 0 0 {name=MD8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 3160 0 1 {name=l255 lab=dcd}
-C {lab_pin.sym} 2920 3190 0 0 {name=l256 lab=vdc}
-C {lab_pin.sym} 2960 3220 0 1 {name=l257 lab=vp}
-C {lab_pin.sym} 2960 3190 0 1 {name=l258 lab=vp}
+C {lab_pin.sym} 2960 3160 0 1 {name=l257 lab=dcd}
+C {lab_pin.sym} 2920 3190 0 0 {name=l258 lab=vdc}
+C {lab_pin.sym} 2960 3220 0 1 {name=l259 lab=vp}
+C {lab_pin.sym} 2960 3190 0 1 {name=l260 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3490 0 0 {name=MD9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3460 0 1 {name=l259 lab=dcd}
-C {lab_pin.sym} -20 3490 0 0 {name=l260 lab=vdc}
-C {lab_pin.sym} 20 3520 0 1 {name=l261 lab=vp}
-C {lab_pin.sym} 20 3490 0 1 {name=l262 lab=vp}
+C {lab_pin.sym} 20 3460 0 1 {name=l261 lab=dcd}
+C {lab_pin.sym} -20 3490 0 0 {name=l262 lab=vdc}
+C {lab_pin.sym} 20 3520 0 1 {name=l263 lab=vp}
+C {lab_pin.sym} 20 3490 0 1 {name=l264 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3490 0 0 {name=MD10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3460 0 1 {name=l263 lab=dcd}
-C {lab_pin.sym} 400 3490 0 0 {name=l264 lab=vdc}
-C {lab_pin.sym} 440 3520 0 1 {name=l265 lab=vp}
-C {lab_pin.sym} 440 3490 0 1 {name=l266 lab=vp}
+C {lab_pin.sym} 440 3460 0 1 {name=l265 lab=dcd}
+C {lab_pin.sym} 400 3490 0 0 {name=l266 lab=vdc}
+C {lab_pin.sym} 440 3520 0 1 {name=l267 lab=vp}
+C {lab_pin.sym} 440 3490 0 1 {name=l268 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3490 0 0 {name=MD11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3460 0 1 {name=l267 lab=dcd}
-C {lab_pin.sym} 820 3490 0 0 {name=l268 lab=vdc}
-C {lab_pin.sym} 860 3520 0 1 {name=l269 lab=vp}
-C {lab_pin.sym} 860 3490 0 1 {name=l270 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3490 0 0 {name=MC2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3460 0 1 {name=l271 lab=vdc}
-C {lab_pin.sym} 1240 3490 0 0 {name=l272 lab=e4c}
-C {lab_pin.sym} 1280 3520 0 1 {name=l273 lab=dcd}
-C {lab_pin.sym} 1280 3490 0 1 {name=l274 lab=vp}
-T {regulated cascode} 1300 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 3490 0 0 {name=MA2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700 3460 0 1 {name=l275 lab=e4a}
-C {lab_pin.sym} 1660 3490 0 0 {name=l276 lab=dcd}
-C {lab_pin.sym} 1700 3520 0 1 {name=l277 lab=vp}
-C {lab_pin.sym} 1700 3490 0 1 {name=l278 lab=vp}
-T {lvt amplifier, bias I_DC/4} 1720 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3490 0 0 {name=CC3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3460 0 1 {name=l279 lab=e4c}
-C {lab_pin.sym} 2100 3520 0 1 {name=l280 lab=vss}
-T {loop compensation} 2140 3440 0 0 0.2 0.2 {}
-T {OVERLOAD CLAMP} -100 3850 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3960 0 0 {name=MX1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3930 0 1 {name=l281 lab=z2}
-C {lab_pin.sym} -20 3960 0 0 {name=l282 lab=z2}
-C {lab_pin.sym} 20 3990 0 1 {name=l283 lab=z1}
-C {lab_pin.sym} 20 3960 0 1 {name=l284 lab=z1}
-T {2/2: under 10 pA while z2 sits below z1, pulls z2 back within 15 ms of a start-up that leaves it 0.3 V above z1} 40 3910 0 0 0.2 0.2 {}
-T {WELL LOADS} -100 4320 0 0 0.4 0.4 {}
-C {capa.sym} 0 4430 0 0 {name=CW1 m=1 value=0.36p footprint=1206 device="well load"}
-C {lab_pin.sym} 0 4400 0 1 {name=l285 lab=vp}
-C {lab_pin.sym} 0 4460 0 1 {name=l286 lab=vdd}
-T {vp pocket to deep n-well, estimated} 40 4380 0 0 0.2 0.2 {}
-C {capa.sym} 420 4430 0 0 {name=CW2 m=1 value=0.13p footprint=1206 device="well load"}
-C {lab_pin.sym} 420 4400 0 1 {name=l287 lab=z2}
-C {lab_pin.sym} 420 4460 0 1 {name=l288 lab=vdd}
-T {z2 pocket} 460 4380 0 0 0.2 0.2 {}
-C {capa.sym} 840 4430 0 0 {name=CW3 m=1 value=0.08p footprint=1206 device="well load"}
-C {lab_pin.sym} 840 4400 0 1 {name=l289 lab=n2}
-C {lab_pin.sym} 840 4460 0 1 {name=l290 lab=vdd}
-T {n2 pocket} 880 4380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 3460 0 1 {name=l269 lab=dcd}
+C {lab_pin.sym} 820 3490 0 0 {name=l270 lab=vdc}
+C {lab_pin.sym} 860 3520 0 1 {name=l271 lab=vp}
+C {lab_pin.sym} 860 3490 0 1 {name=l272 lab=vp}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3490 0 0 {name=MD12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3460 0 1 {name=l273 lab=dcd}
+C {lab_pin.sym} 1240 3490 0 0 {name=l274 lab=vdc}
+C {lab_pin.sym} 1280 3520 0 1 {name=l275 lab=dt1}
+C {lab_pin.sym} 1280 3490 0 1 {name=l276 lab=vp}
+T {trim: three units in series count as a third of a unit in weak inversion, so the pin centres at I_DC with units of one size} 1300 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3490 0 0 {name=MD13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3460 0 1 {name=l277 lab=dt1}
+C {lab_pin.sym} 1660 3490 0 0 {name=l278 lab=vdc}
+C {lab_pin.sym} 1700 3520 0 1 {name=l279 lab=dt2}
+C {lab_pin.sym} 1700 3490 0 1 {name=l280 lab=vp}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3490 0 0 {name=MD14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3460 0 1 {name=l281 lab=dt2}
+C {lab_pin.sym} 2080 3490 0 0 {name=l282 lab=vdc}
+C {lab_pin.sym} 2120 3520 0 1 {name=l283 lab=vp}
+C {lab_pin.sym} 2120 3490 0 1 {name=l284 lab=vp}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 3490 0 0 {name=MC2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 3460 0 1 {name=l285 lab=vdc}
+C {lab_pin.sym} 2500 3490 0 0 {name=l286 lab=e4c}
+C {lab_pin.sym} 2540 3520 0 1 {name=l287 lab=dcd}
+C {lab_pin.sym} 2540 3490 0 1 {name=l288 lab=vp}
+T {regulated cascode} 2560 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 3490 0 0 {name=MA2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2960 3460 0 1 {name=l289 lab=e4a}
+C {lab_pin.sym} 2920 3490 0 0 {name=l290 lab=dcd}
+C {lab_pin.sym} 2960 3520 0 1 {name=l291 lab=vp}
+C {lab_pin.sym} 2960 3490 0 1 {name=l292 lab=vp}
+T {lvt amplifier, bias I_DC/4} 2980 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3790 0 0 {name=CC3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3760 0 1 {name=l293 lab=e4c}
+C {lab_pin.sym} 0 3820 0 1 {name=l294 lab=vss}
+T {loop compensation} 40 3740 0 0 0.2 0.2 {}
+T {OVERLOAD CLAMP} -100 4150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4260 0 0 {name=MX1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4230 0 1 {name=l295 lab=z2}
+C {lab_pin.sym} -20 4260 0 0 {name=l296 lab=z2}
+C {lab_pin.sym} 20 4290 0 1 {name=l297 lab=z1}
+C {lab_pin.sym} 20 4260 0 1 {name=l298 lab=z1}
+T {2/2: under 10 pA while z2 sits below z1, pulls z2 back within 15 ms of a start-up that leaves it 0.3 V above z1} 40 4210 0 0 0.2 0.2 {}
+T {WELL LOADS} -100 4620 0 0 0.4 0.4 {}
+C {capa.sym} 0 4730 0 0 {name=CW1 m=1 value=0.36p footprint=1206 device="well load"}
+C {lab_pin.sym} 0 4700 0 1 {name=l299 lab=vp}
+C {lab_pin.sym} 0 4760 0 1 {name=l300 lab=vdd}
+T {vp pocket to deep n-well, estimated} 40 4680 0 0 0.2 0.2 {}
+C {capa.sym} 420 4730 0 0 {name=CW2 m=1 value=0.13p footprint=1206 device="well load"}
+C {lab_pin.sym} 420 4700 0 1 {name=l301 lab=z2}
+C {lab_pin.sym} 420 4760 0 1 {name=l302 lab=vdd}
+T {z2 pocket} 460 4680 0 0 0.2 0.2 {}
+C {capa.sym} 840 4730 0 0 {name=CW3 m=1 value=0.08p footprint=1206 device="well load"}
+C {lab_pin.sym} 840 4700 0 1 {name=l303 lab=n2}
+C {lab_pin.sym} 840 4760 0 1 {name=l304 lab=vdd}
+T {n2 pocket} 880 4680 0 0 0.2 0.2 {}
