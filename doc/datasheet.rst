@@ -4,7 +4,7 @@ Flonda datasheet
 Flonda is one channel of a log-domain bandpass filterbank. A sensor current
 with a DC part I_DC enters at ``iin``; the band around f0 leaves at ``iout``
 as a current sunk from the next stage, resting at I_DC with a peak current
-gain of Q/2 (1 at Q = 2). The centre frequency follows the PTAT bias current
+gain of Q/4 (0.5 at Q = 2). The centre frequency follows the PTAT bias current
 at ``ibias`` as f0 = I_bias / (2 pi n U_T C) with n = 1.3 and C = 10 pF.
 
 All figures here are from the schematic netlists and come from the runs
@@ -18,11 +18,23 @@ lossless section I_x tau s = I_out - I_DC', as in "A Second-Order
 Log-Domain Bandpass Filter for Audio Frequency Applications" (Sections III
 and IV), with weak-inversion nfet_01v8 in place of the bipolar devices. Every
 translinear device is a W=5 L=4 unit with its body tied to its source in a
-p-well pocket. Each section has its own subtraction loop, which takes
+p-well pocket. The core output rests at 4 I_DC and the damped section's I_x near
+3.2 I_DC, so the tone of I_DC/2 at the peak modulates them by only 0.25 and
+0.31. The pin copy is a
+quarter of the core output. Each section has its own subtraction loop, which takes
 I'_x = I_x I_b / I_out out of z1 and I'_DC = I_DC' I_b / I_x out of z2
 through a device whose source node is regulated one V_GS below the level-shift
-gate. Regulated cascodes hold the drains of the input diode, both level
-shifts and the DC reference diode.
+gate. In the lossless section a cascode at the level-shift density holds both
+sides of the subtraction at the same V_DS, so the output level moves by only
+1.4% between the 1 kHz and 8 kHz settings. Regulated cascodes hold the drains
+of the input diode, both level shifts and the DC reference diode. The
+lossless section has a designed loss of 4% of I_b, so it has one stable
+state at every mismatch seed and start-up cannot leave z2 stranded above z1.
+
+Each regulation device has an lvt switch in its source. It is gated from the
+idc mirror in the damped section and from the I_b sink mirror in the lossless
+section, so a missing bias input cannot drive a section's regulation fully
+on and run the supply away.
 
 The ground-referenced translinear devices and both capacitors sit on ``vp``,
 a pedestal about 0.4 V above vss, so the sinks under the capacitor nodes
@@ -46,11 +58,11 @@ Ports
      - single supply
    * - iin
      - current in
-     - 0.82 V
+     - 0.84 V
      - sensor current I_DC + i_s
    * - itst
      - current in
-     - 0.82 V in test mode
+     - 0.84 V in test mode
      - tester current
    * - ibias
      - current in
@@ -66,7 +78,7 @@ Ports
      - high selects test mode
    * - iout
      - current out
-     - vdd - 0.45 V
+     - 0.91 V with the next stage's pfet diode
      - band current, sunk from the next stage
    * - ipad
      - current out
@@ -86,13 +98,19 @@ Operating point
    * - I_bias at 27 C, 250 Hz / 1 kHz / 8 kHz
      - 0.528 / 2.113 / 16.90 nA, scaled by T / 300.15 K
    * - I_b
-     - 5/4 I_bias
+     - 9/4 I_bias
+   * - C1, C2
+     - 18 and 22 units of cap_mim_m3_1, 20 um by 20 um
+   * - Core output at rest
+     - 4 I_DC
    * - Core input offset I_off
-     - 2 I_DC
+     - 4.5 I_DC
    * - Pin copy, test copy
-     - 4 and 20 units, 20 nA and 100 nA at rest
+     - 6 and 30 units, 20 nA and 100 nA at rest
+   * - Peak current gain, iin to iout
+     - Q/4
    * - Supply current, 8 kHz, tt (idd bench)
-     - 0.368 uA
+     - 0.63 uA
 
 Performance
 -----------
@@ -106,6 +124,9 @@ from ``make demo`` at tt.
 Known limits of this revision
 -----------------------------
 
-* THD at the 8 kHz setting is 2.9% to 3.5% against 2%.
-* Every figure is on the schematic; extraction waits for the drawn sections.
-* The model, the trim procedure and the crossing runs are not built yet.
+* Every figure is on the schematic. Extraction waits for the drawn sections.
+* At 1.62 V and 0 C the next stage holds iout near 0.67 V and the first-cut
+  test mirror holds itc near 0.70 V, so both copy cascodes run out of V_DS.
+  The test-mode gain row holds with margin, but its mean over the seeds is
+  0.8% high there.
+* The model and the trim procedure are not built yet.

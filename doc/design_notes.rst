@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These notes keep each design failure met on the way to the first working
-channel, with its cause and the fix. Figures are from ``signoff sim`` runs at
-tt on the schematic unless a note says otherwise.
+These notes keep each design failure met on the way to the working channel,
+with its cause and the fix. Figures are from ``signoff sim`` runs on the
+schematic, at tt unless a note says otherwise. The notes up to "Start-up in
+a wrong state" belong to the first cut, and the notes from "Distortion" on to
+the revision that doubled the class-A bias.
 
 Core ground
 -----------
@@ -55,22 +57,27 @@ smallest margin is now 70.6 degrees (N1 loop, 8 kHz).
 Q lift and the b1 load
 ----------------------
 
-The gates on b1 (level shift, subtraction, lossless input, pin copy and the
-20-unit test copy) add about 1.9 pF. Because b1 follows z1, this adds to C1
+In the first cut the gates on b1 (level shift, subtraction, lossless input,
+pin copy and the 20-unit test copy) added about 1.9 pF. Because b1 follows z1, this adds to C1
 and also places a pole near ten times f0 inside the loop. With the Q-setting
 sink at 0.65 I_b the design Q is 1/0.65 = 1.54, and the channel measured 1.75
 at 1 kHz and 1.80 at 8 kHz, a lift of about 15%. The sink was trimmed to
 0.58 I_b (one W=18.25 device in ``flonda_bias``), which gives Q = 1.99 at
-1 kHz, 2.04 at 8 kHz and 1.92 at 250 Hz. The b1 load is also why C1 has one
-MIM unit fewer than C2.
+1 kHz, 2.04 at 8 kHz and 1.92 at 250 Hz. The b1 load is also why C1 has fewer MIM
+units than C2 (9 against 11 then, 18 against 22 in the revision).
+The revision trims the sink to 0.53 I_b (W=17.1), which also takes out the
+damping that the lossless section's designed loss adds (see "Start-up under
+mismatch").
 
 Output level
 ------------
 
 The DC reference diode had 8 units, and the pin rested at 18.3 nA (-8.4%)
 because the drain voltages of the DC-ratio devices are not equal (DIBL is
-about 13% per volt at L = 4 um). It now has 7 units and the pin rests at
-20.8 nA (+4.1% at 1 kHz, +3.7% at 8 kHz).
+about 13% per volt at L = 4 um). The first cut took 7 units, and the pin
+rested at 20.8 nA (+4.1% at 1 kHz, +3.7% at 8 kHz). The revision's
+reference diode is 11 units and a stack of three (see "A trim unit in
+another model bin").
 
 Start-up in a wrong state
 -------------------------
@@ -94,26 +101,215 @@ final value, so this failure can no longer pass.
 Distortion
 ----------
 
-THD at the 8 kHz setting is 3.2% at tt (2.9% at ss_cold, 3.5% at ff_hot)
-against a 2% limit. It is almost all second harmonic. The DC level does not
-shift with the tone and the record is settled.
-
-The cause is the capacitance of the log-voltage nodes inside the loop, b1
-above all. A node that follows ln(I) draws C U (1/I) dI/dt, which is not
-linear in the signal current, so a pole at ten times f0 on b1 turns into
-distortion as well as Q lift. Three attempts were run at tt on the thd bench,
-each in a copy of the netlist:
+The first cut measured 3.2% THD at the 8 kHz setting (2.9% at ss_cold, 3.5%
+at ff_hot) against a 2% limit, almost all second harmonic. A log node draws
+C U (1/I) dI/dt, which is not linear in the signal current, so every
+capacitance at a log node inside the loop adds second harmonic in proportion
+to the modulation index of the core. The largest such load was the 1.9 pF of
+gates on b1, whose charging current comes out of the damped level-shift
+current. Three attempts on copies of the netlist did not close the row:
 
 * Input diode at 16 units and M1 at 8 units, to lower their current density:
   3.06% to 2.70%.
 * Every translinear unit at W=10 instead of 5, to halve all current
   densities: 4.72%, worse, because every node gained capacitance.
-* The 20-unit test copy moved onto its own level shift (8 units at 2 I_b,
-  sharing the level-shift cascode gate), which takes half the load off b1:
-  3.22% to 2.19%. Q fell to 1.71 at 1 kHz and 1.80 at 8 kHz, and a Q trim
-  back to 2 raises the swing and the distortion with it. The test-copy ratio
-  would also take on the mismatch of the second level shift and its source,
-  which the test-gain row at 105.4 of 106 cannot carry. Not taken.
+* The 20-unit test copy moved onto its own level shift, which takes half the
+  load off b1: 2.19%, with Q down to 1.71 and the test-copy ratio exposed to
+  the mismatch of a second level shift. Not taken.
 
-The next revision must lower the capacitance on b1 and b2 relative to the
-level-shift transconductance. The row stays in ``signoff/pending``.
+The fix takes two steps.
+
+* The class-A bias doubles. The core output rests at 4 I_DC (80 nA in 24
+  notional units) and I_off is 4.5 I_DC (18 units), so I_x rests near
+  3.2 I_DC. The modulation index of the core output falls from 0.5 to 0.25.
+  The pin copy is a quarter of the core output (6 units, 120 um2) and still
+  rests at I_DC, so the peak gain at the pin is Q/4. The test copy is 30 units.
+  The input diode goes to 6 units (18 nA each at rest), MI of the damped
+  section to 3 and its level shift to 24 units, which keeps the loop factor
+  at 1.
+* C and I_b scale up together. We chose a factor of 1.8 on the effective
+  capacitance: kb is 9/4 (against 5/4) and C1 and C2 are 18 and 22 units of
+  20 um (against 9 and 11). Twice the MIM units gives only 1.78 times the
+  effective capacitance, because the b1 gate load and the junctions do not
+  scale, and a kb of 10/4 put f0 13.5% high at 1 kHz. The factor 1.8 centres
+  f0 (+3.0% at 1 kHz and -4.2% at 8 kHz at tt) and leaves THD under 1.5% at
+  every corner for a supply of 0.63 uA at tt, where a factor of 2 would have
+  taken about 22 and 26 units.
+
+In the final ``signoff run`` THD at the 8 kHz setting is 1.34% at tt, 1.18%
+at ss_cold and 1.40% at ff_hot, and 0.98%, 0.80% and 1.04% at the 1 kHz
+setting. The supply at 8 kHz is 0.625 uA at tt.
+
+Output level against the setting
+--------------------------------
+
+With the class-A bias doubled, the pin rested 4% higher at 8 kHz than at
+1 kHz, which a quiescent budget of 3 sigma plus offset within 10% cannot
+carry. Two causes were found with an operating-point sweep of I_bias from
+250 Hz to 16 kHz:
+
+* MS1 of the lossless subtraction had its drain at d9 (0.39 V of V_DS at
+  1 kHz, 0.61 V at 8 kHz) while MS2 had 80 mV, so DIBL moved the subtraction
+  ratio with the setting.
+* MI, MS1 and MS2 run at higher densities than the level shift, so their
+  moderate-inversion terms, which grow with I_b, did not cancel around the DC
+  loop.
+
+Fix: MS1 (now 4 units at 5/4 I_b) gets a cascode of 15 units at the
+level-shift density in the z2 pocket, which holds its drain within 1 mV of
+z2, so both sides of the subtraction see the same V_DS. MS2 (now 3 units)
+carries the same current density as MS1 at rest, and the lossless input and
+level shift go to 6 and 12 units, so the density sum of the DC loop balances.
+The pin then moves by 1.4% from 1 kHz to 8 kHz (2.4% from 250 Hz to 16 kHz)
+and, on the nominal seed, sits within 1.9% of I_DC at every corner. The damped subtraction gets a
+cascode of 6 units of 5/1 for the same reason.
+
+Operating point at ss_cold
+--------------------------
+
+After the rescaling, the ac8k operating point at ss_cold failed gmin and
+source stepping, and ngspice's default 10 us transient operating point ended
+with the pedestal at 11 mV and z2 at 0.93 V. The pin rested at 79 nA and the
+response was a lowpass. A .nodeset on the main nodes did not help.
+
+Fix: ``optran 1 1 1 10u 30m 0`` in the ``[spice] init`` of the configuration,
+so the transient operating point runs for 30 ms, longer than start-up takes.
+Every small-signal bench now also fails when the pin rests outside 16 to
+24 nA in its operating point.
+
+Stability of the lossless subtraction loop
+------------------------------------------
+
+The 15-unit cascode on the lossless MS1 added a pole at s9, and the n2 loop
+fell to 35.5 degrees at tt, 8 kHz. Fix: the compensation capacitor on g10
+went from 10 um to 20 um (0.8 pF). The smallest margin is now 62 degrees
+(ff_hot).
+
+Start-up with twice the capacitance
+-----------------------------------
+
+With C doubled, the start-up at ss_cold, 1 kHz, took 25.9 ms. The pin spiked
+to 346 nA at 3 ms and then sat at zero for 20 ms, the same wrong state as in
+the first cut (z2 pumped above z1), which the W=1 L=20 clamp pulled back too
+slowly. A W=4 L=20 clamp recovered in 13.5 ms but, with 80 um2 of gate
+between z2 and z1, moved f0 down by 2%. Fix: a 2/2 clamp, with five times the
+strength of the first one and 4 um2 of gate. Start-up then took 14.0 ms at
+ss_cold, and 11.4 ms once the lossless section had its designed loss.
+
+Absent bias inputs
+------------------
+
+With ibias absent the lossless regulation device MR1 was driven fully on,
+because nothing pulls d9 down while b2 has collapsed, and 1.13 uA flowed from
+vdd through the lossless MK1, MI, z2, MS2 and MR1 (supply 1.30 uA at tt).
+With idc absent the damped section did the same through its own MR1 (1.63 uA
+at ss_cold). Three attempts:
+
+* A regular-Vt nfet switch of 32/1 from the I_b sink mirror and one of 40/1
+  from the idc mirror, in series under each MR1. The supply held, but the
+  switches degenerate the regulation loop and f0 at 8 kHz fell by 3%.
+* Two pfet switches of 200/1, from the I_b and I_DC mirror gates, in series
+  with the drain of each MK1, outside every loop. At the 1 kHz setting this
+  allowed a new stable state in which the lossless regulation ran fully on
+  with both inputs present and the switches limited it, so the pin rested at
+  26 nA at tt and 31 nA at ss_cold.
+* An lvt switch under each MR1, gated by the one input whose absence runs
+  that section away: 8/1 from the I_b sink mirror gate in the lossless
+  section and 16/1 from the idc input gate in the damped section. Their
+  capacity is tens of times the loop current, so f0 moves by under 0.2%.
+  Taken.
+
+In the final ``signoff run`` the supply with an input absent is 0.18 uA at
+tt and ss_cold and 0.70 uA at ff_hot, where the lvt switch's leakage
+dominates, and the pin is back within 10% of I_DC 5.3 ms (tt) to 9.0 ms
+(ss_cold) after the input returns.
+
+Mismatch
+--------
+
+The first cut's worst seeds sat near the limits: quiescent sigma 3.8% and
+test-gain sigma 1.83%. Counted by Pelgrom, the largest quiescent terms were
+the single-unit MS1 and MS2 of the lossless subtraction (1.6% each), then the
+4-unit lossless input and pin copy (1.1% each) and the lossless leak. We
+changed:
+
+* the lossless subtraction to 4 and 3 units,
+* the lossless input and level shift to 6 and 12 units,
+* the pin copy to 6 units and the test copy to 30,
+* the DC reference diode to 10 units at I_DC,
+* the test mirror's input to 2 units and its output to 40, both of the first
+  cut's 50/2 pfet units, so its input device matches to about 0.85%.
+
+In the final ``signoff run`` the quiescent output has a sigma of 2.6% at
+1 kHz and 2.5% at 8 kHz over the 90 seeds (at most 2.74% at one corner), and
+its worst seed is -7.9%. The test-mode gain has a sigma of 1.1% (at most
+1.18% at one corner) and stays within 96.8 to 102.8. Its mean is 99.6 at tt
+and ff_hot but 100.8 at ss_cold, above the 0.5% goal, for the reason in the
+next note.
+
+Test-mode mirror
+----------------
+
+A redesign of ``flonda_tmirror`` was tried on a copy and not taken. The first
+cut's input diode holds itc one pfet V_SG below vdd, 0.70 V at ss_cold, so
+the test-copy cascode has no V_DS left there. The trial lifted itc to 1.23 V
+with an nfet follower biased by itm and stabilised it with 7200 um2 of MIM,
+and brought the mirror's own sigma to 1.0%. On the channel it moved the
+test-gain mean the wrong way at ss_cold (102.5), because the next stage holds
+iout at about 0.67 V there and the pin-copy cascode runs in triode, so the two
+copies no longer see the same drain voltage. With the first-cut mirror both
+cascodes run out of room together at ss_cold, and the test-gain mean stays at
+100.8. The row holds with margin, but the ss_cold mean misses the 0.5% goal
+and the headroom of both copy cascodes at 1.62 V stays open for the next
+revision.
+
+Start-up under mismatch
+-----------------------
+
+Start-up from a supply ramp, run at 23 mismatch seeds at ss_cold outside the
+locked rows, ended with the pin near 0.3 nA at the 8 kHz setting in 7 seeds.
+In each of them z2 sat 0.35 V above z1 and the damped subtraction held z1
+low. The lossless section's net loss, A2 = (I_a2 - I_L2 - I_amp) / I_b, is
+zero by design and about 1.1% in sigma. Where it is negative, the integrator
+pushes z2 further up once I_x is far above its rest value, because the
+section's own restoring current falls as 1/I_x, and the state is held where
+the z2 clamp's current equals the excess source current.
+
+Fix: one unit of the ia_2 sink is 9.3 um wide, so A2 is +4% of I_b, above
+three sigma of its mismatch, and the lossless section has one stable state at
+every seed. All 30 seeds at ss_cold then start up within 15.6 ms. The loss
+costs about 1.6 dB of skirt at the nominal seed and lowered Q by 0.13, which
+the Q sink trim takes back. Start-up is now a row of the project at 30 seeds
+and three corners (startup_mismatch). Limiting the damped subtraction to a few
+I_b was tried first and made every seed stick at 7 nA.
+
+A trim unit in another model bin
+--------------------------------
+
+The pin level was first trimmed with a reference diode unit of W=4 among
+units of W=5, as the first cut did with W=1.5. Adding a fifth of a unit
+moved the pin by 9% instead of 2%, because W=4 and W=5 fall in different
+model bins with different thresholds. Fix: the reference diode is 11 whole
+units plus three units in series, which in weak inversion carry a third of a
+unit, so every device of the DC ratio is the same W=5 L=4 unit.
+
+Crossings
+---------
+
+``make crossings`` was run once on the final circuit, with the nominal seed,
+at the five crossings of ``benches/crossings.toml`` and with stab at the
+250 Hz setting. All 76 verdicts were met and every case finished. The
+closest figures were:
+
+* f0 at 8 kHz, -14.2% with ff transistors and high capacitors, and f0 at
+  1 kHz, +12.1% with ss transistors and low capacitors,
+* THD at 8 kHz, 1.42% with ss transistors and low capacitors,
+* supply with ibias absent, 0.81 uA at ff, 70 C, 1.98 V with high resistors
+  and capacitors, from the leakage of the lossless section's lvt switch,
+* start-up, 9.7 ms, and recovery after ibias returns, 7.5 ms, both with ss
+  transistors and low capacitors at 0 C,
+* the smallest phase margin, 61.8 degrees, and 68.6 degrees at 250 Hz.
+
+No block stopped working there, so no crossing was added as a row. An
+earlier pass, before the lossless section had its designed loss, also met
+all 76 verdicts.

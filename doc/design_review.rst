@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the kit's model files. Each finding below was fixed in the
 plan before design started, and each names the test or run that covers it. A
-second reading of the plan added case S1.
+second reading of the plan added case S1. The revision after the first cut
+(class-A bias doubled, guards for absent bias inputs) was read once more in
+the same way, which gave cases V1 to V4, and its design added case S2.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,55 @@ second reading of the plan added case S1.
        settings.
      - startup; ``tests/test_measure.py`` plants a record that settles at
        three times I_DC and expects it to fail.
+   * - V1
+     - A common-gate input stage that carries only the sensor current puts
+       the sensor's 2 pF on a log-compressed voltage at a modulation index of
+       0.5, which adds about 1.4% of second harmonic at the pin (2.76%
+       against 1.44% on a copy of the thd bench).
+     - blocks thd_8k
+     - The input stays a transmission gate. The distortion margin comes from
+       the doubled class-A bias and from scaling C and I_b up together, by
+       1.8 on the effective capacitance.
+     - thd (8 kHz, locked row thd_8k) and thd1k (row thd_1k) at every
+       corner.
+   * - V2
+     - At an 80 um2 pin copy and a 400 um2 test copy the copy ratio alone has
+       a sigma of 1.34% at 0 C, and with the first cut's mean offset the
+       worst seed lands near 106.3.
+     - costs margin on test_gain
+     - The pin copy is 6 units (120 um2) and the test copy 30 units
+       (600 um2). The extra b1 load is inside the THD and Q figures of the
+       same runs.
+     - tgain, 30 seeds at three corners, sigma read from the run's values;
+       thd and ac8k for the b1 load.
+   * - V3
+     - A guard that only removes the drive of a regulation amplifier whose
+       own bias is absent leaves idc absent uncovered: z2 climbs, I_x rises
+       by decades and the damped regulation sink runs on (0.9 uA).
+     - costs margin on the absent-input rows
+     - Each section's regulation device has an lvt switch in its source,
+       gated by the input whose absence runs that section away (idc for the
+       damped section, ibias for the lossless one). Series devices in the
+       amplifier's bias do not stop leakage from driving it, and switches
+       of regular Vt cost 3% of f0 (``doc/design_notes.rst``).
+     - absent at every corner (rows absent_supply and absent_recovery) and
+       at the crossings.
+   * - V4
+     - With the Q correction the DC damping is 0.58, so I_x rests at
+       2.68 I_DC and swings with a modulation index of 0.37, above the
+       budget's 0.35.
+     - minor
+     - I_off is 18 units of I_DC/4 (4.5 I_DC), so I_x rests near 3.2 I_DC.
+     - thd at every corner.
+   * - S2
+     - The small-signal benches take their operating point from Newton with
+       source stepping, and ngspice silently falls back to a short transient
+       one. At ss_cold, 8 kHz, that fallback ended with the pedestal
+       collapsed, the pin at 79 nA and a lowpass response.
+     - hides a wrong operating point
+     - The transient fallback runs for 30 ms (``optran`` in the
+       configuration), and every bench that starts from an operating point
+       fails unless the pin rests within 16 to 24 nA there.
+     - ac1k, ac8k, ac250, thd, thd1k, quiescent, tgain, idd, func and
+       absent; ``tests/test_measure.py`` plants records from a false
+       operating point (0.4 nA and 60 nA) and expects them to fail.

@@ -8,15 +8,16 @@ bandpass with Q = 2, built from two first-order log-domain sections (a damped
 one and a lossless one) made of weak-inversion nfet_01v8 translinear loops and
 cap_mim_m3_1 integrating capacitors. Its centre frequency follows a PTAT bias
 current, f0 = I_bias / (2 pi n U_T C) with n = 1.3 and C = 10 pF, from 1 kHz
-to 8 kHz. A test mode routes a tester current in and drives a pad with 100
+to 8 kHz. The core output rests at 4 I_DC, so the pin copy is a quarter of it
+and the peak gain from iin to iout is Q/4. A test mode routes a tester current in and drives a pad with 100
 times the output.
 
 ```
  iin ──┐                          I_off          I_a, I_b, I_DC'
        ├─[flonda_insw]──► in ──[flonda_damped]──[flonda_lossless]
  itst ─┘      ▲                      │ b1 (output gate, on core ground vp)
- test ────────┤                      ├─ pin copy, 4 units ─────────────────► iout
-              │                      └─ test copy, 20 units ─[flonda_tmirror 1:20]─► ipad
+ test ────────┤                      ├─ pin copy, 6 units ─────────────────► iout
+              │                      └─ test copy, 30 units ─[flonda_tmirror 1:20]─► ipad
               └──────────────────────────────────────────────┘ (test mode only)
  ibias, idc ──[flonda_bias: cascoded NMOS and PMOS mirror tree]── every bias current
 ```
@@ -24,48 +25,53 @@ times the output.
 ## Results
 
 Every figure below is from the schematic netlists (junction areas and
-estimated wire loads, no layout yet), simulated by `signoff run
+estimated wire loads, no layout yet), simulated by one `signoff run
 signoff/flonda.toml` with the benches in `benches/`. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C, capacitors high) and ff_hot (1.98 V, 70 C,
-capacitors low). Mismatch rows take 30 fixed seeds at each corner.
+capacitors low). Mismatch rows take 30 fixed seeds at each corner, and their
+sigma is read from the same run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, 1 kHz setting | within 20% | +1.2% | -9.1% | +13.8% | met |
-| f0 error, 8 kHz setting | within 20% | -5.5% | -14.6% | +4.7% | met |
-| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +5.1% | -5.1% | +16.9% | met |
-| Q, 1 kHz setting | 1.6 to 2.4 | 1.99 | 1.90 | 2.07 | met |
-| Q, 8 kHz setting | 1.6 to 2.4 | 2.04 | 1.93 | 2.16 | met |
-| Skirt, 1 kHz setting, worst of 90 seeds | 20 dB min | 25.1 dB nominal | 22.4 dB worst | | met |
-| Skirt, 8 kHz setting, worst of 90 seeds | 20 dB min | 24.6 dB nominal | 21.7 dB worst | | met |
-| Quiescent output, 1 kHz, worst of 90 seeds | within 10% | -8.2% to +8.9% | | | met |
-| Quiescent output, 8 kHz, worst of 90 seeds | within 10% | -8.4% to +8.4% | | | met |
-| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 3.22% | 2.86% | 3.47% | missed, pending |
-| THD, 1 kHz setting, tone I_DC/2 at the peak | 2% max | 2.34% | 1.98% | 2.58% | missed, pending |
-| Test-mode gain, worst of 90 seeds | 94 to 106 | 97.1 to 105.4 | | | met |
-| Supply current, 8 kHz setting | 1 uA max | 0.368 uA | | | met |
-| Supply current with ibias or idc absent | 1 uA max | 1.10 uA | 1.67 uA | 0.134 uA | missed, pending |
-| Recovery after ibias or idc returns | 20 ms max | 5.1 ms | 8.6 ms | 3.5 ms | met |
-| Whole channel, f0 over 10 f0 | 20 dB min | 32.9 dB | 29.9 dB | 32.9 dB | met |
-| Smallest loop phase margin | 45 deg min | 70.9 deg | 72.9 deg | 68.9 deg | met |
-| Start-up to within 10% of I_DC | 20 ms max | 7.7 ms | 13.1 ms | 5.0 ms | met |
+| f0 error, 1 kHz setting | within 20% | +1.7% | -8.2% | +13.4% | met |
+| f0 error, 8 kHz setting | within 20% | -5.2% | -14.1% | +4.4% | met |
+| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.3% | -6.0% | +16.2% | met |
+| Q, 1 kHz setting | 1.6 to 2.4 | 1.99 | 1.92 | 2.04 | met |
+| Q, 8 kHz setting | 1.6 to 2.4 | 2.03 | 1.95 | 2.11 | met |
+| Skirt, 1 kHz setting, worst of 30 seeds | 20 dB min | 22.7 dB | 22.5 dB | 23.1 dB | met |
+| Skirt, 8 kHz setting, worst of 30 seeds | 20 dB min | 22.5 dB | 22.2 dB | 22.9 dB | met |
+| Quiescent output, 1 kHz, 30 seeds | within 10% | -6.0% to +3.3% | -7.9% to +1.9% | -6.5% to +1.8% | met |
+| Quiescent output, 8 kHz, 30 seeds | within 10% | -4.3% to +4.9% | -6.4% to +3.3% | -3.5% to +4.6% | met |
+| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.34% | 1.18% | 1.40% | met |
+| THD, 1 kHz setting (project row) | 2% max | 0.98% | 0.80% | 1.04% | met |
+| Test-mode gain, 30 seeds | 94 to 106 | 96.8 to 101.4 | 98.0 to 102.8 | 97.0 to 101.3 | met |
+| Supply current, 8 kHz setting | 1 uA max | 0.625 uA | | | met |
+| Supply with ibias or idc absent (project row) | 1 uA max | 0.178 uA | 0.178 uA | 0.701 uA | met |
+| Recovery after ibias or idc returns (project row) | 20 ms max | 5.3 ms | 9.0 ms | 3.1 ms | met |
+| Whole channel, f0 over 10 f0 | 20 dB min | 31.1 dB | 27.1 dB | 30.8 dB | met |
+| Smallest loop phase margin | 45 deg min | 64.4 deg | 66.1 deg | 63.1 deg | met |
+| Start-up to within 10% of I_DC | 20 ms max | 6.8 ms | 11.4 ms | 4.3 ms | met |
+| Start-up, worst of 30 seeds (project row) | 20 ms max | 7.9 ms | 15.6 ms | 4.9 ms | met |
 | Model f0 against transistors | within 5% | | | | not built, pending |
 
-The THD figure also prints the smallest pin current during the tone (11.0 nA
-at tt), and the whole-channel bench prints the pad against pin f0 in test mode
-(-0.11% at tt). `signoff/pending` lists what is not met or not built yet, with
-the figure and the reason. The next revision draws the two sections in Magic
-and signs the rows off after extraction.
+Over the 90 seeds the quiescent output has a sigma of 2.6% at 1 kHz and 2.5%
+at 8 kHz, and the test-mode gain 1.1%. The test-mode gain averages 99.6 at tt
+and ff_hot and 100.8 at ss_cold, where both copy cascodes run out of V_DS
+(`doc/design_notes.rst`, "Test-mode mirror"). The THD bench also prints the
+smallest pin current during the tone (15.5 nA at tt), and the whole-channel
+bench prints the pad against pin f0 in test mode (-0.32% at tt).
+`signoff/pending` lists what is not met or not built yet, with the figure
+and the reason. The next revision draws the two sections in Magic and signs
+the rows off after extraction.
 
-The rows of the project (THD at 1 kHz and the two rows with an input absent)
-were run with `signoff sim` on the nominal seed at each corner. The absent
-bench removes ibias for 10 ms and then idc, each followed by 25 ms of
-recovery. The supply figure is the larger of the two windows, which is ibias
-at tt (0.73 uA without idc) and idc at ss_cold.
+The absent bench removes ibias for 10 ms and then idc, each followed by
+25 ms of recovery, at the 1 kHz setting. The supply figure is the larger of
+the two windows, which is the ibias one at every corner.
 
 Every bench that starts from an operating point fails unless the pin rests
 within 20% of I_DC there, because ngspice reaches that point only by gmin or
-source stepping and goes on from a false one without a word.
+source stepping, or by its transient fallback, and goes on from a false one
+without a word. The configuration runs that fallback for 30 ms.
 
 ## Use
 
