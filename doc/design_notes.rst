@@ -308,7 +308,7 @@ closest figures were:
   and capacitors, from the leakage of the lossless section's lvt switch,
 * start-up, 9.7 ms, and recovery after ibias returns, 7.5 ms, both with ss
   transistors and low capacitors at 0 C,
-* the smallest phase margin, 61.8 degrees, and 68.6 degrees at 250 Hz.
+* the smallest phase margin, 61.8 degrees, and 69.3 degrees at 250 Hz.
 
 No block stopped working there, so no crossing was added as a row. An
 earlier pass, before the lossless section had its designed loss, also met
