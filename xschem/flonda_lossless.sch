@@ -322,7 +322,7 @@ C {lab_pin.sym} 2540 2390 0 1 {name=l219 lab=n2}
 C {lab_pin.sym} 2500 2420 0 0 {name=l220 lab=g10}
 C {lab_pin.sym} 2540 2450 0 1 {name=l221 lab=r1}
 C {lab_pin.sym} 2540 2420 0 1 {name=l222 lab=vss}
-T {thick oxide, keeps V_DS of MS1 above 0.15 V} 2560 2370 0 0 0.2 0.2 {}
+T {thick oxide, its high V_GS keeps d9 well above s9} 2560 2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 2420 0 0 {name=MZ1 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2960 2390 0 1 {name=l223 lab=r1}
 C {lab_pin.sym} 2920 2420 0 0 {name=l224 lab=gsink}

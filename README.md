@@ -68,8 +68,9 @@ The absent bench removes ibias for 10 ms and then idc, each followed by
 25 ms of recovery, at the 1 kHz setting. The supply figure is the larger of
 the two windows, which is the ibias one at every corner.
 
-Every bench that starts from an operating point fails unless the pin rests
-within 20% of I_DC there, because ngspice reaches that point only by gmin or
+Every bench that starts from an operating point of the closed channel (all
+but stab, which opens the loops) fails unless the pin rests within 20% of
+I_DC in its first operating point, because ngspice reaches that point only by gmin or
 source stepping, or by its transient fallback, and goes on from a false one
 without a word. The configuration runs that fallback for 30 ms.
 
