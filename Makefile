@@ -6,9 +6,9 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots check test signoff demo crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,15 +18,36 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@grep -q '^.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# The two drawn sections, from the Magic script, headless. Magic reads and
+# writes in the folder it runs in, so it runs in build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/flonda_damped.gds build/layout/flonda_lossless.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/flonda_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@for f in $(LAYOUTS); do [ -s $$f ] || { echo "$$f: not written"; tail -20 build/layout/magic.log; exit 1; }; done
+
+# The datasheet's layout plots, with KLayout's Python module.
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+layout-plots: layout
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_damped.gds doc/img/layout_damped.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_lossless.gds doc/img/layout_lossless.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/flonda_core.toml
 	signoff run signoff/flonda.toml
 
-check: netlists test signoff
+check: netlists layout test signoff
 
-demo: netlists
+demo: netlists layout
 	$(PIP) numpy matplotlib
 	$(PYTHON) -m flonda_meas.demo
 
@@ -34,7 +55,7 @@ demo: netlists
 # crossing is a finding, so every case runs to the end and the summary comes
 # last, failing on anything not met. The stab250 case moves the deck's first
 # setting to 250 Hz with --at, so its figures named _1k belong to 250 Hz.
-crossings: netlists
+crossings: netlists layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for case in $(CROSSING_CORNERS) stab250; do \
 	    if [ $$case = stab250 ]; then args="stab --corner tt --at ibias27=0.528n"; \

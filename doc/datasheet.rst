@@ -7,8 +7,10 @@ as a current sunk from the next stage, resting at I_DC with a peak current
 gain of Q/4 (0.5 at Q = 2). The centre frequency follows the PTAT bias current
 at ``ibias`` as f0 = I_bias / (2 pi n U_T C) with n = 1.3 and C = 10 pF.
 
-All figures here are from the schematic netlists and come from the runs
-named beside them. No layout exists yet.
+The two log-domain sections are drawn (Layout below). Every figure here is
+from their C-extracted netlists together with the schematic netlists of the
+bias tree, input switch and test mirror, and comes from the run named beside
+it.
 
 Circuit
 -------
@@ -50,7 +52,7 @@ Ports
 
    * - Port
      - Direction
-     - Level at tt
+     - Level at tt (schematic operating point)
      - Function
    * - vdd, vss
      - supply
@@ -100,7 +102,7 @@ Operating point
    * - I_b
      - 9/4 I_bias
    * - C1, C2
-     - 18 and 22 units of cap_mim_m3_1, 20 um by 20 um
+     - 16 and 20 units of cap_mim_m3_1, 20 um by 20 um
    * - Core output at rest
      - 4 I_DC
    * - Core input offset I_off
@@ -116,17 +118,68 @@ Performance
 -----------
 
 The table in ``README.md`` lists every row of the specification at the three
-corners, from ``signoff run signoff/flonda.toml``. The pin response below is
-from ``make demo`` at tt.
+corners, from ``signoff run signoff/flonda.toml`` on the extracted sections.
+The pin response below is from ``make demo`` at tt on the extracted sections
+(``build/demo/response.png``, copied here).
 
 .. image:: img/response_tt.png
+
+Layout
+------
+
+``layout/flonda_core.tcl`` draws flonda_damped and flonda_lossless in Magic
+from the kit's device generators (``make layout``), and
+``signoff run signoff/flonda_core.toml`` ends in SIGNOFF PASS: DRC in
+KLayout and in Magic's full rules, LVS, C extraction, the row
+q_8k_sections and a planted layout fault that LVS catches.
+
+* Transistors sit in rows, all in one orientation. The units of each DC
+  ratio form common-centroid arrays with a dummy at each row end: the input
+  diode with the pin and test copies (2 by 21), the translinear input with the
+  damped level shift (3 by 9), the lossless input with its level shift and
+  the replica cascode (3 by 11), the I'_DC subtraction units (1 by 7) and
+  the DC reference diode with its series trim stack (1 by 14).
+* Substrate devices (pedestal, cascodes, regulation devices and their lvt
+  switches) sit on vss. Everything else sits in one deep n-well a section,
+  tied to vdd, with a p-well pocket for each body net of the schematic: vp,
+  z1 and n1 in flonda_damped; vp, z2, n2 and a small z1 pocket for the clamp
+  in flonda_lossless.
+* C1 and C2 are arrays of unit MIMs with one dummy ring. Their bottom plates
+  are one metal3 sheet on vp, their top plates are strapped in metal5. Each
+  array sits on the right of its section, so a top level that places
+  flonda_lossless mirrored about the vertical axis next to flonda_damped puts
+  the two arrays side by side about that axis.
+* Every port is labelled on its metal2 spine in the channel between the rows
+  and the capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Size
+     - Area
+   * - flonda_damped
+     - 294 um by 186 um
+     - 54,790 um2
+   * - flonda_lossless
+     - 280 um by 171 um
+     - 47,717 um2
+
+.. image:: img/layout_damped.png
+
+.. image:: img/layout_lossless.png
+
+The two plots come from ``make layout-plots`` (``layout/plot_layout.py``,
+KLayout's Python module).
 
 Known limits of this revision
 -----------------------------
 
-* Every figure is on the schematic. Extraction waits for the drawn sections.
 * At 1.62 V and 0 C the next stage holds iout near 0.67 V and the first-cut
   test mirror holds itc near 0.70 V, so both copy cascodes run out of V_DS.
   The test-mode gain row holds with margin, but its mean over the seeds is
-  0.8% high there.
+  1.0% high there (101.0 in the run of README.md's table).
+* The bias tree, input switch and test mirror are not drawn yet; they are
+  simulated from their schematics, and the top-level nets carry estimated
+  wire loads.
 * The model and the trim procedure are not built yet.

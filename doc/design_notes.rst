@@ -4,8 +4,10 @@ Design notes
 These notes keep each design failure met on the way to the working channel,
 with its cause and the fix. Figures are from ``signoff sim`` runs on the
 schematic, at tt unless a note says otherwise. The notes up to "Start-up in
-a wrong state" belong to the first cut, and the notes from "Distortion" on to
-the revision that doubled the class-A bias.
+a wrong state" belong to the first cut, the notes from "Distortion" to
+"Crossings" to the revision that doubled the class-A bias, and those from
+"Layout" on to the drawn sections, whose figures are from the extracted
+netlists.
 
 Core ground
 -----------
@@ -127,9 +129,10 @@ The fix takes two steps.
   The input diode goes to 6 units (18 nA each at rest), MI of the damped
   section to 3 and its level shift to 24 units, which keeps the loop factor
   at 1.
-* C and I_b scale up together. We chose a factor of 1.8 on the effective
+* C and I_b scale up together, by a factor of 1.8 on the effective
   capacitance: kb is 9/4 (against 5/4) and C1 and C2 are 18 and 22 units of
-  20 um (against 9 and 11). Twice the MIM units gives only 1.78 times the
+  20 um (against 9 and 11; 16 and 20 since the layout, see "f0 after
+  extraction"). Twice the MIM units gives only 1.78 times the
   effective capacitance, because the b1 gate load and the junctions do not
   scale, and a kb of 10/4 put f0 13.5% high at 1 kHz. The factor 1.8 centres
   f0 (+3.0% at 1 kHz and -4.2% at 8 kHz at tt) and leaves THD under 1.5% at
@@ -313,3 +316,68 @@ closest figures were:
 No block stopped working there, so no crossing was added as a row. An
 earlier pass, before the lossless section had its designed loss, also met
 all 76 verdicts.
+
+Layout
+------
+
+``layout/flonda_core.tcl`` draws both sections in Magic from the kit's
+device generators, and ``signoff run signoff/flonda_core.toml`` signs off
+their DRC (KLayout and Magic's full rules), LVS and C extraction. Each section
+has its transistors in rows on the left, one metal2 spine a net in a channel
+beside them, the main capacitor array on the right of the channel and the
+three compensation capacitors above the rows. The bounding boxes, from that
+run's area figures, are 54,790 um2 for flonda_damped (294 um by 186 um) and
+47,717 um2 for flonda_lossless (280 um by 171 um); the capacitor arrays with
+their dummy rings take about 19,200 um2 and 22,500 um2 of them.
+
+The failures met while drawing:
+
+* P taps that became n taps. The pocket tap strips were painted before the
+  wells; painting the n-well ring over the whole deep n-well turned every p
+  tap under it into an n tap, and erasing the n-well over the pockets did not
+  turn them back (262 diff/tap.10 errors in Magic). Fix: the tap diffusion is
+  painted after the wells.
+* Tracks into the next pocket. Pockets were stacked by their devices' extent,
+  but a row's tracks reach up to 6 um above its devices, so the top tracks of
+  the n1 pocket ran through the first tap strip of the z1 pocket. LVS found
+  the ports vp and in shorted, and z1 and b2. Fix: the next pocket starts
+  above both the n-well strip and the last row's tracks.
+* Notches. Stubs of 0.2 um between via pads of 0.4 um left notches of
+  0.125 um (met1.2, met2.2). Fix: stubs as wide as the pads, and the first
+  track 0.9 um above the tallest device.
+* Latch-up distance. The 20 um and 25 um substrate devices had their far end
+  more than 15 um from the tap strip below the row (LU.2). Fix: a second tap
+  under the body's track when a row's tallest device is over 10 um.
+* A via4 on the capacitor contact. Magic refuses a via4 over the MIM contact
+  of the generated unit. Fix: each active top plate reaches up into the gap
+  above its unit in metal4, and the via4 to the metal5 strap sits there.
+* A stale cell. A second run of the script loaded the first run's .mag and
+  its missing subcells. Fix: the script deletes a section's .mag before it
+  loads the cell.
+
+Pocket junctions after extraction
+---------------------------------
+
+Magic extracts each pocket's junction to the deep n-well as a capacitance to
+vdd, not as a diode, so the stall of "Pocket junction model" does not come
+back and the benches run as before. From ``signoff extract`` of the first
+drawn revision (18 and 22 capacitor units): vp 0.52 pF and z1 0.35 pF in
+flonda_damped, against the estimates of 0.57 pF and 0.34 pF, and z2 0.40 pF
+in flonda_lossless, against 0.13 pF, since the z2 pocket holds the 15-unit
+replica cascode as well. The junction leakage is not in the extracted
+netlist; below 1 pA a pocket at 70 C, it stays under 0.1% of I_b at the
+250 Hz setting.
+
+f0 after extraction
+-------------------
+
+With the first drawn revision, which kept C1 and C2 at 18 and 22 units,
+``signoff sim signoff/flonda.toml ac8k`` at the three corners gave f0 at
+8 kHz of -12.1% (tt), -19.7% (ss_cold) and -3.9% (ff_hot), about 7.5% below
+the schematic. Cause: besides the pocket junctions, every generated MIM unit
+extracts with 36 fF between its plates on top of the device itself (checked
+on a lone unit); with the metal5 straps over the bottom-plate sheet this put
+0.80 pF across C1 and 0.89 pF across C2. Fix: C1 and C2 are 16 and 20
+units. The same bench then gave -4.9%, -13.1% and +3.7%, and ac1k +2.2%,
+-7.0% and +12.8%, the spread the schematic had before the layout.
+

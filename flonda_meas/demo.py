@@ -35,7 +35,7 @@ def main(out="build/demo/response.png"):
     axis.set_ylim(1e-3, 2)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("iout / iin")
-    axis.set_title("Flonda pin response, schematic, tt")
+    axis.set_title("Flonda pin response, extracted sections, tt")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower center")
     figure.tight_layout()

@@ -139,7 +139,7 @@ T {INTEGRATING CAPACITOR} -100 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 1 {name=l87 lab=z2}
 C {lab_pin.sym} 0 780 0 1 {name=l88 lab=vp}
-T {22 units of 20 um, 17.9 pF} 40 700 0 0 0.2 0.2 {}
+T {20 units of 20 um, 16.3 pF; the drawn plates add 36 fF a unit} 40 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 750 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l89 lab=z2}
 C {lab_pin.sym} 420 780 0 1 {name=l90 lab=vp}
@@ -197,12 +197,6 @@ C {lab_pin.sym} 840 1380 0 1 {name=l124 lab=vp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1350 0 0 {name=C20 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1320 0 1 {name=l125 lab=z2}
 C {lab_pin.sym} 1260 1380 0 1 {name=l126 lab=vp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1350 0 0 {name=C21 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1320 0 1 {name=l127 lab=z2}
-C {lab_pin.sym} 1680 1380 0 1 {name=l128 lab=vp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1350 0 0 {name=C22 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1320 0 1 {name=l129 lab=z2}
-C {lab_pin.sym} 2100 1380 0 1 {name=l130 lab=vp}
 T {SUBTRACTION LOOP} -100 1710 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MS1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l131 lab=s9}
@@ -429,16 +423,3 @@ C {lab_pin.sym} -20 4260 0 0 {name=l296 lab=z2}
 C {lab_pin.sym} 20 4290 0 1 {name=l297 lab=z1}
 C {lab_pin.sym} 20 4260 0 1 {name=l298 lab=z1}
 T {2/2: under 10 pA while z2 sits below z1, pulls z2 back within 15 ms of a start-up that leaves it 0.3 V above z1} 40 4210 0 0 0.2 0.2 {}
-T {WELL LOADS} -100 4620 0 0 0.4 0.4 {}
-C {capa.sym} 0 4730 0 0 {name=CW1 m=1 value=0.36p footprint=1206 device="well load"}
-C {lab_pin.sym} 0 4700 0 1 {name=l299 lab=vp}
-C {lab_pin.sym} 0 4760 0 1 {name=l300 lab=vdd}
-T {vp pocket to deep n-well, estimated} 40 4680 0 0 0.2 0.2 {}
-C {capa.sym} 420 4730 0 0 {name=CW2 m=1 value=0.13p footprint=1206 device="well load"}
-C {lab_pin.sym} 420 4700 0 1 {name=l301 lab=z2}
-C {lab_pin.sym} 420 4760 0 1 {name=l302 lab=vdd}
-T {z2 pocket} 460 4680 0 0 0.2 0.2 {}
-C {capa.sym} 840 4730 0 0 {name=CW3 m=1 value=0.08p footprint=1206 device="well load"}
-C {lab_pin.sym} 840 4700 0 1 {name=l303 lab=n2}
-C {lab_pin.sym} 840 4760 0 1 {name=l304 lab=vdd}
-T {n2 pocket} 880 4680 0 0 0.2 0.2 {}

@@ -24,45 +24,66 @@ times the output.
 
 ## Results
 
-Every figure below is from the schematic netlists (junction areas and
-estimated wire loads, no layout yet), simulated by one `signoff run
-signoff/flonda.toml` with the benches in `benches/`. Corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, 0 C, capacitors high) and ff_hot (1.98 V, 70 C,
-capacitors low). Mismatch rows take 30 fixed seeds at each corner, and their
-sigma is read from the same run's values.
+The two log-domain sections are drawn in Magic (`layout/flonda_core.tcl`).
+Every figure below is from their C-extracted netlists together with the
+schematic netlists of the bias tree, input switch and test mirror (junction
+areas, and estimated wire loads on the top-level nets in `flonda.spice`),
+simulated by one `signoff run signoff/flonda.toml` with the benches in
+`benches/`. signoff's own status for these rows reads "met on the schematic"
+because three leaves are still schematics. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, capacitors high) and ff_hot (1.98 V, 70 C, capacitors
+low). Mismatch rows take 30 fixed seeds at each corner, and their sigma is
+read from the same run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, 1 kHz setting | within 20% | +1.7% | -8.2% | +13.4% | met |
-| f0 error, 8 kHz setting | within 20% | -5.2% | -14.1% | +4.4% | met |
-| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.3% | -6.0% | +16.2% | met |
-| Q, 1 kHz setting | 1.6 to 2.4 | 1.99 | 1.92 | 2.04 | met |
-| Q, 8 kHz setting | 1.6 to 2.4 | 2.03 | 1.95 | 2.11 | met |
-| Skirt, 1 kHz setting, worst of 30 seeds | 20 dB min | 22.7 dB | 22.5 dB | 23.1 dB | met |
-| Skirt, 8 kHz setting, worst of 30 seeds | 20 dB min | 22.5 dB | 22.2 dB | 22.9 dB | met |
-| Quiescent output, 1 kHz, 30 seeds | within 10% | -6.0% to +3.3% | -7.9% to +1.9% | -6.5% to +1.8% | met |
-| Quiescent output, 8 kHz, 30 seeds | within 10% | -4.3% to +4.9% | -6.4% to +3.3% | -3.5% to +4.6% | met |
-| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.34% | 1.18% | 1.40% | met |
-| THD, 1 kHz setting (project row) | 2% max | 0.98% | 0.80% | 1.04% | met |
-| Test-mode gain, 30 seeds | 94 to 106 | 96.8 to 101.4 | 98.0 to 102.8 | 97.0 to 101.3 | met |
-| Supply current, 8 kHz setting | 1 uA max | 0.625 uA | | | met |
-| Supply with ibias or idc absent (project row) | 1 uA max | 0.178 uA | 0.178 uA | 0.701 uA | met |
-| Recovery after ibias or idc returns (project row) | 20 ms max | 5.3 ms | 9.0 ms | 3.1 ms | met |
-| Whole channel, f0 over 10 f0 | 20 dB min | 31.1 dB | 27.1 dB | 30.8 dB | met |
-| Smallest loop phase margin | 45 deg min | 64.4 deg | 66.1 deg | 63.1 deg | met |
-| Start-up to within 10% of I_DC | 20 ms max | 6.8 ms | 11.4 ms | 4.3 ms | met |
-| Start-up, worst of 30 seeds (project row) | 20 ms max | 7.9 ms | 15.6 ms | 4.9 ms | met |
+| f0 error, 1 kHz setting | within 20% | +2.2% | -7.0% | +12.8% | met, extracted sections |
+| f0 error, 8 kHz setting | within 20% | -4.9% | -13.1% | +3.7% | met, extracted sections |
+| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.8% | -4.7% | +15.6% | met, extracted sections |
+| Q, 1 kHz setting | 1.6 to 2.4 | 2.03 | 1.95 | 2.08 | met, extracted sections |
+| Q, 8 kHz setting | 1.6 to 2.4 | 2.08 | 2.00 | 2.15 | met, extracted sections |
+| Skirt, 1 kHz setting, worst of 30 seeds | 20 dB min | 22.8 dB | 22.5 dB | 23.2 dB | met, extracted sections |
+| Skirt, 8 kHz setting, worst of 30 seeds | 20 dB min | 22.7 dB | 22.3 dB | 23.1 dB | met, extracted sections |
+| Quiescent output, 1 kHz, 30 seeds | within 10% | -6.0% to +4.7% | -7.9% to +3.2% | -6.5% to +3.2% | met, extracted sections |
+| Quiescent output, 8 kHz, 30 seeds | within 10% | -4.2% to +6.1% | -6.4% to +4.5% | -3.5% to +5.8% | met, extracted sections |
+| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.45% | 1.33% | 1.50% | met, extracted sections |
+| THD, 1 kHz setting (project row) | 2% max | 1.12% | 0.93% | 1.19% | met, extracted sections |
+| Test-mode gain, 30 seeds | 94 to 106 | 97.5 to 102.5 | 98.6 to 103.8 | 97.6 to 102.5 | met, extracted sections |
+| Supply current, 8 kHz setting | 1 uA max | 0.625 uA | | | met, extracted sections |
+| Supply with ibias or idc absent (project row) | 1 uA max | 0.178 uA | 0.178 uA | 0.674 uA | met, extracted sections |
+| Recovery after ibias or idc returns (project row) | 20 ms max | 5.3 ms | 8.9 ms | 3.1 ms | met, extracted sections |
+| Whole channel, f0 over 10 f0 | 20 dB min | 31.0 dB | 25.5 dB | 30.7 dB | met, extracted sections |
+| Smallest loop phase margin | 45 deg min | 65.9 deg | 67.4 deg | 64.4 deg | met, extracted sections |
+| Start-up to within 10% of I_DC | 20 ms max | 6.8 ms | 11.3 ms | 4.1 ms | met, extracted sections |
+| Start-up, worst of 30 seeds (project row) | 20 ms max | 7.7 ms | 14.9 ms | 4.7 ms | met, extracted sections |
 | Model f0 against transistors | within 5% | | | | not built, pending |
 
-Over the 90 seeds the quiescent output has a sigma of 2.6% at 1 kHz and 2.5%
-at 8 kHz, and the test-mode gain 1.1%. The test-mode gain averages 99.6 at tt
-and ff_hot and 100.8 at ss_cold, where both copy cascodes run out of V_DS
-(`doc/design_notes.rst`, "Test-mode mirror"). The THD bench also prints the
-smallest pin current during the tone (15.5 nA at tt), and the whole-channel
-bench prints the pad against pin f0 in test mode (-0.32% at tt).
-`signoff/pending` lists what is not met or not built yet, with the figure
-and the reason. The next revision draws the two sections in Magic and signs
-the rows off after extraction.
+Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
+2.4% at 1 kHz and 2.0% to 2.4% at 8 kHz, and the test-mode gain 1.1% to
+1.2%. The test-mode gain averages 99.7 at tt, 99.8 at ff_hot and 101.0 at
+ss_cold, where both copy cascodes run out of V_DS (`doc/design_notes.rst`,
+"Test-mode mirror"). The THD bench also prints the smallest pin current
+during the tone (15.3 nA at tt), and the whole-channel bench prints the pad
+against pin f0 in test mode (-0.31% at tt). `signoff/pending` lists what is
+not met or not built yet, with the figure and the reason.
+
+### The drawn sections
+
+`signoff run signoff/flonda_core.toml` ends in SIGNOFF PASS: DRC in KLayout
+(one thread) and in Magic's full rules, LVS, C extraction, its own row and a
+planted layout fault. Its row is Q at the 8 kHz setting with both sections
+extracted and the other leaves as schematics, fed by the harness's sources:
+2.08 (tt), 2.00 (ss_cold) and 2.15 (ff_hot), within 1.6 to 2.4. The fault
+(`tests/faults/pin_unit_on_test_drain.patch`) wires one unit of the pin copy
+to the test copy's drain in the layout script, and LVS finds the pin copy at
+W=25 against 30 and the test copy at W=155 against 150.
+
+| Section | Size | Area | Extracted capacitance (wiring_fF) |
+|---|---|---|---|
+| flonda_damped | 294 um by 186 um | 54,790 um2 | 4.55 pF |
+| flonda_lossless | 280 um by 171 um | 47,717 um2 | 3.71 pF |
+
+The datasheet shows both layouts and describes their plan.
 
 The absent bench removes ibias for 10 ms and then idc, each followed by
 25 ms of recovery, at the 1 kHz setting. The supply figure is the larger of
@@ -76,10 +97,12 @@ without a word. The configuration runs that fallback for 30 ms.
 
 ## Use
 
-    make            # netlists from the xschem schematics into build/netlist
-    make check      # what CI runs: netlists, the Python tests and signoff run
+    make            # netlists into build/netlist, and the layout into build/layout
+    make layout     # the two drawn sections, from layout/flonda_core.tcl, headless in Magic
+    make check      # what CI runs: netlists, layout, the Python tests and both signoff runs
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
+    make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
 
 `make demo` installs numpy and matplotlib with pip, runs the three
 small-signal benches at tt and plots the pin response. CI runs it after
@@ -116,23 +139,28 @@ stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
 |---|---|
 | xschem | netlists the leaf schematics in `xschem/` |
 | ngspice | runs the benches |
-| signoff | the project's sign-off, `signoff run signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
-| SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and xschem symbols |
+| Magic | draws the two sections from `layout/flonda_core.tcl` |
+| KLayout and its Python module (`$PYTHON_EXE`) | DRC inside signoff, and the layout plots |
+| netgen | LVS inside signoff |
+| signoff | the project's sign-off, `signoff run signoff/flonda_core.toml` and `signoff run signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
+| SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
 | Python 3 with numpy and pytest | measurements in `flonda_meas/` and their tests in `tests/` |
 | matplotlib | the plot of `make demo` |
 
 `.ci/run` installs the Python packages, prints `signoff/pending`, calls
-`make check` and then `make demo`. With open rows in `signoff/pending`, the
-verdict is SIGNOFF OPEN.
+`make check`, then `make demo` and `make layout-plots`. With open rows in
+`signoff/pending`, the channel's verdict is SIGNOFF OPEN; the drawn sections'
+is SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | one schematic a leaf cell: `flonda_damped`, `flonda_lossless`, `flonda_bias`, `flonda_insw`, `flonda_tmirror` |
-| `flonda.spice` | top level, wiring only, with estimated wire loads |
+| `flonda.spice` | top level, wiring only, with estimated wire loads on its nets |
+| `layout/` | the Magic script that draws `flonda_damped` and `flonda_lossless`, and the KLayout plot script |
 | `benches/` | ngspice decks, one a bench, the shared source model `harness.sp`, and `crossings.toml` |
 | `flonda_meas/` | measurements that the benches' post step runs |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the channel's configuration (`flonda.toml`), the drawn sections' (`flonda_core.toml`), the locked limits and the pending list |
 | `tests/` | tests of the measurements and the decks, and the planted faults |
 | `doc/` | datasheet, design notes and the design review |
