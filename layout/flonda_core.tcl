@@ -237,16 +237,7 @@ proc centroid {kinds rows cols} {
             set v [expr {double($left($key)) / $share($key)}]
             if {$v > $bestv} { set bestv $v; set best $key }
         }
-        if {$best eq ""} {
-            # an odd kind left over with no centre cell: one unit each side
-            foreach k $kinds {
-                set key [lindex $k 0]
-                if {$left($key) > 0} { set best $key; break }
-            }
-            set grid($r,$c) $best
-            incr left($best) -1
-            continue
-        }
+        if {$best eq ""} { error "centroid: no kind fits cell $r $c" }
         set grid($r,$c) $best
         incr left($best) -1
         if {!$single} {
@@ -290,20 +281,28 @@ proc array_rows {kinds rows cols body w l} {
     return $out
 }
 
+# The box around a list of {x1 y1 x2 y2} boxes.
+proc bbox {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        lassign $b a c d e
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $c)}]
+        set x2 [expr {max($x2, $d)}]
+        set y2 [expr {max($y2, $e)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # WELLS
 # pockets: list of {net x1 y1 x2 y2} p-well regions, stacked in y. The deep
 # n-well covers them grown by 1.03 um, the n-well ring reaches 0.4 um past it,
 # and n-well fills the strips between pockets. The n tap strip for vdd sits in
 # the ring under the lowest pocket.
 proc wells {pockets} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach p $pockets {
-        lassign $p net px1 py1 px2 py2
-        if {$px1 < $x1} { set x1 $px1 }
-        if {$py1 < $y1} { set y1 $py1 }
-        if {$px2 > $x2} { set x2 $px2 }
-        if {$py2 > $y2} { set y2 $py2 }
-    }
+    set boxes {}
+    foreach p $pockets { lappend boxes [lrange $p 1 4] }
+    lassign [bbox $boxes] x1 y1 x2 y2
     set dx1 [expr {$x1 - 1.03}]
     set dy1 [expr {$y1 - 3.0}]
     set dx2 [expr {$x2 + 1.03}]
@@ -439,14 +438,7 @@ proc stack_rows {tag body rows x0 ystart} {
 }
 proc pocket_box {tag margin} {
     global rowbox
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach b $rowbox($tag) {
-        lassign $b a c d e
-        if {$a < $x1} { set x1 $a }
-        if {$c < $y1} { set y1 $c }
-        if {$d > $x2} { set x2 $d }
-        if {$e > $y2} { set y2 $e }
-    }
+    lassign [bbox $rowbox($tag)] x1 y1 x2 y2
     return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 }
 

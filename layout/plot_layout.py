@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# SKY130 GDS layer/datatype, fill colour, and whether the fill is solid
+# SKY130 GDS layer/datatype, fill colour and name
 LAYERS = [
     ((64, 18), 0x7a5cff, "dnwell"),
     ((64, 20), 0xb0a060, "nwell"),
@@ -35,7 +35,6 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(gds, True)
-    layout = view.cellview(index).layout()
     view.clear_layers()
     for (layer, datatype), colour, name in LAYERS:
         props = lay.LayerPropertiesNode()
