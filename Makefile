@@ -6,9 +6,9 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots model check test signoff demo crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,14 @@ $(LAYOUTS) &: layout/flonda_core.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@for f in $(LAYOUTS); do [ -s $$f ] || { echo "$$f: not written"; tail -20 build/layout/magic.log; exit 1; }; done
+
+# The behavioural model, for records outside CI. The model bench compiles
+# its own copy in each run folder.
+model: build/model/flonda.osdi
+
+build/model/flonda.osdi: model/flonda.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # The datasheet's layout plots, with KLayout's Python module.
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -1,0 +1,321 @@
+"""Model bench: the model's parameters from block runs, and its peak frequency against the transistors.
+
+Run by signoff as a command bench at one corner and seed. Everything it writes
+goes into $SIGNOFF_DIR, and it exits non-zero when a simulation fails.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from flonda_meas import measure
+from flonda_meas.post import I_DC, REST_TOLERANCE, emit, read_scalars
+
+BIAS = {"1k": 2.113e-9, "8k": 16.90e-9}
+BIAS_FIT = math.sqrt(BIAS["1k"] * BIAS["8k"])
+PIN_SHARE = 0.25
+SENSOR_R, SENSOR_C = 100e9, 2e-12
+PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
+              "il_ratio2", "ia_ratio1", "leak", "idc_ratio", "ioff_ratio", "is_in", "v_bias",
+              "v_dc", "idd_bias", "idd_dc")
+
+# The probe's ammeters sit between the bias tree and the nets it feeds, and
+# in the supply of each section.
+METERED_BIAS = ("ib_l1", "ib_a2", "ib_l2", "ib_a3", "idc_off", "ia_1", "iq_1", "ia_2")
+METERED_SUPPLY = ("flonda_damped", "flonda_lossless")
+
+
+class BenchError(RuntimeError):
+    """Raised when a simulation fails or its output can't be read."""
+
+
+# NETLIST
+
+def subcircuits(text):
+    """Ports and body lines of every subcircuit in a SPICE text, continuation lines joined."""
+    lines, joined = text.splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    found, name = {}, None
+    for line in joined:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def probe_lines(channel_text, cells_text):
+    """The channel of flonda.spice at the top level, with ammeters."""
+    channel = subcircuits(channel_text)
+    cells = subcircuits(cells_text)
+    open_ports, open_body = channel["flonda_open"]
+    closed_ports, closed_body = channel["flonda"]
+    (closing,) = [words for words in closed_body if words[0].lower().startswith("x")]
+    nets = dict(zip(open_ports, closing[1:-1]))
+    nets.update(dict(zip(closed_ports, closed_ports)))
+    nets["vss"] = "0"
+
+    lines = []
+    for words in open_body:
+        name, cell = words[0], words[-1]
+        if not name.lower().startswith("x"):
+            lines.append(" ".join([name] + [nets.get(word, word) for word in words[1:3]] + words[3:]))
+            continue
+        if cell not in cells:
+            raise BenchError(f"cell {cell} of flonda.spice is not in the netlist")
+        ports = cells[cell][0]
+        wired = [nets.get(word, word) for word in words[1:-1]]
+        if len(ports) != len(wired):
+            raise BenchError(f"{name}: {len(wired)} nets for {len(ports)} ports of {cell}")
+        for index, port in enumerate(ports):
+            if cell == "flonda_bias" and port in METERED_BIAS:
+                lines.append(f"vm_{port} bias_{port} {wired[index]} 0")
+                wired[index] = f"bias_{port}"
+            elif cell in METERED_SUPPLY and port == "vdd":
+                lines.append(f"vm_{cell} vdd vdd_{cell} 0")
+                wired[index] = f"vdd_{cell}"
+        lines.append(" ".join([name] + wired + [cell]))
+    return lines
+
+
+# DECKS
+
+OP_VECTORS = ("v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(ibias) v(idc) v(tempc) i(vmbias) i(vmout) i(vdd) "
+              + " ".join(f"i(vm_{port})" for port in METERED_BIAS + METERED_SUPPLY))
+AC_VECTORS = "v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) i(vmsen)"
+
+
+def stimulus(bias):
+    return "\n".join([
+        f".param ibias27={bias:.6g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=1 tester_ac=0",
+        ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
+        ".param test_start=0 test_end=0 test_time=1",
+    ])
+
+
+def transistor_deck(root, header, netlist, probe):
+    """Closed-loop response at both settings, then each section open at the fit setting."""
+    f_fit = measure.nominal_f0(BIAS_FIT, 27)
+    control = ["set num_threads=1", "set wr_singlescale", "optran 1 1 1 10u 30m 0"]
+    for tag in ("1k", "8k"):
+        if tag != "1k":
+            control += [f"alterparam ibias27={BIAS[tag]:.6g}", "reset"]
+        control += ["op", f"print {OP_VECTORS} > op_{tag}.txt",
+                    "ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
+    control += [f"alterparam ibias27={BIAS_FIT:.6g}", "reset", "op", f"print {OP_VECTORS} > op_fit.txt"]
+    control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}"]
+    return "\n".join([
+        "* Flonda blocks for the model's parameters",
+        f".include {header}", f".include {netlist}", stimulus(BIAS["1k"]),
+        f".include {root}/benches/harness.sp", *probe, "", ".control", *control, ".endc", ".end", ""])
+
+
+def model_deck(root, header, osdi, values):
+    card = " ".join(f"{name}={values[name]:.8g}" for name in PARAMETERS)
+    control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
+    for tag in ("1k", "8k"):
+        if tag != "1k":
+            control += [f"alterparam ibias27={BIAS[tag]:.6g}", "reset"]
+        control += ["op", f"print i(vmout) > model_op_{tag}.txt",
+                    "ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata model_response_{tag}.txt mag"]
+    return "\n".join([
+        "* Flonda model at both settings", f".include {header}", stimulus(BIAS["1k"]),
+        f".include {root}/benches/harness.sp",
+        f".model flonda_model flonda_channel {card}",
+        "nchannel vdd 0 iin itst ibias idc test iout ipad flonda_model",
+        "", ".control", *control, ".endc", ".end", ""])
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, name + ".log")) as log:
+        text = log.read()
+    if done.returncode != 0 or "\nError" in text or "error:" in text.lower():
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+
+
+# READING
+
+def read_op(path):
+    """An ngspice 'print' file of scalars, as a dictionary by vector name."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not 'vector = number'") from None
+            if not equals:
+                raise BenchError(f"{path}:{number}: not 'vector = number'")
+    return values
+
+
+def read_complex(path, names):
+    """A wrdata file of complex vectors: frequency, then real and imaginary of each."""
+    freq, *parts = measure.read_columns(path, 1 + 2 * len(names))
+    return freq, {name: parts[2 * k] + 1j * parts[2 * k + 1] for k, name in enumerate(names)}
+
+
+def checked_rest(op, tag):
+    rest = op["i(vmout)"]
+    if abs(rest / I_DC - 1) > REST_TOLERANCE:
+        raise BenchError(f"{tag}: pin rests at {1e9 * rest:.4g} nA in the operating point")
+    return rest
+
+
+def thermal(op):
+    return measure.BOLTZMANN * (op["v(tempc)"] + 273.15) / measure.CHARGE
+
+
+# PARAMETERS
+
+def currents(op):
+    """Section currents of one operating point, from the probe's ammeters."""
+    got = {port: abs(op[f"i(vm_{port})"]) for port in METERED_BIAS}
+    pin = checked_rest(op, "operating point")
+    out = pin / PIN_SHARE
+    core_in = I_DC + got["idc_off"]
+    mi1 = op["i(vm_flonda_damped)"]
+    mi2 = op["i(vm_flonda_lossless)"]
+    ib1 = mi1 * out / core_in
+    net1 = got["ia_1"] + got["iq_1"] - got["ib_l1"] - got["ib_a2"]
+    sub1 = mi1 - net1
+    x = sub1 * out / ib1
+    ib2 = mi2 * x / out
+    net2 = got["ia_2"] - got["ib_l2"] - got["ib_a3"]
+    return {"bias": abs(op["i(vmbias)"]), "out": out, "x": x, "core_in": core_in,
+            "mi1": mi1, "mi2": mi2, "ib1": ib1, "ib2": ib2, "sub1": sub1, "sub2": mi2 - net2,
+            "net1": net1, "net2": net2, "l1": got["ib_l1"], "l2": got["ib_l2"], "off": got["idc_off"],
+            "idd": abs(op["i(vdd)"])}
+
+
+def slope_factor(ops):
+    """n of the lossless level shift at the fit setting, and its rise per e-fold of current.
+
+    The V_GS of one device at three currents gives two chord slopes; their
+    mean is n at the middle current and their difference its rise.
+    """
+    points = sorted((math.log(currents(op)["l2"]), op["v(b2)"] - op["v(z2)"], thermal(op)) for op in ops)
+    chords, middles = [], []
+    for (l0, v0, ut), (l1, v1, _) in zip(points, points[1:]):
+        chords.append((v1 - v0) / (ut * (l1 - l0)))
+        middles.append(0.5 * (l0 + l1))
+    rise = (chords[1] - chords[0]) / (middles[1] - middles[0])
+    return chords[0] + rise * (points[1][0] - middles[0]), rise
+
+
+def capacitances(freq, ac, fit, slope):
+    """Each log node's capacitance from its current balance in the closed loop.
+
+    A level-shift node lags its capacitor node by the charge its gates take
+    from the level-shift current. A capacitor node takes what its translinear
+    input, its subtraction and its level-shift node leave over.
+    """
+    omega = 2 * math.pi * freq
+    s = 1j * omega
+    v1, vb1 = ac["v(z1)"] - ac["v(vp)"], ac["v(b1)"] - ac["v(vp)"]
+    v2, vb2 = ac["v(z2)"] - ac["v(vp)"], ac["v(b2)"] - ac["v(vp)"]
+    vin = ac["v(in)"] - ac["v(vp)"]
+    chip = ac["i(vmsen)"] - ac["v(iin)"] * (s * SENSOR_C + 1 / SENSOR_R)
+    found = {
+        "c_in": (chip - fit["core_in"] * vin / slope) / (s * vin),
+        "c_b1": (v1 / vb1 - 1) * fit["l1"] / (s * slope),
+        "c_b2": (v2 / vb2 - 1) * fit["l2"] / (s * slope),
+    }
+    found["c1"] = (fit["mi1"] * (vin - v1) / slope - found["c_b1"].real * s * vb1
+                   - fit["sub1"] * (vb2 - vb1) / slope) / (s * v1)
+    found["c2"] = (fit["mi2"] * (vb1 - v2) / slope - found["c_b2"].real * s * vb2
+                   + fit["sub2"] * vb2 / slope) / (s * v2)
+    return {name: float(np.median(value.real)) for name, value in found.items()}
+
+
+def parameters(folder):
+    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in ("1k", "8k", "fit")}
+    for tag, op in ops.items():
+        checked_rest(op, tag)
+    n, n_rise = slope_factor([ops["1k"], ops["fit"], ops["8k"]])
+    fit = currents(ops["fit"])
+    slope = n * thermal(ops["fit"])
+    freq, ac = read_complex(os.path.join(folder, "fit.txt"), AC_VECTORS.split())
+    caps = capacitances(freq, ac, fit, slope)
+    low, high = currents(ops["1k"]), currents(ops["8k"])
+    idd_bias = (high["idd"] - low["idd"]) / (high["bias"] - low["bias"])
+    return {
+        "n": n, "n_rise": n_rise, "bias_ref": fit["bias"], **caps,
+        "ib_ratio1": fit["ib1"] / fit["bias"], "ib_ratio2": fit["ib2"] / fit["bias"],
+        "il_ratio1": fit["l1"] / fit["ib1"], "il_ratio2": fit["l2"] / fit["ib2"],
+        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": fit["net2"] / fit["ib2"],
+        "idc_ratio": (fit["mi2"] - fit["net2"]) * fit["x"] / fit["ib2"] / I_DC,
+        "ioff_ratio": fit["off"] / I_DC,
+        "is_in": fit["core_in"] * math.exp(-ops["fit"]["v(in)"] / slope),
+        "v_bias": ops["fit"]["v(ibias)"], "v_dc": ops["fit"]["v(idc)"],
+        "idd_bias": idd_bias, "idd_dc": (low["idd"] - idd_bias * low["bias"]) / I_DC,
+    }
+
+
+def peak_hz(path):
+    freq, mag = measure.read_columns(path, 2)
+    return measure.peak(freq, mag)[0]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    root = os.getcwd()
+    with open(os.path.join(root, "flonda.spice")) as handle:
+        channel = handle.read()
+    with open(netlist) as handle:
+        probe = probe_lines(channel, handle.read())
+
+    simulate(folder, "blocks", transistor_deck(root, header, netlist, probe))
+    values = parameters(folder)
+
+    osdi = os.path.join(folder, "flonda.osdi")
+    built = subprocess.run(["openvaf", os.path.join(root, "model", "flonda.va"), "-o", osdi],
+                           capture_output=True, text=True)
+    if built.returncode != 0 or not os.path.exists(osdi):
+        raise BenchError("openvaf failed: " + built.stderr.strip()[-400:])
+    simulate(folder, "model", model_deck(root, header, osdi, values))
+
+    diffs = []
+    for tag in ("1k", "8k"):
+        checked_rest(read_op(os.path.join(folder, f"model_op_{tag}.txt")), f"model {tag}")
+        transistors = peak_hz(os.path.join(folder, f"response_{tag}.txt"))
+        model = peak_hz(os.path.join(folder, f"model_response_{tag}.txt"))
+        emit(f"f0_transistors_{tag}_hz", transistors)
+        emit(f"f0_model_{tag}_hz", model)
+        diffs.append(measure.error_pct(model, transistors))
+    for name in PARAMETERS:
+        emit(name, values[name])
+    emit("leak_pct", 100 * values["leak"])
+    emit("f0_diff_pct", max(diffs, key=abs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
