@@ -123,8 +123,28 @@ def transistor_deck(root, header, netlist, probe):
         f".include {root}/benches/harness.sp", *probe, "", ".control", *control, ".endc", ".end", ""])
 
 
-def model_deck(root, header, osdi, values):
+def model_lines(values):
+    """The model's card and its instance in place of the channel of the benches."""
     card = " ".join(f"{name}={values[name]:.8g}" for name in PARAMETERS)
+    return [f".model flonda_model flonda_channel {card}",
+            "nchannel vdd 0 iin itst ibias idc test iout ipad flonda_model"]
+
+
+def read_parameters(path):
+    """The model's parameters from a model bench's command.log."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition(" = ")
+            if equals and name in PARAMETERS:
+                values[name] = float(value)
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no " + ", ".join(missing))
+    return values
+
+
+def model_deck(root, header, osdi, values):
     control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
     for tag in ("1k", "8k"):
         if tag != "1k":
@@ -133,9 +153,7 @@ def model_deck(root, header, osdi, values):
                     "ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata model_response_{tag}.txt mag"]
     return "\n".join([
         "* Flonda model at both settings", f".include {header}", stimulus(BIAS["1k"]),
-        f".include {root}/benches/harness.sp",
-        f".model flonda_model flonda_channel {card}",
-        "nchannel vdd 0 iin itst ibias idc test iout ipad flonda_model",
+        f".include {root}/benches/harness.sp", *model_lines(values),
         "", ".control", *control, ".endc", ".end", ""])
 
 
