@@ -227,19 +227,29 @@ def currents(op):
             "idd": abs(op["i(vdd)"])}
 
 
-def slope_factor(ops):
-    """n of the lossless level shift at the fit setting, and its rise per e-fold of current.
+def slope_factor(points):
+    """n at the middle of three (current, V_GS, U_T) points, and its rise per e-fold of current.
 
-    The V_GS of one device at three currents gives two chord slopes; their
-    mean is n at the middle current and their difference its rise.
+    The V_GS of one device at three currents gives two chord slopes. For a
+    slope that rises linearly in the log of the current, each chord is the
+    slope at its middle, so their difference gives the rise.
     """
-    points = sorted((math.log(currents(op)["l2"]), op["v(b2)"] - op["v(z2)"], thermal(op)) for op in ops)
+    if len(points) != 3:
+        raise BenchError("the slope factor needs exactly three currents")
+    points = sorted((math.log(current), vgs, ut) for current, vgs, ut in points)
     chords, middles = [], []
     for (l0, v0, ut), (l1, v1, _) in zip(points, points[1:]):
+        if l1 - l0 < 0.1:
+            raise BenchError("the three currents of the slope factor are too close")
         chords.append((v1 - v0) / (ut * (l1 - l0)))
         middles.append(0.5 * (l0 + l1))
     rise = (chords[1] - chords[0]) / (middles[1] - middles[0])
     return chords[0] + rise * (points[1][0] - middles[0]), rise
+
+
+def level_shift(op):
+    """Current and V_GS of the lossless level shift, with U_T, at one operating point."""
+    return currents(op)["l2"], op["v(b2)"] - op["v(z2)"], thermal(op)
 
 
 def capacitances(freq, ac, fit, slope):
@@ -271,7 +281,7 @@ def parameters(folder):
     ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in ("1k", "8k", "fit")}
     for tag, op in ops.items():
         checked_rest(op, tag)
-    n, n_rise = slope_factor([ops["1k"], ops["fit"], ops["8k"]])
+    n, n_rise = slope_factor([level_shift(ops[tag]) for tag in ("1k", "fit", "8k")])
     fit = currents(ops["fit"])
     slope = n * thermal(ops["fit"])
     freq, ac = read_complex(os.path.join(folder, "fit.txt"), AC_VECTORS.split())
@@ -289,6 +299,13 @@ def parameters(folder):
         "v_bias": ops["fit"]["v(ibias)"], "v_dc": ops["fit"]["v(idc)"],
         "idd_bias": idd_bias, "idd_dc": (low["idd"] - idd_bias * low["bias"]) / I_DC,
     }
+
+
+def larger_difference(diffs):
+    """The difference of larger magnitude, with its sign."""
+    if not diffs or not all(math.isfinite(value) for value in diffs):
+        raise BenchError("no finite difference to compare")
+    return max(diffs, key=abs)
 
 
 def peak_hz(path):
@@ -328,7 +345,7 @@ def main():
     for name in PARAMETERS:
         emit(name, values[name])
     emit("leak_pct", 100 * values["leak"])
-    emit("f0_diff_pct", max(diffs, key=abs))
+    emit("f0_diff_pct", larger_difference(diffs))
 
 
 if __name__ == "__main__":
