@@ -381,3 +381,42 @@ on a lone unit); with the metal5 straps over the bottom-plate sheet this put
 units. The same bench then gave -4.9%, -13.1% and +3.7%, and ac1k +2.2%,
 -7.0% and +12.8%, the spread the schematic had before the layout.
 
+
+Model
+-----
+
+``model/flonda.va`` writes the two sections as the paper's equations, with
+each log node that carries capacitance as a state. ``flonda_meas.model_bench``
+fits it at each corner and seed from three operating points of the
+transistors (1 kHz, 8 kHz and the geometric middle, 2.83 kHz) and one
+small-signal run at the middle setting, then runs the model in the same
+harness and compares the peak frequencies at 1 kHz and 8 kHz. Every
+parameter is a ratio of currents from the ammeters that the bench puts
+between the bias tree and the sections, a level from the operating point, or
+a capacitance from a node's current balance. The failures met on the way:
+
+* A cut loop that settled elsewhere. The first bench opened each section at
+  its loop input, a gate held at its closed-loop voltage, to measure the
+  integrator alone. The lossless section open has a DC gain of 1/0.04 from
+  b1 to I_x, so the held gate put its operating point far from the closed
+  loop's (z2 0.11 V below the pedestal, pin at 49 nA). A cut that passes DC
+  through a 1 POhm resistor fared no better, because ngspice's gmin stepping
+  pulls such a node to ground. Fix: the loop stays closed, and each
+  capacitance comes from the current balance of its node in the closed loop,
+  with the level-shift lag of b1 and b2 taken out first.
+* A model that did not start. With the bias pins written as diodes, the
+  model's operating point failed at ss_cold (singular matrix at b2), because
+  every conductance inside scales with a bias current that is near zero until
+  Newton has found the pin voltage. Fix: ibias and idc are held at their
+  levels and read as branch currents, and the core input's diodes limit
+  their Newton steps as junctions do.
+* A slope factor that rises with current. With one n, the model's f0 is
+  exactly proportional to I_bias, while the transistors' f0 rises by only
+  7.4 times from 1 kHz to 8 kHz. Fitted at the middle setting, the model was
+  3.4% low at 1 kHz and 3.8% high at 8 kHz at tt, and 4.4% off at ff_hot.
+  Cause: the denser translinear devices (the damped subtraction pair and
+  input) approach moderate inversion at 8 kHz, so gm/I falls. Fix: n is taken
+  with its rise per e-fold of current from the V_GS of the lossless level
+  shift at the three settings (1.45 and 1.47 for the two halves at tt), and
+  the model's slope follows I_bias. The largest difference fell to 2.2% (tt),
+  2.1% (ss_cold) and 2.3% (ff_hot).
