@@ -6,7 +6,7 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots model check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots model datasheet-plots check test signoff demo crossings clean
 
 all: netlists layout model
 
@@ -45,6 +45,12 @@ PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout-plots: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_damped.gds doc/img/layout_damped.png
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_lossless.gds doc/img/layout_lossless.png
+
+# The datasheet's response and mismatch plots, from the files of the last
+# signoff run of the channel.
+datasheet-plots:
+	$(PIP) numpy matplotlib
+	$(PYTHON) -m flonda_meas.datasheet_plots build/signoff/flonda doc/img
 
 test:
 	$(PYTHON) -m pytest -q tests
