@@ -19,7 +19,7 @@ BIAS_FIT = math.sqrt(BIAS["1k"] * BIAS["8k"])
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
 PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
-              "il_ratio2", "ia_ratio1", "leak", "idc_ratio", "ioff_ratio", "is_in", "v_bias",
+              "il_ratio2", "ia_ratio1", "leak", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
               "v_dc", "idd_bias", "idd_dc")
 
 # The probe's ammeters sit between the bias tree and the nets it feeds, and
@@ -93,7 +93,7 @@ def probe_lines(channel_text, cells_text):
 
 # DECKS
 
-OP_VECTORS = ("v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(ibias) v(idc) v(tempc) i(vmbias) i(vmout) i(vdd) "
+OP_VECTORS = ("v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) v(ibias) v(idc) v(tempc) i(vmbias) i(vmout) i(vdd) "
               + " ".join(f"i(vm_{port})" for port in METERED_BIAS + METERED_SUPPLY))
 AC_VECTORS = "v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) i(vmsen)"
 
@@ -295,7 +295,7 @@ def parameters(folder):
         "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": fit["net2"] / fit["ib2"],
         "idc_ratio": (fit["mi2"] - fit["net2"]) * fit["x"] / fit["ib2"] / I_DC,
         "ioff_ratio": fit["off"] / I_DC,
-        "is_in": fit["core_in"] * math.exp(-ops["fit"]["v(in)"] / slope),
+        "v_in": ops["fit"]["v(iin)"],
         "v_bias": ops["fit"]["v(ibias)"], "v_dc": ops["fit"]["v(idc)"],
         "idd_bias": idd_bias, "idd_dc": (low["idd"] - idd_bias * low["bias"]) / I_DC,
     }

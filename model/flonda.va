@@ -9,49 +9,52 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     electrical z1, b1, z2, b2;
     branch (ibias, vss) bias_pin;
     branch (idc, vss) dc_pin;
+    branch (iin, vss) in_diode, in_cap;
+    branch (itst, vss) tst_diode, tst_cap;
 
     // SLOPE AND CAPACITANCE
-    parameter real n = 1.3 from (1:2);               // at bias_ref
-    parameter real n_rise = 0 from [0:0.2);         // per e-fold of I_bias, moderate inversion
-    parameter real bias_ref = 6n from (0:inf);
-    parameter real c1 = 14p from (0:inf);        // z1 against the pedestal
-    parameter real c2 = 17p from (0:inf);        // z2 against the pedestal
-    parameter real c_b1 = 1.9p from [0:inf);     // gates on the damped level-shift node
-    parameter real c_b2 = 0.3p from [0:inf);     // gates on the lossless level-shift node
-    parameter real c_in = 0.3p from [0:inf);     // core input node, switch included
+    // Defaults are the model bench's fit at tt.
+    parameter real n = 1.46 from (1:2);             // at bias_ref
+    parameter real n_rise = 0.022 from [0:0.2);     // per e-fold of I_bias
+    parameter real bias_ref = 5.98n from (0:inf);
+    parameter real c1 = 16.3p from (0:inf);         // z1 against the pedestal
+    parameter real c2 = 20.1p from (0:inf);         // z2 against the pedestal
+    parameter real c_b1 = 3.7p from [0:inf);        // gates on the damped level-shift node
+    parameter real c_b2 = 0.22p from [0:inf);       // gates on the lossless level-shift node
+    parameter real c_in = 0.58p from [0:inf);       // core input node, switch included
 
     // BIAS RATIOS
-    parameter real ib_ratio1 = 2.25 from (0:inf);   // I_b / I_bias, damped
-    parameter real ib_ratio2 = 2.25 from (0:inf);   // I_b / I_bias, lossless
-    parameter real il_ratio1 = 2 from (0:inf);      // level shift / I_b, damped
-    parameter real il_ratio2 = 1 from (0:inf);      // level shift / I_b, lossless
+    parameter real ib_ratio1 = 2.33 from (0:inf);   // I_b / I_bias, damped
+    parameter real ib_ratio2 = 2.34 from (0:inf);   // I_b / I_bias, lossless
+    parameter real il_ratio1 = 1.94 from (0:inf);   // level shift / I_b, damped
+    parameter real il_ratio2 = 0.97 from (0:inf);   // level shift / I_b, lossless
     parameter real ia_ratio1 = 1.53 from (1:inf);   // I_a / I_b, damped
-    parameter real leak = 0.04 from (-1:1);         // lossless I_a / I_b less one
-    parameter real idc_ratio = 4 from (0:inf);      // I_DC' / I_DC
-    parameter real ioff_ratio = 4.5 from [0:inf);   // I_off / I_DC
+    parameter real leak = 0.039 from (-1:1);        // lossless I_a / I_b less one
+    parameter real idc_ratio = 3.90 from (0:inf);   // I_DC' / I_DC
+    parameter real ioff_ratio = 4.51 from [0:inf);  // I_off / I_DC
 
     // PINS
-    parameter real is_in = 1.7e-18 from (0:inf);    // input diode, iin and itst
-    parameter real v_bias = 0.4;                    // ibias pin level
-    parameter real v_dc = 0.44;                     // idc pin level
+    parameter real v_in = 0.842;                    // iin level at I_DC
+    parameter real v_bias = 0.391;                  // ibias level
+    parameter real v_dc = 0.440;                    // idc level
     parameter real pin_ratio = 0.25 from (0:inf);   // pin copy of the core output
     parameter real test_gain = 100 from (0:inf);    // ipad over iout in test mode
-    parameter real idd_bias = 60 from [0:inf);      // supply per unit of I_bias
-    parameter real idd_dc = 20 from [0:inf);        // supply per unit of I_DC
+    parameter real idd_bias = 26.6 from [0:inf);    // supply per unit of I_bias
+    parameter real idd_dc = 8.75 from [0:inf);      // supply per unit of I_DC
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
 
     real slope, bias, reference, ib1, ib2, il1, il2;
-    real sel, diode_in, diode_tst, core_in, out, x, pin;
-    real v_in, v_tst;
+    real v_pin, v_tst, v_crit;
+    real sel, diode_in, diode_tst, core_in, core_rest, out, x, pin, out_rest, x_rest;
 
     analog begin
         // BIAS INPUTS
         // Both pins sit at their levels and read their currents, kept above
-        // 1 aA so that no ratio divides by zero while Newton starts.
+        // 1 pA so that no ratio divides by zero while Newton starts.
         V(bias_pin) <+ v_bias;
         V(dc_pin) <+ v_dc;
-        bias = 0.5 * (I(bias_pin) + sqrt(I(bias_pin) * I(bias_pin) + 4e-36));
-        reference = 0.5 * (I(dc_pin) + sqrt(I(dc_pin) * I(dc_pin) + 4e-36));
+        bias = 0.5 * (I(bias_pin) + sqrt(I(bias_pin) * I(bias_pin) + 4e-24));
+        reference = 0.5 * (I(dc_pin) + sqrt(I(dc_pin) * I(dc_pin) + 4e-24));
         slope = (n + n_rise * ln(bias / bias_ref)) * $vt;
         ib1 = ib_ratio1 * bias;
         ib2 = ib_ratio2 * bias;
@@ -61,25 +64,40 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // SIGNAL INPUTS
         // The core input and its parking diode are diode-connected devices,
         // so Newton steps on their voltages are limited as on a junction.
-        v_in = $limit(V(iin, vss), "pnjlim", slope, slope * ln(slope / (`M_SQRT2 * is_in)));
-        v_tst = $limit(V(itst, vss), "pnjlim", slope, slope * ln(slope / (`M_SQRT2 * is_in)));
-
-        // Test high steers itst into the core and parks iin on its dummy diode.
+        // Test high steers itst into the core and parks iin.
         sel = 0.5 * (1 + tanh((V(test, vss) - 0.5 * V(vdd, vss)) / 50m));
-        diode_in = is_in * limexp(v_in / slope);
-        diode_tst = is_in * limexp(v_tst / slope);
-        I(iin, vss) <+ diode_in - (1 - sel) * ioff_ratio * reference + c_in * ddt(V(iin, vss));
-        I(itst, vss) <+ diode_tst - sel * ioff_ratio * reference + c_in * ddt(V(itst, vss));
+        core_rest = (1 + ioff_ratio) * reference;
+        v_crit = v_in + slope * ln(slope / (`M_SQRT2 * core_rest));
+        v_pin = $limit(V(in_diode), "pnjlim", slope, v_crit);
+        v_tst = $limit(V(tst_diode), "pnjlim", slope, v_crit);
+        diode_in = core_rest * limexp((v_pin - v_in) / slope);
+        diode_tst = core_rest * limexp((v_tst - v_in) / slope);
+        I(in_diode) <+ diode_in - (1 - sel) * ioff_ratio * reference;
+        I(tst_diode) <+ diode_tst - sel * ioff_ratio * reference;
+        I(in_cap) <+ c_in * ddt(V(in_cap));
+        I(tst_cap) <+ c_in * ddt(V(tst_cap));
         core_in = (1 - sel) * diode_in + sel * diode_tst;
 
         // STATES
-        out = ib1 * limexp(V(b1, vss) / slope);
-        x = ib2 * limexp(V(b2, vss) / slope);
+        // Each state is the log of its current over the current's rest value
+        // at I_in = I_DC, so every node starts Newton at its rest.
+        out_rest = (idc_ratio + leak * (1 + ioff_ratio)) * reference / (1 + (ia_ratio1 - 1) * leak);
+        x_rest = (1 + ioff_ratio) * reference - (ia_ratio1 - 1) * out_rest;
+        x_rest = 0.5 * (x_rest + sqrt(x_rest * x_rest + 4e-36));
+        out = out_rest * limexp(V(b1, vss) / slope);
+        x = x_rest * limexp(V(b2, vss) / slope);
+
+        // A 1 TOhm leak on each state keeps the matrix regular while Newton
+        // starts with the bias currents still near zero.
+        I(b1, vss) <+ 1e-12 * V(b1, vss);
+        I(z1, vss) <+ 1e-12 * V(z1, vss);
+        I(b2, vss) <+ 1e-12 * V(b2, vss);
+        I(z2, vss) <+ 1e-12 * V(z2, vss);
 
         // DAMPED SECTION
         I(b1, vss) <+ c_b1 * ddt(V(b1, vss)) + il1 * limexp(V(b1, z1) / slope) - il1;
         I(z1, vss) <+ c1 * ddt(V(z1, vss))
-            - core_in * limexp(-V(z1, vss) / slope)
+            - ib1 * core_in / out_rest * limexp(-V(z1, vss) / slope)
             - il1 * limexp(V(b1, z1) / slope) + il1
             + (ia_ratio1 - 1) * ib1
             + x * ib1 / out;
@@ -87,7 +105,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // LOSSLESS SECTION
         I(b2, vss) <+ c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2;
         I(z2, vss) <+ c2 * ddt(V(z2, vss))
-            - out * limexp(-V(z2, vss) / slope)
+            - ib2 * out / x_rest * limexp(-V(z2, vss) / slope)
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
             + idc_ratio * reference * ib2 / x;
