@@ -7,10 +7,17 @@ as a current sunk from the next stage, resting at I_DC with a peak current
 gain of Q/4 (0.5 at Q = 2). The centre frequency follows the PTAT bias current
 at ``ibias`` as f0 = I_bias / (2 pi n U_T C) with n = 1.3 and C = 10 pF.
 
-The two log-domain sections are drawn (Layout below). Every figure here is
-from their C-extracted netlists together with the schematic netlists of the
-bias tree, input switch and test mirror, and comes from the run named beside
-it.
+The two log-domain sections are drawn (Layout below). Every figure of the
+transistors is from their C-extracted netlists together with the schematic
+netlists of the bias tree, input switch and test mirror, with the estimated
+wire loads of the top-level nets. Each table and plot names the run that made
+it, and every figure says whether it comes from the model, the schematic or
+the extracted layout.
+
+The channel has no clocked logic. Test mode is one static pin, decoded in
+flonda_insw and flonda_tmirror by transistor-level inverters, so the items of
+the sign-off that concern logic (a self-checking bench, a reset test, a
+synthesis flow, slack and a logic fault) do not apply.
 
 Circuit
 -------
@@ -117,12 +124,325 @@ Operating point
 Performance
 -----------
 
-The table in ``README.md`` lists every row of the specification at the three
-corners, from ``signoff run signoff/flonda.toml`` on the extracted sections.
-The pin response below is from ``make demo`` at tt on the extracted sections
-(``build/demo/response.png``, copied here).
+Every row holds at every corner. The figures come from one
+``signoff run signoff/flonda.toml`` of this revision (``make check``), except
+the Q of flonda_core, which is the row of ``signoff run
+signoff/flonda_core.toml`` in the same check. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
+70 C, low). Mismatch rows take 30 fixed seeds at each corner. The supply row
+is held at tt alone.
 
-.. image:: img/response_tt.png
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - f0 error, 1 kHz setting
+     - within 20%
+     - +2.2%
+     - -7.0%
+     - +12.8%
+     - extracted
+   * - f0 error, 8 kHz setting
+     - within 20%
+     - -4.9%
+     - -13.1%
+     - +3.7%
+     - extracted
+   * - f0 error, 250 Hz setting, 27 C (stretch)
+     - within 20%
+     - +4.8%
+     - -4.7%
+     - +15.6%
+     - extracted
+   * - Q, 1 kHz setting
+     - 1.6 to 2.4
+     - 2.03
+     - 1.95
+     - 2.08
+     - extracted
+   * - Q, 8 kHz setting
+     - 1.6 to 2.4
+     - 2.08
+     - 2.00
+     - 2.15
+     - extracted
+   * - Q, 8 kHz setting, flonda_core
+     - 1.6 to 2.4
+     - 2.08
+     - 2.00
+     - 2.15
+     - extracted
+   * - Skirt, 1 kHz setting, worst of 30 seeds
+     - 20 dB min
+     - 22.8 dB
+     - 22.5 dB
+     - 23.2 dB
+     - extracted
+   * - Skirt, 8 kHz setting, worst of 30 seeds
+     - 20 dB min
+     - 22.7 dB
+     - 22.3 dB
+     - 23.1 dB
+     - extracted
+   * - Quiescent output, 1 kHz, 30 seeds
+     - within 10%
+     - -6.0% to +4.7%
+     - -7.9% to +3.2%
+     - -6.5% to +3.2%
+     - extracted
+   * - Quiescent output, 8 kHz, 30 seeds
+     - within 10%
+     - -4.2% to +6.1%
+     - -6.4% to +4.5%
+     - -3.5% to +5.8%
+     - extracted
+   * - THD, 8 kHz setting, tone I_DC/2 at the peak
+     - 2% max
+     - 1.45%
+     - 1.33%
+     - 1.50%
+     - extracted
+   * - THD, 1 kHz setting (project row)
+     - 2% max
+     - 1.12%
+     - 0.93%
+     - 1.19%
+     - extracted
+   * - Test-mode gain, 30 seeds
+     - 94 to 106
+     - 97.5 to 102.5
+     - 98.6 to 103.8
+     - 97.6 to 102.5
+     - extracted
+   * - Supply current, 8 kHz setting, test low
+     - 1 uA max
+     - 0.625 uA
+     -
+     -
+     - extracted
+   * - Supply with ibias or idc absent (project row)
+     - 1 uA max
+     - 0.178 uA
+     - 0.178 uA
+     - 0.674 uA
+     - extracted
+   * - Recovery after ibias or idc returns (project row)
+     - 20 ms max
+     - 5.3 ms
+     - 8.9 ms
+     - 3.1 ms
+     - extracted
+   * - Whole channel, f0 over 10 f0, normal and test mode
+     - 20 dB min
+     - 31.0 dB
+     - 25.5 dB
+     - 30.7 dB
+     - extracted
+   * - Smallest loop phase margin
+     - 45 deg min
+     - 65.9 deg
+     - 67.4 deg
+     - 64.4 deg
+     - extracted
+   * - Start-up to within 10% of I_DC
+     - 20 ms max
+     - 6.8 ms
+     - 11.3 ms
+     - 4.1 ms
+     - extracted
+   * - Start-up, worst of 30 seeds (project row)
+     - 20 ms max
+     - 7.7 ms
+     - 14.9 ms
+     - 4.7 ms
+     - extracted
+   * - Model peak frequency against the transistors
+     - within 5%
+     - +2.2%
+     - +2.1%
+     - +2.3%
+     - model against extracted
+   * - Lossless section's loss (project row)
+     - 3.3% to 6%
+     - 3.94%
+     - 3.97%
+     - 3.86%
+     - model fit from extracted
+
+Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
+2.4% at 1 kHz and 2.0% to 2.4% at 8 kHz, and the test-mode gain 1.1% to
+1.2%, with means of 99.7 (tt), 101.0 (ss_cold) and 99.8 (ff_hot). The skirt
+has a sigma of 0.9 dB to 1.1 dB. The THD bench's smallest pin current during
+the tone is 15.3 nA at tt, and the whole-channel bench puts the pad's f0
+0.31% below the pin's at tt.
+
+Curves
+------
+
+CURVES
+
+Behavioural model
+-----------------
+
+``model/flonda.va`` is a Verilog-A model of the channel for OpenVAF, with
+the same pins as the transistor channel, so it drops into every bench in
+place of ``flonda``. It writes the two sections as their equations. Each
+capacitor voltage V is a state whose current is I = I_s exp(V / (n U_T)),
+with I_s the current's rest value, and the capacitor integrates the
+translinear current of its section:
+
+* damped: C1 dV1/dt = I_b1 (I_in + I_off - I_x) / I_out - (I_a1 / I_b1 - 1) I_b1,
+* lossless: C2 dV2/dt = I_b2 (I_out - I_DC') / I_x - leak I_b2.
+
+The gates on each level-shift node (b1 and b2) are a state of their own that
+lags its capacitor node, because their charge comes out of the level-shift
+current. This lag lifts Q and is the main source of the second harmonic.
+The core input is a diode carrying I_in + I_off, with its node capacitance,
+so the sensor's capacitance loads a log-compressed voltage as on the
+transistors. The pin carries a quarter of I_out, and in test mode ipad
+sources 100 times the pin current. The supply current is a share of I_bias
+and of I_DC. The model uses no event or delay construct.
+
+The model bench (``signoff sim signoff/flonda.toml model``, the command
+``python3 -m flonda_meas.model_bench``) takes every parameter from short
+runs of the transistor blocks at the corner and seed it is given. It wires
+the cells of ``flonda.spice`` at the top level with ammeters between the bias
+tree and the sections and in each section's supply, then runs three
+operating points (the 1 kHz, 8 kHz and 2.83 kHz settings) and one
+small-signal sweep at 2.83 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 13 13 14
+
+   * - Parameter
+     - From
+     - tt
+     - ss_cold
+     - ff_hot
+   * - n
+     - V_GS of the lossless level shift at the three currents
+     - 1.461
+     - 1.464
+     - 1.455
+   * - n_rise (per e-fold)
+     - the same three points, as the slope's rise
+     - 0.022
+     - 0.022
+     - 0.028
+   * - C1, C2
+     - current balance of z1 and z2 at 1.4 kHz to 5.7 kHz
+     - 16.3, 20.1 pF
+     - 18.1, 22.2 pF
+     - 14.7, 18.2 pF
+   * - C on b1, b2
+     - lag of each level-shift node behind its capacitor node
+     - 3.68, 0.22 pF
+     - 3.77, 0.22 pF
+     - 3.62, 0.23 pF
+   * - I_b / I_bias, damped and lossless
+     - supply current of each translinear input, with the pin and input currents
+     - 2.33, 2.34
+     - 2.31, 2.36
+     - 2.30, 2.37
+   * - I_a / I_b, damped
+     - bias feeds into z1
+     - 1.532
+     - 1.544
+     - 1.534
+   * - leak, lossless
+     - bias feeds into z2
+     - 3.94%
+     - 3.97%
+     - 3.86%
+   * - I_DC' / I_DC, I_off / I_DC
+     - lossless balance, idc_off feed
+     - 3.90, 4.51
+     - 3.83, 4.50
+     - 3.90, 4.51
+
+The bench then compiles the model in its run folder, runs it in the same
+harness at the 1 kHz and 8 kHz settings, and prints the larger difference of
+the two peak frequencies against the transistors' as f0_diff_pct. The same
+run gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner, setting
+     - f0, extracted
+     - f0, model
+     - Q, extracted
+     - Q, model
+     - skirt, extracted
+     - skirt, model
+   * - tt, 1 kHz
+     - 1022 Hz
+     - 1003 Hz
+     - 2.03
+     - 2.09
+     - 24.8 dB
+     - 25.7 dB
+   * - tt, 8 kHz
+     - 7604 Hz
+     - 7775 Hz
+     - 2.08
+     - 2.12
+     - 24.4 dB
+     - 25.8 dB
+   * - ss_cold, 1 kHz
+     - 930 Hz
+     - 916 Hz
+     - 1.95
+     - 2.06
+     - 24.6 dB
+     - 25.5 dB
+   * - ss_cold, 8 kHz
+     - 6954 Hz
+     - 7099 Hz
+     - 2.00
+     - 2.05
+     - 24.1 dB
+     - 25.5 dB
+   * - ff_hot, 1 kHz
+     - 1128 Hz
+     - 1104 Hz
+     - 2.08
+     - 2.17
+     - 25.0 dB
+     - 26.0 dB
+   * - ff_hot, 8 kHz
+     - 8293 Hz
+     - 8486 Hz
+     - 2.15
+     - 2.17
+     - 24.7 dB
+     - 26.0 dB
+
+The transistors' f0 rises by 7.4 times from the 1 kHz to the 8 kHz setting,
+not 8, because the denser translinear devices approach moderate inversion
+at the 8 kHz currents. The model follows most of this with a slope factor
+that rises with I_bias, and its remaining difference is within 2.3% at every
+corner (row model_f0). The skirt of the model is 0.9 dB to 1.4 dB better than
+the transistors' (Known limits).
+
+A planted fault (``tests/faults/sink_trim_unit_full_width.patch``) enters the
+trim unit of the lossless section's I_b sink at the width of its other units.
+The model bench then finds the lossless section's loss at 0.1%, and the row
+lossless_loss fails. In a run of the model bench on the patched copy at tt,
+model_f0 still read 2.1% and the transistors' f0 moved by about 1%.
+
+Production trim
+---------------
+
+TRIM_SECTION
 
 Layout
 ------
@@ -178,8 +498,13 @@ Known limits of this revision
 * At 1.62 V and 0 C the next stage holds iout near 0.67 V and the first-cut
   test mirror holds itc near 0.70 V, so both copy cascodes run out of V_DS.
   The test-mode gain row holds with margin, but its mean over the seeds is
-  1.0% high there (101.0 in the run of README.md's table).
-* The bias tree, input switch and test mirror are not drawn yet; they are
+  1.0% high there.
+* The bias tree, input switch and test mirror are not drawn yet. They are
   simulated from their schematics, and the top-level nets carry estimated
   wire loads.
-* The model and the trim procedure are not built yet.
+* Below f0/10 the transistors' response flattens at about 0.017 (pin over
+  input) where the model's falls to 0.010, so the model's skirt is about
+  1 dB optimistic. The model's leak is the lossless section's ratio of bias
+  currents at the operating point, which leaves out any small-signal loss of
+  the translinear devices themselves. The cause is not located yet, and the
+  output conductance of those devices is one candidate.

@@ -56,7 +56,8 @@ read from the same run's values.
 | Smallest loop phase margin | 45 deg min | 65.9 deg | 67.4 deg | 64.4 deg | met, extracted sections |
 | Start-up to within 10% of I_DC | 20 ms max | 6.8 ms | 11.3 ms | 4.1 ms | met, extracted sections |
 | Start-up, worst of 30 seeds (project row) | 20 ms max | 7.7 ms | 14.9 ms | 4.7 ms | met, extracted sections |
-| Model f0 against transistors | within 5% | | | | not built, pending |
+| Model peak frequency against the transistors | within 5% | +2.2% | +2.1% | +2.3% | met, model against extracted sections |
+| Lossless section's loss, from the model fit (project row) | 3.3% to 6% | 3.94% | 3.97% | 3.86% | met, model fit from extracted sections |
 
 Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
 2.4% at 1 kHz and 2.0% to 2.4% at 8 kHz, and the test-mode gain 1.1% to
@@ -95,14 +96,35 @@ I_DC in its first operating point, because ngspice reaches that point only by gm
 source stepping, or by its transient fallback, and goes on from a false one
 without a word. The configuration runs that fallback for 30 ms.
 
+### The model
+
+`model/flonda.va` is a Verilog-A model of the channel for OpenVAF with the
+channel's pins, so it can replace `flonda` in any bench. Each capacitor
+voltage is a state with I = I_s exp(V / (n U_T)), and each capacitor
+integrates its section's translinear current. The model bench
+(`signoff sim signoff/flonda.toml model`) takes n, C1, C2, the log-node
+capacitances and every bias ratio from operating points and one
+small-signal run of the transistor blocks at the same corner and seed,
+compiles the model in its run folder, and compares the peak frequencies at
+the 1 kHz and 8 kHz settings. The datasheet lists the parameters and the
+comparison. A planted fault in the bias tree
+(`tests/faults/sink_trim_unit_full_width.patch`) removes the lossless
+section's designed loss, which the row on the fitted loss catches.
+
+The channel has no clocked logic. Test mode is one static pin, decoded by
+transistor-level inverters in `flonda_insw` and `flonda_tmirror`, so the
+sign-off items that concern logic (a self-checking bench, a reset test, a
+synthesis flow, slack and a logic fault) do not apply.
+
 ## Use
 
-    make            # netlists into build/netlist, and the layout into build/layout
+    make            # netlists into build/netlist, the layout into build/layout, the model into build/model
     make layout     # the two drawn sections, from layout/flonda_core.tcl, headless in Magic
     make check      # what CI runs: netlists, layout, the Python tests and both signoff runs
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
     make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
+    make datasheet-plots  # doc/img/response_corners.png and mismatch_spread.png from the last signoff run
 
 `make demo` installs numpy and matplotlib with pip, runs the three
 small-signal benches at tt and plots the pin response. CI runs it after
@@ -142,13 +164,15 @@ stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
 | Magic | draws the two sections from `layout/flonda_core.tcl` |
 | KLayout and its Python module (`$PYTHON_EXE`) | DRC inside signoff, and the layout plots |
 | netgen | LVS inside signoff |
+| OpenVAF | compiles `model/flonda.va` for ngspice |
 | signoff | the project's sign-off, `signoff run signoff/flonda_core.toml` and `signoff run signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
 | Python 3 with numpy and pytest | measurements in `flonda_meas/` and their tests in `tests/` |
-| matplotlib | the plot of `make demo` |
+| matplotlib | the plots of `make demo`, `make datasheet-plots` and the records |
 
 `.ci/run` installs the Python packages, prints `signoff/pending`, calls
-`make check`, then `make demo` and `make layout-plots`. With open rows in
+`make check`, then `make demo`, `make layout-plots` and
+`make datasheet-plots`. With open rows in
 `signoff/pending`, the channel's verdict is SIGNOFF OPEN; the drawn sections'
 is SIGNOFF PASS.
 
@@ -160,7 +184,8 @@ is SIGNOFF PASS.
 | `flonda.spice` | top level, wiring only, with estimated wire loads on its nets |
 | `layout/` | the Magic script that draws `flonda_damped` and `flonda_lossless`, and the KLayout plot script |
 | `benches/` | ngspice decks, one a bench, the shared source model `harness.sp`, and `crossings.toml` |
-| `flonda_meas/` | measurements that the benches' post step runs |
+| `model/` | the Verilog-A model of the channel |
+| `flonda_meas/` | measurements that the benches' post step runs, the model bench and the plot scripts |
 | `signoff/` | the channel's configuration (`flonda.toml`), the drawn sections' (`flonda_core.toml`), the locked limits and the pending list |
 | `tests/` | tests of the measurements and the decks, and the planted faults |
 | `doc/` | datasheet, design notes and the design review |
