@@ -6,7 +6,7 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots model check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots model records record-plots check test signoff demo crossings clean
 
 all: netlists layout model
 
@@ -39,6 +39,26 @@ model: build/model/flonda.osdi
 build/model/flonda.osdi: model/flonda.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Long records of the model, outside CI. MODEL_RUN holds a model bench run
+# with one folder a corner, each with its command.log and header.spice. A
+# point that fails is kept in its record with the reason and marked on its
+# plot. Both records and the plots run to the end, and the target fails when
+# any point has failed.
+MODEL_RUN ?= /work/main/build/model_run/spec/model
+RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_ARGS = --run $(MODEL_RUN) --osdi build/model/flonda.osdi --out build/records -j 2
+
+records: model
+	@mkdir -p build/records
+	@status=0; for record in f0 thd; do echo "record $$record"; \
+	    $(PYTHON) -m flonda_meas.records $$record $(RECORD_CORNERS) $(RECORD_ARGS) || status=1; \
+	done; \
+	$(PYTHON) -m flonda_meas.record_plots build/records doc/img || status=1; \
+	exit $$status
+
+record-plots:
+	$(PYTHON) -m flonda_meas.record_plots build/records doc/img
 
 # The datasheet's layout plots, with KLayout's Python module.
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

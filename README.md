@@ -103,6 +103,7 @@ without a word. The configuration runs that fallback for 30 ms.
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
     make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
+    make records    # model records into build/records, and their plots in doc/img
 
 `make demo` installs numpy and matplotlib with pip, runs the three
 small-signal benches at tt and plots the pin response. CI runs it after
@@ -132,6 +133,21 @@ The rows that take mismatch samples are repeated there on the nominal seed
 the locked ones out. In the stab250 case `--at` moves the deck's first
 setting to 250 Hz, so its figures named `_1k` belong to 250 Hz, and its
 stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
+
+`make records` is not run in CI. It runs the Verilog-A model with the
+parameters that a model bench run fitted at tt, ss_cold and ff_hot, taken
+from `MODEL_RUN` (one folder a corner, with its `command.log` and
+`header.spice`). It writes two records and plots them for the datasheet:
+
+| Record | Points | Plot |
+|---|---|---|
+| `build/records/f0_vs_bias.csv` | f0, its error against nominal and Q, from 100 Hz to 16 kHz nominal in quarter octaves | `doc/img/f0_vs_bias.png` |
+| `build/records/thd_vs_amplitude.csv` | THD at the peak with the method of `benches/thd_body.sp`, I_DC/16 to I_DC/2 in half octaves, 1 kHz and 8 kHz settings | `doc/img/thd_vs_amplitude.png` |
+
+Every point runs in its own folder under `build/records/runs`, two ngspice
+processes at a time. A point that fails, including one whose operating point
+misses the benches' rest check, stays in its record with the reason and is
+marked with a cross on its plot, and the target then fails.
 
 ## Tools
 
