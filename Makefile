@@ -6,7 +6,7 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots model datasheet-plots records record-plots check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots model model-fit datasheet-plots records record-plots check test signoff demo crossings clean
 
 all: netlists layout model
 
@@ -40,16 +40,21 @@ build/model/flonda.osdi: model/flonda.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Long records of the model, outside CI. MODEL_RUN holds a model bench run
-# with one folder a corner, each with its command.log and header.spice. A
-# point that fails is kept in its record with the reason and marked on its
-# plot. Both records and the plots run to the end, and the target fails when
-# any point has failed.
-MODEL_RUN ?= /work/main/build/model_run/spec/model
+# The model fitted by its bench at the three corners on the nominal seed,
+# for the long records. Each corner's folder holds its command.log and
+# header.spice.
+MODEL_RUN ?= build/model_fit/spec/model
 RECORD_CORNERS := tt ss_cold ff_hot
+
+model-fit: netlists layout
+	signoff sim signoff/flonda.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model_fit
+
+# Long records of the model, outside CI. A point that fails is kept in its
+# record with the reason and marked on its plot. Both records and the plots
+# run to the end, and the target fails when any point has failed.
 RECORD_ARGS = --run $(MODEL_RUN) --osdi build/model/flonda.osdi --out build/records -j 2
 
-records: model
+records: model model-fit
 	@mkdir -p build/records
 	@status=0; for record in f0 thd; do echo "record $$record"; \
 	    $(PYTHON) -m flonda_meas.records $$record $(RECORD_CORNERS) $(RECORD_ARGS) || status=1; \

@@ -326,6 +326,9 @@ def main():
 
     simulate(folder, "blocks", transistor_deck(root, header, netlist, probe))
     values = parameters(folder)
+    for name in PARAMETERS:
+        emit(name, values[name])
+    emit("leak_pct", 100 * values["leak"])
 
     osdi = os.path.join(folder, "flonda.osdi")
     built = subprocess.run(["openvaf", os.path.join(root, "model", "flonda.va"), "-o", osdi],
@@ -342,9 +345,6 @@ def main():
         emit(f"f0_transistors_{tag}_hz", transistors)
         emit(f"f0_model_{tag}_hz", model)
         diffs.append(measure.error_pct(model, transistors))
-    for name in PARAMETERS:
-        emit(name, values[name])
-    emit("leak_pct", 100 * values["leak"])
     emit("f0_diff_pct", larger_difference(diffs))
 
 

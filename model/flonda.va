@@ -45,7 +45,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
 
     real slope, bias, reference, ib1, ib2, il1, il2;
     real v_pin, v_tst, v_crit;
-    real sel, diode_in, diode_tst, core_in, core_rest, out, x, pin, out_rest, x_rest;
+    real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest;
 
     analog begin
         // BIAS INPUTS
@@ -85,30 +85,27 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         x_rest = (1 + ioff_ratio) * reference - (ia_ratio1 - 1) * out_rest;
         x_rest = 0.5 * (x_rest + sqrt(x_rest * x_rest + 4e-36));
         out = out_rest * limexp(V(b1, vss) / slope);
-        x = x_rest * limexp(V(b2, vss) / slope);
-
-        // A 1 TOhm leak on each state keeps the matrix regular while Newton
-        // starts with the bias currents still near zero.
-        I(b1, vss) <+ 1e-12 * V(b1, vss);
-        I(z1, vss) <+ 1e-12 * V(z1, vss);
-        I(b2, vss) <+ 1e-12 * V(b2, vss);
-        I(z2, vss) <+ 1e-12 * V(z2, vss);
 
         // DAMPED SECTION
-        I(b1, vss) <+ c_b1 * ddt(V(b1, vss)) + il1 * limexp(V(b1, z1) / slope) - il1;
-        I(z1, vss) <+ c1 * ddt(V(z1, vss))
+        // Each translinear current is one exponential of a difference of
+        // states, as in the devices, so no term divides two exponentials.
+        // The state nodes connect to nothing else, so each balance is
+        // divided by its section's I_b and stays well scaled while Newton
+        // starts from zero bias.
+        I(b1, vss) <+ (c_b1 * ddt(V(b1, vss)) + il1 * limexp(V(b1, z1) / slope) - il1) * 1n / ib1;
+        I(z1, vss) <+ (c1 * ddt(V(z1, vss))
             - ib1 * core_in / out_rest * limexp(-V(z1, vss) / slope)
             - il1 * limexp(V(b1, z1) / slope) + il1
             + (ia_ratio1 - 1) * ib1
-            + x * ib1 / out;
+            + ib1 * x_rest / out_rest * limexp(V(b2, b1) / slope)) * 1n / ib1;
 
         // LOSSLESS SECTION
-        I(b2, vss) <+ c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2;
-        I(z2, vss) <+ c2 * ddt(V(z2, vss))
-            - ib2 * out / x_rest * limexp(-V(z2, vss) / slope)
+        I(b2, vss) <+ (c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2) * 1n / ib2;
+        I(z2, vss) <+ (c2 * ddt(V(z2, vss))
+            - ib2 * out_rest / x_rest * limexp(V(b1, z2) / slope)
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
-            + idc_ratio * reference * ib2 / x;
+            + idc_ratio * reference * ib2 / x_rest * limexp(-V(b2, vss) / slope)) * 1n / ib2;
 
         // OUTPUTS
         pin = pin_ratio * out;
