@@ -285,7 +285,45 @@ the tone is 15.3 nA at tt, and the whole-channel bench puts the pad's f0
 Curves
 ------
 
-CURVES
+The pin response at the 1 kHz and 8 kHz settings at the three corners, from
+the model bench of the same ``signoff run`` (its transistor runs, solid, and
+the model, dashed; ``make datasheet-plots``):
+
+.. image:: img/response_corners.png
+
+The pin response at tt at all three settings, 250 Hz included, from
+``make demo`` on the extracted sections:
+
+.. image:: img/response_tt.png
+
+The spread of the skirt and quiescent rows over the 30 mismatch seeds of
+each corner, from the values of the same ``signoff run`` (``make
+datasheet-plots``). The dotted lines are the limits.
+
+.. image:: img/mismatch_spread.png
+
+The long records use the model, fitted by its bench at each corner on the
+nominal seed (``make records``, which runs ``make model-fit`` first, and
+writes ``build/records/``). All 93 points of the f0 record and all 42 points
+of the THD record converged in the run that made the plots.
+
+f0 against its nominal value from 100 Hz to 16 kHz, in quarter octaves at the
+corner's own temperature. The error falls by 0.9% (ss_cold) to 1.5% (ff_hot) an
+octave, as the slope factor rises with the current. At the 250 Hz setting
+and tt the model gives +2.4% where the transistors give +4.8% (ac250), so
+below the fit range the model reads about 2% low.
+
+.. image:: img/f0_vs_bias.png
+
+THD at the peak against the tone amplitude, from I_DC/16 to I_DC/2 in half
+octaves, with the method of the thd bench. THD grows about in proportion to
+the amplitude, as a second harmonic does. At I_DC/2 the model gives 0.97%
+(tt), 0.90% (ss_cold) and 1.05% (ff_hot) at 8 kHz and 0.81%, 0.76% and 0.87%
+at 1 kHz, 18% to 33% below the transistors. The model holds the distortion
+of the gate loads on b1 and b2 and of the input node, and none of the other
+capacitances at log nodes.
+
+.. image:: img/thd_vs_amplitude.png
 
 Behavioural model
 -----------------
