@@ -407,9 +407,17 @@ a capacitance from a node's current balance. The failures met on the way:
 * A model that did not start. With the bias pins written as diodes, the
   model's operating point failed at ss_cold (singular matrix at b2), because
   every conductance inside scales with a bias current that is near zero until
-  Newton has found the pin voltage. Fix: ibias and idc are held at their
-  levels and read as branch currents, and the core input's diodes limit
-  their Newton steps as junctions do.
+  Newton has found the pin voltage. Holding ibias and idc at their levels and
+  reading them as branch currents fixed the nominal seeds, but 20 of the 90
+  mismatch seeds and 17 of the 93 points of the f0 record still ended in a
+  false state, with z2 2.7 V below its rest and the pin near 50 nA, where two
+  exponentials of opposite sign cancel in a quotient. Fix: each state is the
+  log of its current over the rest value at I_in = I_DC, so Newton starts at
+  the rest; every translinear current is one exponential of a difference of
+  states, as in the devices; and each state's balance is divided by its
+  section's I_b, which changes neither its solution nor its dynamics because
+  the state nodes connect to nothing else. Every seed and every point of
+  both records then converged.
 * A slope factor that rises with current. With one n, the model's f0 is
   exactly proportional to I_bias, while the transistors' f0 rises by only
   7.4 times from 1 kHz to 8 kHz. Fitted at the middle setting, the model was
