@@ -6,7 +6,7 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots model check test signoff demo crossings clean
+.PHONY: all netlists layout layout-plots model check test signoff demo crossings trim-record clean
 
 all: netlists layout model
 
@@ -75,6 +75,18 @@ crossings: netlists layout
 	    echo "wall $$(( $$(date +%s) - start ))" >> build/crossings/$$case.log; \
 	done
 	$(PYTHON) -m flonda_meas.crossings build/crossings $(CROSSING_CORNERS) stab250
+
+# Outside CI. The two-point trim on the model at every corner and seed, from
+# the model bench's runs in MODEL_RUNS, into build/trim/residual.csv. Every
+# case runs to the end, and a case that fails makes the target fail.
+MODEL_RUNS ?= build/model_mc
+TRIM_SAMPLES := 30
+
+trim-record:
+	@rm -rf build/trim && mkdir -p build/trim
+	openvaf model/flonda.va -o build/trim/flonda.osdi
+	$(PYTHON) -m flonda_meas.trim $(MODEL_RUNS)/spec/model --osdi build/trim/flonda.osdi --out build/trim \
+	    --corners tt ss_cold ff_hot --samples $(TRIM_SAMPLES) --jobs 2
 
 clean:
 	rm -rf build spec

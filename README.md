@@ -103,12 +103,23 @@ without a word. The configuration runs that fallback for 30 ms.
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
     make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
+    make trim-record   # the two-point bias trim on the model at every corner and seed
 
 `make demo` installs numpy and matplotlib with pip, runs the three
 small-signal benches at tt and plots the pin response. CI runs it after
 `make check`, so it keeps working on a fresh machine. While designing, one
 bench at one corner is
 `signoff sim signoff/flonda.toml ac8k --corner tt --samples 0`.
+
+`make trim-record` is run outside CI on the model bench's runs in
+`MODEL_RUNS` (default `build/model_mc`, one folder a corner and seed). The
+trim runs the channel in test mode and reads f0 from the pad at the 1 kHz and
+8 kHz settings. It then sets the 27 C value of the bias source to
+`scale * ibias27 + offset`, so that f0 meets its nominal at both settings
+with f0 taken as linear in I_bias, and measures again. The residual error at
+both settings, and at 250 Hz (0.528 nA) and 16 kHz (33.8 nA) where the line
+is extrapolated, goes to `build/trim/residual.csv`. The target fails when a
+run folder is missing or any case fails.
 
 `make crossings` is run once before the corners count as closed, not in CI.
 It runs ac1k, ac8k, thd, quiescent, tgain, idd, stab, startup and absent on
