@@ -20,7 +20,6 @@ SETTINGS = {"250": 0.528e-9, "1k": BIAS["1k"], "8k": BIAS["8k"], "16k": 33.8e-9}
 TRIM_POINTS = ("1k", "8k")
 BIAS_TOLERANCE = 1e-3
 CORNERS = ("tt", "ss_cold", "ff_hot")
-OP_ATTEMPTS = ("", "noopiter")
 
 
 # SOLVER
@@ -80,11 +79,7 @@ def target_f0(ibias27, temp_c):
 
 # MEASUREMENT
 
-class FalseRest(measure.MeasureError):
-    """Raised when the operating point is not the channel's rest."""
-
-
-def pad_deck(header, osdi, values, biases, name, options=""):
+def pad_deck(header, osdi, values, biases, name):
     control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
     for index, bias in enumerate(biases):
         if index:
@@ -98,7 +93,6 @@ def pad_deck(header, osdi, values, biases, name, options=""):
         ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
         ".param test_start=1 test_end=1 test_time=1",
         f".include {ROOT}/benches/harness.sp", *model_lines(values),
-        *([f".option {options}"] if options else []),
         "", ".control", *control, ".endc", ".end", ""])
 
 
@@ -121,7 +115,7 @@ def read_point(folder, name, index, ibias27):
     temp = op["v(tempc)"]
     rest = op["i(vmpad)"] / (TEST_GAIN * I_DC)
     if not abs(rest - 1) <= REST_TOLERANCE:
-        raise FalseRest(f"{name}, setting {index}: pad rests at {1e6 * op['i(vmpad)']:.4g} uA")
+        raise measure.MeasureError(f"{name}, setting {index}: pad rests at {1e6 * op['i(vmpad)']:.4g} uA")
     source = ibias27 * (temp + 273.15) / REFERENCE_K
     if not abs(abs(op["i(vmbias)"]) / source - 1) <= BIAS_TOLERANCE:
         raise measure.MeasureError(f"{name}, setting {index}: bias pin carries {op['i(vmbias)']:.6g} A, "
@@ -130,25 +124,12 @@ def read_point(folder, name, index, ibias27):
 
 
 def measure_f0(folder, header, osdi, values, biases, name):
-    """f0 through ipad at each ibias27, and the run's temperature, one ngspice run a setting.
-
-    The model's operating point fails to converge, or lands on a false state
-    (x near zero, the pin near 2.5 I_DC), at scattered bias values, and which
-    values depends on the path ngspice takes. Such a setting is run once more
-    with the direct Newton iteration skipped, and fails if that misses too.
-    """
+    """f0 through ipad at each ibias27, and the run's temperature, one ngspice run a setting."""
     points = []
     for index, bias in enumerate(biases):
-        for attempt, options in enumerate(OP_ATTEMPTS):
-            run = f"{name}_{index}_{attempt}"
-            try:
-                simulate(folder, run, pad_deck(header, osdi, values, [bias], run, options))
-                points.append(read_point(folder, run, 0, bias))
-                break
-            except (BenchError, FalseRest) as error:
-                missed = error
-        else:
-            raise measure.MeasureError(f"{name}, {bias:.6g} A: {missed}")
+        run = f"{name}_{index}"
+        simulate(folder, run, pad_deck(header, osdi, values, [bias], run))
+        points.append(read_point(folder, run, 0, bias))
     temps = {temp for _, temp in points}
     if len(temps) != 1:
         raise measure.MeasureError(f"{name}: the temperature changed between settings")
