@@ -106,20 +106,23 @@ def stimulus(bias):
     ])
 
 
-def transistor_deck(root, header, netlist, probe):
-    """Closed-loop response at both settings, then each section open at the fit setting."""
-    f_fit = measure.nominal_f0(BIAS_FIT, 27)
-    control = ["set num_threads=1", "set wr_singlescale", "optran 1 1 1 10u 30m 0"]
-    for tag in ("1k", "8k"):
-        if tag != "1k":
-            control += [f"alterparam ibias27={BIAS[tag]:.6g}", "reset"]
-        control += ["op", f"print {OP_VECTORS} > op_{tag}.txt",
-                    "ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
-    control += [f"alterparam ibias27={BIAS_FIT:.6g}", "reset", "op", f"print {OP_VECTORS} > op_fit.txt"]
-    control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}"]
+def transistor_deck(root, header, netlist, probe, tag):
+    """One setting of the blocks: the closed-loop response, or the sweep for the fit.
+
+    Each setting runs in its own ngspice run, because an operating point
+    found after a reset of another setting can stop short of its rest.
+    """
+    bias = BIAS_FIT if tag == "fit" else BIAS[tag]
+    control = ["set num_threads=1", "set wr_singlescale", "optran 1 1 1 10u 30m 0",
+               "op", f"print {OP_VECTORS} > op_{tag}.txt"]
+    if tag == "fit":
+        f_fit = measure.nominal_f0(BIAS_FIT, 27)
+        control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}"]
+    else:
+        control += ["ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
     return "\n".join([
-        "* Flonda blocks for the model's parameters",
-        f".include {header}", f".include {netlist}", stimulus(BIAS["1k"]),
+        f"* Flonda blocks at the {tag} setting",
+        f".include {header}", f".include {netlist}", stimulus(bias),
         f".include {root}/benches/harness.sp", *probe, "", ".control", *control, ".endc", ".end", ""])
 
 
@@ -199,6 +202,21 @@ def checked_rest(op, tag):
     if abs(rest / I_DC - 1) > REST_TOLERANCE:
         raise BenchError(f"{tag}: pin rests at {1e9 * rest:.4g} nA in the operating point")
     return rest
+
+
+def checked_shares(ops, tolerance=0.03):
+    """Every setting's bias feeds must take the same share of I_bias.
+
+    A transient operating point that stopped short of its rest passes the pin
+    check but leaves a level-shift node still slewing, and its feed current
+    then reads far from its share.
+    """
+    shares = {tag: abs(op["i(vm_ib_l2)"] / op["i(vmbias)"]) for tag, op in ops.items()}
+    middle = sorted(shares.values())[len(shares) // 2]
+    for tag, share in shares.items():
+        if abs(share / middle - 1) > tolerance:
+            raise BenchError(f"{tag}: the lossless level shift takes {share:.4g} of I_bias, "
+                             f"against {middle:.4g} at the other settings")
 
 
 def thermal(op):
@@ -281,6 +299,7 @@ def parameters(folder):
     ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in ("1k", "8k", "fit")}
     for tag, op in ops.items():
         checked_rest(op, tag)
+    checked_shares(ops)
     n, n_rise = slope_factor([level_shift(ops[tag]) for tag in ("1k", "fit", "8k")])
     fit = currents(ops["fit"])
     slope = n * thermal(ops["fit"])
@@ -324,7 +343,8 @@ def main():
     with open(netlist) as handle:
         probe = probe_lines(channel, handle.read())
 
-    simulate(folder, "blocks", transistor_deck(root, header, netlist, probe))
+    for tag in ("1k", "8k", "fit"):
+        simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag))
     values = parameters(folder)
     for name in PARAMETERS:
         emit(name, values[name])

@@ -151,3 +151,17 @@ def test_larger_difference_keeps_its_sign_in_both_orders():
     assert model_bench.larger_difference([1.0, 4.0]) == 4.0
     with pytest.raises(BenchError):
         model_bench.larger_difference([1.0, math.nan])
+
+
+# OPERATING POINTS
+
+def test_shares_of_every_setting_must_agree():
+    ops = {"1k": {"i(vm_ib_l2)": 4.3e-9, "i(vmbias)": -1.92e-9}, "fit": {"i(vm_ib_l2)": 12.2e-9, "i(vmbias)": -5.44e-9},
+           "8k": {"i(vm_ib_l2)": 34.2e-9, "i(vmbias)": -15.38e-9}}
+    model_bench.checked_shares(ops)
+    stalled = dict(ops, **{"8k": {"i(vm_ib_l2)": 1.78e-9, "i(vmbias)": -15.38e-9}})
+    with pytest.raises(BenchError):
+        model_bench.checked_shares(stalled)
+    stalled = dict(ops, **{"1k": {"i(vm_ib_l2)": 1.78e-9, "i(vmbias)": -1.92e-9}})
+    with pytest.raises(BenchError):
+        model_bench.checked_shares(stalled)
