@@ -165,20 +165,13 @@ def test_failed_point_is_kept_for_its_mark(tmp_path):
     assert error[0] == 0.25 and math.isnan(error[1]) and error[2] == -1.5
 
 
-def test_record_with_an_unknown_status_fails(tmp_path):
-    path = write(tmp_path, "f0.csv", "corner,f0_nominal_hz,f0_err_pct,status\ntt,1000,0.2,\n")
-    with pytest.raises(measure.MeasureError):
-        record_plots.read_record(str(path), ("f0_nominal_hz", "f0_err_pct"))
-
-
-def test_record_with_a_garbled_number_fails(tmp_path):
-    path = write(tmp_path, "f0.csv", "corner,f0_nominal_hz,f0_err_pct,status\ntt,1000,abc,ok\n")
-    with pytest.raises(measure.MeasureError):
-        record_plots.read_record(str(path), ("f0_nominal_hz", "f0_err_pct"))
-
-
-def test_record_without_a_column_fails(tmp_path):
-    path = write(tmp_path, "f0.csv", "corner,f0_nominal_hz,status\ntt,1000,ok\n")
+@pytest.mark.parametrize("text", [
+    "corner,f0_nominal_hz,f0_err_pct,status\ntt,1000,0.2,\n",
+    "corner,f0_nominal_hz,f0_err_pct,status\ntt,1000,abc,ok\n",
+    "corner,f0_nominal_hz,status\ntt,1000,ok\n",
+], ids=["unknown status", "garbled number", "missing column"])
+def test_garbled_record_fails(tmp_path, text):
+    path = write(tmp_path, "f0.csv", text)
     with pytest.raises(measure.MeasureError):
         record_plots.read_record(str(path), ("f0_nominal_hz", "f0_err_pct"))
 

@@ -136,8 +136,8 @@ bench at one corner is
 `signoff sim signoff/flonda.toml ac8k --corner tt --samples 0`.
 
 `make trim-record` is run outside CI on the model bench's runs in
-`MODEL_RUNS` (default `build/model_mc`, one folder a corner and seed). The
-trim runs the channel in test mode and reads f0 from the pad at the 1 kHz and
+`MODEL_RUNS` (default `build/model_seeds`, which `make model-seeds` writes,
+one folder a corner and seed). The trim runs the channel in test mode and reads f0 from the pad at the 1 kHz and
 8 kHz settings. It then sets the 27 C value of the bias source to
 `scale * ibias27 + offset`, so that f0 meets its nominal at both settings
 with f0 taken as linear in I_bias, and measures again. The residual error at
