@@ -16,6 +16,7 @@ from flonda_meas.post import I_DC, REST_TOLERANCE, emit, read_scalars
 
 BIAS = {"1k": 2.113e-9, "8k": 16.90e-9}
 BIAS_FIT = math.sqrt(BIAS["1k"] * BIAS["8k"])
+SETTINGS = ("1k", "8k", "fit")
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
 PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
@@ -106,14 +107,16 @@ def stimulus(bias):
     ])
 
 
-def transistor_deck(root, header, netlist, probe, tag):
+def transistor_deck(root, header, netlist, probe, tag, transient_ms=30):
     """One setting of the blocks: the closed-loop response, or the sweep for the fit.
 
     Each setting runs in its own ngspice run, because an operating point
-    found after a reset of another setting can stop short of its rest.
+    found after a reset of another setting can stop short of its rest. The
+    transient operating point runs for transient_ms when Newton, gmin and
+    source stepping fail.
     """
     bias = BIAS_FIT if tag == "fit" else BIAS[tag]
-    control = ["set num_threads=1", "set wr_singlescale", "optran 1 1 1 10u 30m 0",
+    control = ["set num_threads=1", "set wr_singlescale", f"optran 1 1 1 10u {transient_ms}m 0",
                "op", f"print {OP_VECTORS} > op_{tag}.txt"]
     if tag == "fit":
         f_fit = measure.nominal_f0(BIAS_FIT, 27)
@@ -204,8 +207,8 @@ def checked_rest(op, tag):
     return rest
 
 
-def checked_shares(ops, tolerance=0.03):
-    """Every setting's bias feeds must take the same share of I_bias.
+def stalled_settings(ops, tolerance=0.03):
+    """Settings whose bias feeds do not take the same share of I_bias as the others.
 
     A transient operating point that stopped short of its rest passes the pin
     check but leaves a level-shift node still slewing, and its feed current
@@ -213,10 +216,13 @@ def checked_shares(ops, tolerance=0.03):
     """
     shares = {tag: abs(op["i(vm_ib_l2)"] / op["i(vmbias)"]) for tag, op in ops.items()}
     middle = sorted(shares.values())[len(shares) // 2]
-    for tag, share in shares.items():
-        if abs(share / middle - 1) > tolerance:
-            raise BenchError(f"{tag}: the lossless level shift takes {share:.4g} of I_bias, "
-                             f"against {middle:.4g} at the other settings")
+    return [tag for tag, share in shares.items() if abs(share / middle - 1) > tolerance]
+
+
+def checked_shares(ops):
+    stalled = stalled_settings(ops)
+    if stalled:
+        raise BenchError("the bias feeds stop short of their share of I_bias at " + ", ".join(stalled))
 
 
 def thermal(op):
@@ -296,7 +302,7 @@ def capacitances(freq, ac, fit, slope):
 
 
 def parameters(folder):
-    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in ("1k", "8k", "fit")}
+    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
     for tag, op in ops.items():
         checked_rest(op, tag)
     checked_shares(ops)
@@ -343,8 +349,15 @@ def main():
     with open(netlist) as handle:
         probe = probe_lines(channel, handle.read())
 
-    for tag in ("1k", "8k", "fit"):
+    for tag in SETTINGS:
         simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag))
+
+    # A setting whose operating point stopped short runs once more with a
+    # 60 ms transient operating point, which also takes ngspice down
+    # another path through gmin stepping.
+    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
+    for tag in stalled_settings(ops):
+        simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 60))
     values = parameters(folder)
     for name in PARAMETERS:
         emit(name, values[name])

@@ -165,3 +165,9 @@ def test_shares_of_every_setting_must_agree():
     stalled = dict(ops, **{"1k": {"i(vm_ib_l2)": 1.78e-9, "i(vmbias)": -1.92e-9}})
     with pytest.raises(BenchError):
         model_bench.checked_shares(stalled)
+
+
+def test_stalled_settings_names_only_the_outlier():
+    ops = {"1k": {"i(vm_ib_l2)": 4.3e-9, "i(vmbias)": -1.92e-9}, "fit": {"i(vm_ib_l2)": 12.2e-9, "i(vmbias)": -5.44e-9},
+           "8k": {"i(vm_ib_l2)": 1.78e-9, "i(vmbias)": -15.38e-9}}
+    assert model_bench.stalled_settings(ops) == ["8k"]
