@@ -107,16 +107,16 @@ def stimulus(bias):
     ])
 
 
-def transistor_deck(root, header, netlist, probe, tag, transient_ms=30):
+def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0):
     """One setting of the blocks: the closed-loop response, or the sweep for the fit.
 
     Each setting runs in its own ngspice run, because an operating point
-    found after a reset of another setting can stop short of its rest. The
-    transient operating point runs for transient_ms when Newton, gmin and
-    source stepping fail.
+    found after a reset of another setting can stop short of its rest. When
+    Newton, gmin and source stepping fail, the transient operating point runs
+    for 30 ms, with its sources ramped over ramp_ms.
     """
     bias = BIAS_FIT if tag == "fit" else BIAS[tag]
-    control = ["set num_threads=1", "set wr_singlescale", f"optran 1 1 1 10u {transient_ms}m 0",
+    control = ["set num_threads=1", "set wr_singlescale", f"optran 1 1 1 10u 30m {ramp_ms}m",
                "op", f"print {OP_VECTORS} > op_{tag}.txt"]
     if tag == "fit":
         f_fit = measure.nominal_f0(BIAS_FIT, 27)
@@ -210,9 +210,9 @@ def checked_rest(op, tag):
 def stalled_settings(ops, tolerance=0.03):
     """Settings whose bias feeds do not take the same share of I_bias as the others.
 
-    A transient operating point that stopped short of its rest passes the pin
-    check but leaves a level-shift node still slewing, and its feed current
-    then reads far from its share.
+    With the lossless level shift's regulated cascode collapsed, its pfet
+    feed runs out of headroom and carries a fraction of its share, while the
+    pin still rests near I_DC.
     """
     shares = {tag: abs(op["i(vm_ib_l2)"] / op["i(vmbias)"]) for tag, op in ops.items()}
     middle = sorted(shares.values())[len(shares) // 2]
@@ -352,12 +352,13 @@ def main():
     for tag in SETTINGS:
         simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag))
 
-    # A setting whose operating point stopped short runs once more with a
-    # 60 ms transient operating point, which also takes ngspice down
-    # another path through gmin stepping.
+    # The transient operating point, with every source switched on at once,
+    # can leave the lossless level shift's regulated cascode collapsed, a
+    # state that the pin check passes. Such a setting runs once more with its
+    # sources ramped over 5 ms, as at power-up.
     ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
     for tag in stalled_settings(ops):
-        simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 60))
+        simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 5))
     values = parameters(folder)
     for name in PARAMETERS:
         emit(name, values[name])
