@@ -418,6 +418,18 @@ a capacitance from a node's current balance. The failures met on the way:
   section's I_b, which changes neither its solution nor its dynamics because
   the state nodes connect to nothing else. Every seed and every point of
   both records then converged.
+* A collapsed level shift. In the first run of the model bench over the
+  mismatch seeds, seed 12 at ss_cold gave n = -1.18. Its 8 kHz operating
+  point had failed Newton, gmin and source stepping, and the transient
+  operating point, with every source switched on at once, ended with the
+  lossless level shift's pfet feed at 2.1 nA of its 34 nA and its regulated
+  cascode collapsed, while the pin rested at 19.3 nA and passed the pin check.
+  A 100 ms or 200 ms transient operating point ends in the same state, and a
+  5 ms ramp of the sources reaches the rest (34.5 nA). The start-up row, whose
+  supply ramps over 10 us, reached I_DC at this seed in 12.5 ms. Fix: the
+  bench checks that the level-shift feed takes the same share of I_bias at
+  every setting, and runs a setting that misses it once more with its
+  sources ramped over 5 ms.
 * A slope factor that rises with current. With one n, the model's f0 is
   exactly proportional to I_bias, while the transistors' f0 rises by only
   7.4 times from 1 kHz to 8 kHz. Fitted at the middle setting, the model was
