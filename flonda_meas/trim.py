@@ -79,7 +79,7 @@ def target_f0(ibias27, temp_c):
 
 # MEASUREMENT
 
-def pad_deck(header, osdi, values, biases, name):
+def pad_deck(header, osdi, values, biases, name, option=None):
     control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
     for index, bias in enumerate(biases):
         if index:
@@ -92,7 +92,7 @@ def pad_deck(header, osdi, values, biases, name):
         f".param ibias27={biases[0]:.10g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=0 tester_ac=1",
         ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
         ".param test_start=1 test_end=1 test_time=1",
-        f".include {ROOT}/benches/harness.sp", *model_lines(values),
+        f".include {ROOT}/benches/harness.sp", *model_lines(values), *([option] if option else []),
         "", ".control", *control, ".endc", ".end", ""])
 
 
@@ -124,11 +124,20 @@ def read_point(folder, name, index, ibias27):
 
 
 def measure_f0(folder, header, osdi, values, biases, name):
-    """f0 through ipad at each ibias27, and the run's temperature, one ngspice run a setting."""
+    """f0 through ipad at each ibias27, and the run's temperature, one ngspice run a setting.
+
+    At a few seeds and bias values the model's operating point fails Newton,
+    gmin and source stepping with ngspice's default steps. Such a setting
+    runs once more with 200 gmin steps.
+    """
     points = []
     for index, bias in enumerate(biases):
         run = f"{name}_{index}"
-        simulate(folder, run, pad_deck(header, osdi, values, [bias], run))
+        try:
+            simulate(folder, run, pad_deck(header, osdi, values, [bias], run))
+        except BenchError:
+            run = f"{name}_{index}_again"
+            simulate(folder, run, pad_deck(header, osdi, values, [bias], run, ".option gminsteps=200"))
         points.append(read_point(folder, run, 0, bias))
     temps = {temp for _, temp in points}
     if len(temps) != 1:
