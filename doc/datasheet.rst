@@ -492,7 +492,7 @@ measured again. The procedure is ``flonda_meas/trim.py``, with its tests in
 ``make model-seeds`` ran the model bench at the three corners on the nominal
 seed and 30 mismatch seeds, and ``make trim-record`` ran the trim on the
 model of each of these 93 fits (``build/trim/residual.csv``). All 93 cases
-were trimmed. At four settings the model's operating point needed a second
+were trimmed. At two settings the model's operating point needed a second
 run with 200 gmin steps. The residual f0 error after trim:
 
 .. list-table::

@@ -65,8 +65,10 @@ Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
 ss_cold, where both copy cascodes run out of V_DS (`doc/design_notes.rst`,
 "Test-mode mirror"). The THD bench also prints the smallest pin current
 during the tone (15.3 nA at tt), and the whole-channel bench prints the pad
-against pin f0 in test mode (-0.31% at tt). `signoff/pending` lists what is
-not met or not built yet, with the figure and the reason.
+against pin f0 in test mode (-0.31% at tt). Every row is met and every part
+of the specification is built, so `signoff/pending` is empty. The datasheet
+(`doc/datasheet.rst`) gives the same table with the model's parameters, the
+long records and the trim.
 
 ### The drawn sections
 
@@ -200,9 +202,7 @@ marked with a cross on its plot, and the target then fails.
 
 `.ci/run` installs the Python packages, prints `signoff/pending`, calls
 `make check`, then `make demo`, `make layout-plots` and
-`make datasheet-plots`. With open rows in
-`signoff/pending`, the channel's verdict is SIGNOFF OPEN; the drawn sections'
-is SIGNOFF PASS.
+`make datasheet-plots`. Both configurations end in SIGNOFF PASS.
 
 ## Layout of the repository
 
