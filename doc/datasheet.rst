@@ -425,9 +425,9 @@ run gives:
      - 1022 Hz
      - 1003 Hz
      - 2.03
-     - 2.09
+     - 2.11
      - 24.8 dB
-     - 25.7 dB
+     - 25.8 dB
    * - tt, 8 kHz
      - 7604 Hz
      - 7775 Hz
@@ -468,8 +468,9 @@ The transistors' f0 rises by 7.4 times from the 1 kHz to the 8 kHz setting,
 not 8, because the denser translinear devices approach moderate inversion
 at the 8 kHz currents. The model follows most of this with a slope factor
 that rises with I_bias, and its remaining difference is within 2.3% at every
-corner (row model_f0). The skirt of the model is 0.9 dB to 1.4 dB better than
-the transistors' (Known limits).
+corner (row model_f0). The skirt of the model is 1.0 dB to 1.4 dB better than
+the transistors' (Known limits). The figures above are from the model
+bench's run folders of that ``signoff run``.
 
 A planted fault (``tests/faults/sink_trim_unit_full_width.patch``) enters the
 trim unit of the lossless section's I_b sink at the width of its other units.
