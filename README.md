@@ -174,9 +174,10 @@ setting to 250 Hz, so its figures named `_1k` belong to 250 Hz, and its
 stability verdict is the smaller margin of the 250 Hz and 8 kHz passes.
 
 `make records` is not run in CI. It runs the Verilog-A model with the
-parameters that a model bench run fitted at tt, ss_cold and ff_hot, taken
-from `MODEL_RUN` (one folder a corner, with its `command.log` and
-`header.spice`). It writes two records and plots them for the datasheet:
+parameters that the model bench fitted at tt, ss_cold and ff_hot, from
+`MODEL_RUN` (default `build/model_fit`, which `make model-fit` writes first,
+one folder a corner with its `command.log` and `header.spice`). It writes
+two records and plots them for the datasheet:
 
 | Record | Points | Plot |
 |---|---|---|
@@ -186,7 +187,8 @@ from `MODEL_RUN` (one folder a corner, with its `command.log` and
 Every point runs in its own folder under `build/records/runs`, two ngspice
 processes at a time. A point that fails, including one whose operating point
 misses the benches' rest check, stays in its record with the reason and is
-marked with a cross on its plot, and the target then fails.
+marked with a cross on its plot, and the target then fails. In the run that
+made the datasheet's plots every point converged (93 and 42).
 
 ## Tools
 
