@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from flonda_meas import measure
-from flonda_meas.post import I_DC, REST_TOLERANCE, emit, read_scalars
+from flonda_meas.post import I_DC, REST_TOLERANCE, emit
 
 BIAS = {"1k": 2.113e-9, "8k": 16.90e-9}
 BIAS_FIT = math.sqrt(BIAS["1k"] * BIAS["8k"])
@@ -231,10 +231,10 @@ def thermal(op):
 
 # PARAMETERS
 
-def currents(op):
+def currents(op, tag):
     """Section currents of one operating point, from the probe's ammeters."""
     got = {port: abs(op[f"i(vm_{port})"]) for port in METERED_BIAS}
-    pin = checked_rest(op, "operating point")
+    pin = checked_rest(op, tag)
     out = pin / PIN_SHARE
     core_in = I_DC + got["idc_off"]
     mi1 = op["i(vm_flonda_damped)"]
@@ -271,11 +271,6 @@ def slope_factor(points):
     return chords[0] + rise * (points[1][0] - middles[0]), rise
 
 
-def level_shift(op):
-    """Current and V_GS of the lossless level shift, with U_T, at one operating point."""
-    return currents(op)["l2"], op["v(b2)"] - op["v(z2)"], thermal(op)
-
-
 def capacitances(freq, ac, fit, slope):
     """Each log node's capacitance from its current balance in the closed loop.
 
@@ -303,15 +298,13 @@ def capacitances(freq, ac, fit, slope):
 
 def parameters(folder):
     ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
-    for tag, op in ops.items():
-        checked_rest(op, tag)
+    flows = {tag: currents(op, tag) for tag, op in ops.items()}
     checked_shares(ops)
-    n, n_rise = slope_factor([level_shift(ops[tag]) for tag in ("1k", "fit", "8k")])
-    fit = currents(ops["fit"])
+    n, n_rise = slope_factor([(flows[tag]["l2"], op["v(b2)"] - op["v(z2)"], thermal(op)) for tag, op in ops.items()])
+    fit, low, high = flows["fit"], flows["1k"], flows["8k"]
     slope = n * thermal(ops["fit"])
     freq, ac = read_complex(os.path.join(folder, "fit.txt"), AC_VECTORS.split())
     caps = capacitances(freq, ac, fit, slope)
-    low, high = currents(ops["1k"]), currents(ops["8k"])
     idd_bias = (high["idd"] - low["idd"]) / (high["bias"] - low["bias"])
     return {
         "n": n, "n_rise": n_rise, "bias_ref": fit["bias"], **caps,

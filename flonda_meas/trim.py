@@ -79,46 +79,43 @@ def target_f0(ibias27, temp_c):
 
 # MEASUREMENT
 
-def pad_deck(header, osdi, values, biases, name, option=None):
-    control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
-    for index, bias in enumerate(biases):
-        if index:
-            control += [f"alterparam ibias27={bias:.10g}", "reset"]
-        control += ["op", f"print i(vmpad) i(vmbias) v(tempc) > {name}_op_{index}.txt",
-                    "ac dec 100 20 1meg", "let pad = abs(i(vmpad))", f"wrdata {name}_pad_{index}.txt pad"]
+def pad_deck(header, osdi, values, bias, name, option=None):
+    control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
+               "op", f"print i(vmpad) i(vmbias) v(tempc) > {name}_op.txt",
+               "ac dec 100 20 1meg", "let pad = abs(i(vmpad))", f"wrdata {name}_pad.txt pad"]
     return "\n".join([
         "* Flonda model in test mode, f0 through the pad",
         f".include {header}",
-        f".param ibias27={biases[0]:.10g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=0 tester_ac=1",
+        f".param ibias27={bias:.10g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=0 tester_ac=1",
         ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
         ".param test_start=1 test_end=1 test_time=1",
         f".include {ROOT}/benches/harness.sp", *model_lines(values), *([option] if option else []),
         "", ".control", *control, ".endc", ".end", ""])
 
 
-def read_point(folder, name, index, ibias27):
-    """f0 at the pad, and the temperature, of one setting of a test-mode run.
+def read_point(folder, name, ibias27):
+    """f0 at the pad, and the temperature, of one test-mode run.
 
     The pad must rest at TEST_GAIN times I_DC, because ngspice goes on from a
     false operating point without a word. The bias pin must carry the
-    requested setting, which catches an alterparam that did not apply.
+    requested setting, which catches a deck that did not set it.
     """
     try:
-        op = read_op(os.path.join(folder, f"{name}_op_{index}.txt"))
-        freq, mag = measure.read_columns(os.path.join(folder, f"{name}_pad_{index}.txt"), 2)
+        op = read_op(os.path.join(folder, f"{name}_op.txt"))
+        freq, mag = measure.read_columns(os.path.join(folder, f"{name}_pad.txt"), 2)
     except (OSError, BenchError) as error:
-        raise measure.MeasureError(f"{name}, setting {index}: {error}") from None
+        raise measure.MeasureError(f"{name}: {error}") from None
     missing = [vector for vector in ("i(vmpad)", "i(vmbias)", "v(tempc)") if vector not in op]
     if missing:
-        raise measure.MeasureError(f"{name}, setting {index}: no " + ", ".join(missing))
+        raise measure.MeasureError(f"{name}: no " + ", ".join(missing))
 
     temp = op["v(tempc)"]
     rest = op["i(vmpad)"] / (TEST_GAIN * I_DC)
     if not abs(rest - 1) <= REST_TOLERANCE:
-        raise measure.MeasureError(f"{name}, setting {index}: pad rests at {1e6 * op['i(vmpad)']:.4g} uA")
+        raise measure.MeasureError(f"{name}: pad rests at {1e6 * op['i(vmpad)']:.4g} uA")
     source = ibias27 * (temp + 273.15) / REFERENCE_K
     if not abs(abs(op["i(vmbias)"]) / source - 1) <= BIAS_TOLERANCE:
-        raise measure.MeasureError(f"{name}, setting {index}: bias pin carries {op['i(vmbias)']:.6g} A, "
+        raise measure.MeasureError(f"{name}: bias pin carries {op['i(vmbias)']:.6g} A, "
                                    f"expected {source:.6g} A")
     return measure.peak(freq, mag)[0], temp
 
@@ -134,11 +131,11 @@ def measure_f0(folder, header, osdi, values, biases, name):
     for index, bias in enumerate(biases):
         run = f"{name}_{index}"
         try:
-            simulate(folder, run, pad_deck(header, osdi, values, [bias], run))
+            simulate(folder, run, pad_deck(header, osdi, values, bias, run))
         except BenchError:
             run = f"{name}_{index}_again"
-            simulate(folder, run, pad_deck(header, osdi, values, [bias], run, ".option gminsteps=200"))
-        points.append(read_point(folder, run, 0, bias))
+            simulate(folder, run, pad_deck(header, osdi, values, bias, run, ".option gminsteps=200"))
+        points.append(read_point(folder, run, bias))
     temps = {temp for _, temp in points}
     if len(temps) != 1:
         raise measure.MeasureError(f"{name}: the temperature changed between settings")

@@ -70,7 +70,7 @@ def test_bad_input_fails(points, targets):
 # READING
 
 def write_point(folder, pad_rest=2.0e-6, bias=LOW, pad_text=None):
-    (folder / "run_op_0.txt").write_text(f"i(vmpad) = {pad_rest:e}\ni(vmbias) = {bias:e}\nv(tempc) = 2.700000e+01\n")
+    (folder / "run_op.txt").write_text(f"i(vmpad) = {pad_rest:e}\ni(vmbias) = {bias:e}\nv(tempc) = 2.700000e+01\n")
     if pad_text is None:
         rows = []
         for k in range(200):
@@ -78,12 +78,12 @@ def write_point(folder, pad_rest=2.0e-6, bias=LOW, pad_text=None):
             x = freq / 1000.0
             rows.append(f"{freq:.8e} {50 * (x / 2) / math.sqrt((1 - x * x) ** 2 + (x / 2) ** 2):.8e}")
         pad_text = "\n".join(rows) + "\n"
-    (folder / "run_pad_0.txt").write_text(pad_text)
+    (folder / "run_pad.txt").write_text(pad_text)
 
 
 def test_point_reads_f0_and_temperature(tmp_path):
     write_point(tmp_path)
-    f0, temp = trim.read_point(tmp_path, "run", 0, LOW)
+    f0, temp = trim.read_point(tmp_path, "run", LOW)
     assert f0 == pytest.approx(1000.0, rel=1e-4)
     assert temp == 27.0
 
@@ -97,11 +97,11 @@ def test_point_reads_f0_and_temperature(tmp_path):
 def test_bad_point_fails(tmp_path, change):
     write_point(tmp_path, **change)
     with pytest.raises(measure.MeasureError):
-        trim.read_point(tmp_path, "run", 0, LOW)
+        trim.read_point(tmp_path, "run", LOW)
 
 
 def test_missing_point_fails(tmp_path):
     write_point(tmp_path)
-    (tmp_path / "run_pad_0.txt").unlink()
+    (tmp_path / "run_pad.txt").unlink()
     with pytest.raises(measure.MeasureError):
-        trim.read_point(tmp_path, "run", 0, LOW)
+        trim.read_point(tmp_path, "run", LOW)
