@@ -117,10 +117,9 @@ TRIM_SAMPLES := 30
 model-seeds: netlists layout
 	signoff sim signoff/flonda.toml model --corner tt,ss_cold,ff_hot --samples $(TRIM_SAMPLES) -j 4 --out build/model_seeds
 
-trim-record:
+trim-record: model
 	@rm -rf build/trim && mkdir -p build/trim
-	openvaf model/flonda.va -o build/trim/flonda.osdi
-	$(PYTHON) -m flonda_meas.trim $(MODEL_RUNS)/spec/model --osdi build/trim/flonda.osdi --out build/trim \
+	$(PYTHON) -m flonda_meas.trim $(MODEL_RUNS)/spec/model --osdi build/model/flonda.osdi --out build/trim \
 	    --corners tt ss_cold ff_hot --samples $(TRIM_SAMPLES) --jobs 2
 
 clean:
