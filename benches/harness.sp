@@ -23,14 +23,18 @@ rdc idc 0 1t
 cdc idc 0 1p
 
 * SENSOR AND TESTER
-* Sensor: 100 GOhm with 2 pF. Tester: 100 GOhm with 5 pF.
+* Sensor: 100 GOhm with 2 pF. Tester: 100 GOhm with 5 pF. Both carry the
+* same three tones, whose parameters every deck sets before including this
+* file (tone_amp, tone_freq, tone2_..., tone3_... and tone_delay).
 isen 0 iinm dc {idc} ac {sensor_ac} sin({idc} {tone_amp} {tone_freq} {tone_delay})
 isen2 0 iinm dc 0 sin(0 {tone2_amp} {tone2_freq} {tone_delay})
+isen3 0 iinm dc 0 sin(0 {tone3_amp} {tone3_freq} {tone_delay})
 vmsen iinm iin 0
 rsen iin 0 100g
 csen iin 0 2p
 itst 0 itstm dc {idc} ac {tester_ac} sin({idc} {tone_amp} {tone_freq} {tone_delay})
 itst2 0 itstm dc 0 sin(0 {tone2_amp} {tone2_freq} {tone_delay})
+itst3 0 itstm dc 0 sin(0 {tone3_amp} {tone3_freq} {tone_delay})
 vmtst itstm itst 0
 rtst itst 0 100g
 ctst itst 0 5p

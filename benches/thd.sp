@@ -1,6 +1,6 @@
 * Flonda distortion at the peak, 8 kHz setting, tone of I_DC/2
 .param ibias27=16.90n idc=20n ramp=0 tramp=10u sensor_ac=1 tester_ac=0
-.param tone_amp=10n tone_freq=8k tone2_amp=0 tone2_freq=10k tone_delay=0
+.param tone_amp=10n tone_freq=8k tone2_amp=0 tone2_freq=10k tone3_amp=0 tone3_freq=100 tone_delay=0
 .param test_start=0 test_end=0 test_time=1
 .include $ROOT/benches/thd_body.sp
 .end

@@ -102,7 +102,7 @@ AC_VECTORS = "v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) i(vmsen)"
 def stimulus(bias):
     return "\n".join([
         f".param ibias27={bias:.6g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=1 tester_ac=0",
-        ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
+        ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone3_amp=0 tone3_freq=100 tone_delay=0",
         ".param test_start=0 test_end=0 test_time=1",
     ])
 

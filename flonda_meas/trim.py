@@ -87,7 +87,7 @@ def pad_deck(header, osdi, values, bias, name, option=None):
         "* Flonda model in test mode, f0 through the pad",
         f".include {header}",
         f".param ibias27={bias:.10g} idc={I_DC:.6g} ramp=0 tramp=10u sensor_ac=0 tester_ac=1",
-        ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone_delay=0",
+        ".param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone3_amp=0 tone3_freq=100 tone_delay=0",
         ".param test_start=1 test_end=1 test_time=1",
         f".include {ROOT}/benches/harness.sp", *model_lines(values), *([option] if option else []),
         "", ".control", *control, ".endc", ".end", ""])

@@ -4,6 +4,8 @@ import tomllib
 
 import pytest
 
+from flonda_meas import model_bench, trim
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -107,6 +109,42 @@ def test_deck_from_an_operating_point_records_the_rest_current(deck):
     assert "let rest = 1e9*i(vmout)" in between, deck
     assert 'echo "iout_rest_na $&rest" > op.txt' in between, deck
     assert POSTS[deck].split()[-1] in REST_CHECKED, deck
+
+
+def harness_parameters():
+    """Parameters that the harness's lines use and leave to the deck."""
+    with open(os.path.join(ROOT, "benches", "harness.sp")) as handle:
+        text = handle.read()
+    used = set()
+    for expression in re.findall(r"\{([^}]*)\}", text):
+        used.update(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
+    own = set(re.findall(r"\b(\w+)\s*=", "".join(re.findall(r"^\.param .*$", text, re.MULTILINE))))
+    return used - own - {"vdd"}
+
+
+def defined(text):
+    """Names that the .param lines of a deck define."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(".param")]
+    return set(re.findall(r"\b(\w+)\s*=", " ".join(lines)))
+
+
+def test_harness_parameters_are_known():
+    assert {"ibias27", "tone_amp", "tone2_freq", "tone3_amp", "tone3_freq", "test_time"} <= harness_parameters()
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_defines_every_harness_parameter(deck):
+    missing = harness_parameters() - defined(expanded(os.path.join(ROOT, deck)))
+    assert not missing, f"{deck}: no .param for " + ", ".join(sorted(missing))
+
+
+def test_written_decks_define_every_harness_parameter():
+    values = {name: 1.0 for name in model_bench.PARAMETERS}
+    texts = {"model bench": model_bench.stimulus(2.113e-9),
+             "trim": trim.pad_deck("header.spice", "flonda.osdi", values, 2.113e-9, "low")}
+    for name, text in texts.items():
+        missing = harness_parameters() - defined(text)
+        assert not missing, f"{name}: no .param for " + ", ".join(sorted(missing))
 
 
 def test_top_level_puts_no_multiplier_on_own_cells():
