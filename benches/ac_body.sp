@@ -9,8 +9,13 @@ let rest = 1e9*i(vmout)
 echo "iout_rest_na $&rest" > op.txt
 echo "ibias $&i(vmbias)" >> op.txt
 echo "temp $&v(tempc)" >> op.txt
-ac dec 60 20 1meg
+* From 1 Hz, where the real part of the response against the peak's gives
+* the lossless section's loss.
+ac dec 60 1 1meg
 let mag = abs(i(vmout))
+let re = real(i(vmout))
+let im = imag(i(vmout))
 set wr_singlescale
 wrdata response.txt mag
+wrdata response_complex.txt re im
 .endc

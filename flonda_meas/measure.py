@@ -103,10 +103,35 @@ def magnitude_at(freq, mag, target):
     return float(np.exp(np.interp(math.log(target), np.log(freq), np.log(mag))))
 
 
-def skirt_db(freq, mag):
-    """Peak gain over the gain at a tenth of the peak frequency, in dB."""
+def skirt_db(freq, mag, below=10):
+    """Peak gain over the gain at the peak frequency divided by below, in dB."""
     centre, top = peak(freq, mag)
-    return 20 * math.log10(top / magnitude_at(freq, mag, centre / 10))
+    return 20 * math.log10(top / magnitude_at(freq, mag, centre / below))
+
+
+def complex_at(freq, response, target):
+    """Complex response at one frequency: magnitude in log-log, phase linear in log f."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    freq, mag = _checked(freq, np.abs(response))
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target} Hz is outside the sweep")
+    where = math.log(target)
+    phase = np.interp(where, np.log(freq), np.unwrap(np.angle(response)))
+    return complex(np.exp(np.interp(where, np.log(freq), np.log(mag))) * np.exp(1j * phase))
+
+
+def loss_pct(freq, response, low=1.0):
+    """The lossless section's loss from the response near DC against the peak, in percent.
+
+    With the lossless integrator's loss eps, H(0) / H(peak) is about eps / Q,
+    in phase with the peak for a loss and against it for a gain. The ratio
+    carries the sign whatever the sign of the ammeter.
+    """
+    mag = np.abs(np.asarray(response, dtype=complex))
+    centre, _ = peak(freq, mag)
+    ratio = complex_at(freq, response, low) / complex_at(freq, response, centre)
+    return 100.0 * quality(freq, mag) * ratio.real
 
 
 def selectivity_db(freq, mag, centre):
@@ -153,13 +178,23 @@ def thd_pct(time, signal, fundamental, periods=8, harmonics=10, points_per_perio
     return 100.0 * math.sqrt(sum(value * value for value in rest)) / first
 
 
-def tone_amplitude(time, signal, frequency, periods):
-    """Amplitude of one tone over the last whole periods of the record."""
-    span = periods / frequency
+def tone_amplitudes(time, signal, frequencies, span, points=64):
+    """Amplitude of each tone over the last span of the record.
+
+    Each tone must run a whole number of periods in the span, so that none
+    leaks into another's bin. The span is resampled with the given number of
+    points a period of the highest tone.
+    """
+    periods = [span * frequency for frequency in frequencies]
+    bins = [round(count) for count in periods]
+    if not bins or any(count < 1 or abs(count - exact) > 1e-3 for count, exact in zip(bins, periods)):
+        raise MeasureError("every tone must run a whole number of periods in the span")
+    if len(set(bins)) != len(bins):
+        raise MeasureError("two tones share a frequency")
     stop = float(np.asarray(time)[-1])
-    _, samples = uniform(time, signal, stop - span, stop, periods * 64)
+    _, samples = uniform(time, signal, stop - span, stop, points * max(bins))
     spectrum = np.fft.rfft(samples - samples.mean())
-    return 2 * abs(spectrum[periods]) / samples.size
+    return [2 * abs(spectrum[count]) / samples.size for count in bins]
 
 
 def settle_time(time, signal, target, tolerance=0.1):

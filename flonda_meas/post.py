@@ -10,6 +10,12 @@ from flonda_meas import measure
 
 I_DC = 20e-9
 REST_TOLERANCE = 0.2
+# The ac benches read the loss from the response at 1 Hz. The whole-channel
+# bench's tones must sit within 1% of the peak of their sweep, and be equal
+# within 1% at the input.
+LOSS_HZ = 1.0
+TONE_ON_PEAK = 0.01
+EQUAL_TONES = 0.01
 
 
 def run_dir():
@@ -57,12 +63,17 @@ def operating_point(folder):
     rests within 20% of I_DC there.
     """
     values = read_scalars(os.path.join(folder, "op.txt"))
-    (rest,) = need(values, "iout_rest_na")
+    emit("iout_rest_na", checked_rest(values, "iout_rest_na", "the operating point"))
+    return values
+
+
+def checked_rest(values, name, where):
+    """The pin current under a name of op.txt, in nA, which must lie within 20% of I_DC."""
+    (rest,) = need(values, name)
     low, high = 1e9 * I_DC * (1 - REST_TOLERANCE), 1e9 * I_DC * (1 + REST_TOLERANCE)
     if not low <= rest <= high:
-        raise measure.MeasureError(f"pin rests at {rest:.4g} nA in the operating point, outside {low:.4g} to {high:.4g} nA")
-    emit("iout_rest_na", rest)
-    return values
+        raise measure.MeasureError(f"pin rests at {rest:.4g} nA in {where}, outside {low:.4g} to {high:.4g} nA")
+    return rest
 
 
 # BENCHES
@@ -76,6 +87,11 @@ def ac(folder):
     emit("q", measure.quality(freq, mag))
     emit("skirt_db", measure.skirt_db(freq, mag))
     emit("peak_gain", top)
+    emit("far_skirt_db", measure.skirt_db(freq, mag, 100))
+    freq_c, real, imag = measure.read_columns(os.path.join(folder, "response_complex.txt"), 3)
+    if freq_c.shape != freq.shape or not np.allclose(freq_c, freq, rtol=1e-6, atol=0):
+        raise measure.MeasureError("the magnitude and the complex response have different sweeps")
+    emit("loss_pct", measure.loss_pct(freq_c, real + 1j * imag, LOSS_HZ))
 
 
 def quiescent(folder):
@@ -115,21 +131,64 @@ def idd(folder):
 
 
 def func(folder):
-    (centre,) = need(operating_point(folder), "f0")
-    selections = []
-    for mode in ("normal", "test"):
-        time, current = measure.read_columns(os.path.join(folder, f"{mode}.txt"), 2)
-        low = measure.tone_amplitude(time, current, centre, 8)
-        high = measure.tone_amplitude(time, current, 10 * centre, 80)
-        select = 20 * math.log10(low / high)
-        emit(f"select_{mode}_db", select)
-        selections.append(select)
-    emit("select_db", min(selections))
+    """Output at f0 over the outputs at f0/10 and 10 f0, for three equal tones on the measured peak.
+
+    The tones of each mode sit on the peak of that mode's sweep: the pin in
+    normal mode and the pad in test mode. The window is the record's last two
+    periods of f0/10, a whole number of periods of every tone. The record's
+    third column is the input, whose three tones must be equal.
+    """
+    values = operating_point(folder)
+    emit("iout_rest_normal_na", checked_rest(values, "iout_rest_normal_na", "the normal-mode operating point"))
     peaks = {}
-    for name in ("pin", "pad"):
-        freq, mag = measure.read_columns(os.path.join(folder, f"test_{name}.txt"), 2)
+    for name in ("test_pin", "test_pad", "normal_pin"):
+        freq, mag = measure.read_columns(os.path.join(folder, f"{name}.txt"), 2)
         peaks[name] = measure.peak(freq, mag)[0]
-    emit("f0_pad_pin_pct", measure.error_pct(peaks["pad"], peaks["pin"]))
+    selections = []
+    for mode, response in (("normal", "normal_pin"), ("test", "test_pad")):
+        (centre,) = need(values, f"f0_{mode}")
+        if not abs(centre / peaks[response] - 1) <= TONE_ON_PEAK:
+            raise measure.MeasureError(f"{mode} mode: tones at {centre:.6g} Hz, off the peak at {peaks[response]:.6g} Hz")
+        emit(f"f0_{mode}_hz", centre)
+        time, current, source = measure.read_columns(os.path.join(folder, f"{mode}.txt"), 3)
+        tones, span = (centre / 10, centre, 10 * centre), 20 / centre
+        inputs = measure.tone_amplitudes(time, source, tones, span)
+        if not min(inputs) > 0 or max(inputs) / min(inputs) - 1 > EQUAL_TONES:
+            raise measure.MeasureError(f"{mode} mode: the input tones are not equal ("
+                                       + ", ".join(f"{1e9 * value:.4g}" for value in inputs) + " nA)")
+        low, middle, high = measure.tone_amplitudes(time, current, tones, span)
+        if not min(low, middle, high) > 0:
+            raise measure.MeasureError(f"{mode} mode: a tone is missing from the output")
+        sides = {"low": 20 * math.log10(middle / low), "high": 20 * math.log10(middle / high)}
+        for side, select in sides.items():
+            emit(f"select_{side}_{mode}_db", select)
+        emit(f"select_{mode}_db", min(sides.values()))
+        selections.append(min(sides.values()))
+    emit("select_db", min(selections))
+    emit("f0_pad_pin_pct", measure.error_pct(peaks["test_pad"], peaks["test_pin"]))
+
+
+def tracking(folder):
+    """f0 at the 8 kHz setting over f0 at the 1 kHz setting, against the ratio of their nominal f0.
+
+    The nominal ratio comes from the bias pin's current that each setting's
+    operating point carried, so it follows the settings that the deck made.
+    """
+    values = operating_point(folder)
+    emit("iout_rest_8k_na", checked_rest(values, "iout_rest_8k_na", "the 8 kHz setting's operating point"))
+    found, nominal = {}, {}
+    for setting in ("1k", "8k"):
+        bias, temp = need(values, f"ibias_{setting}", f"temp_{setting}")
+        freq, mag = measure.read_columns(os.path.join(folder, f"response_{setting}.txt"), 2)
+        found[setting] = measure.peak(freq, mag)[0]
+        nominal[setting] = measure.nominal_f0(bias, temp)
+        emit(f"f0_{setting}_hz", found[setting])
+    if not nominal["8k"] > nominal["1k"]:
+        raise measure.MeasureError("the 8 kHz setting's bias current is not above the 1 kHz setting's")
+    ratio, expected = found["8k"] / found["1k"], nominal["8k"] / nominal["1k"]
+    emit("ratio", ratio)
+    emit("nominal_ratio", expected)
+    emit("ratio_err_pct", measure.error_pct(ratio, expected))
 
 
 def stab(folder):
@@ -194,7 +253,7 @@ def absent(folder):
 
 
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
-           "func": func, "stab": stab, "startup": startup, "absent": absent}
+           "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent}
 
 
 def main(argv):

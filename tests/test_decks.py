@@ -34,7 +34,7 @@ def expanded(path, seen=None):
 DECKS = [bench["deck"] for bench in config()["bench"] if "deck" in bench]
 POSTS = {bench["deck"]: bench.get("post", "") for bench in config()["bench"] if "deck" in bench}
 ANALYSES = ("op", "ac", "dc", "tran", "noise", "foreach")
-REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func", "absent")
+REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func", "tracking", "absent")
 
 
 def control(text):
@@ -109,6 +109,31 @@ def test_deck_from_an_operating_point_records_the_rest_current(deck):
     assert "let rest = 1e9*i(vmout)" in between, deck
     assert 'echo "iout_rest_na $&rest" > op.txt' in between, deck
     assert POSTS[deck].split()[-1] in REST_CHECKED, deck
+
+
+def test_tracking_deck_records_the_rest_and_bias_of_each_setting():
+    commands = control(expanded(os.path.join(ROOT, "benches", "tracking.sp")))
+    ops = [index for index, line in enumerate(commands) if line == "op"]
+    assert len(ops) == 2
+    for start, setting, stop in ((ops[0], "1k", ops[1]), (ops[1], "8k", len(commands))):
+        between = commands[start + 1:stop]
+        rest = "iout_rest_na" if setting == "1k" else "iout_rest_8k_na"
+        assert f'echo "{rest} $&rest" {">" if setting == "1k" else ">>"} op.txt' in between
+        assert f'echo "ibias_{setting} $&i(vmbias)" >> op.txt' in between
+        assert f'wrdata response_{setting}.txt mag' in between
+    assert commands[ops[1] - 2:ops[1]] == ["alterparam ibias27 = 16.90n", "reset"]
+
+
+def test_func_deck_gives_its_three_tones_one_amplitude_and_the_measured_peak():
+    commands = control(expanded(os.path.join(ROOT, "benches", "func.sp")))
+    amplitudes = {line.split()[1]: line.split()[-1] for line in commands
+                  if re.match(r"alterparam tone\d?_amp = ", line)}
+    assert set(amplitudes) == {"tone_amp", "tone2_amp", "tone3_amp"}
+    assert len(set(amplitudes.values())) == 1
+    for mode in ("normal", "test"):
+        assert f"alterparam tone_freq = $f0_{mode}" in commands
+        assert f'echo "f0_{mode} $f0_{mode}" >> op.txt' in commands
+        assert f"let f10 = 10*$f0_{mode}" in commands and f"let f01 = $f0_{mode}/10" in commands
 
 
 def harness_parameters():

@@ -48,6 +48,48 @@ def test_skirt_falls_with_a_leak():
     assert measure.skirt_db(FREQ, leaky) < measure.skirt_db(FREQ, clean) - 3
 
 
+def test_far_skirt_of_a_second_order_bandpass():
+    # |H(f0/100)| = 0.005 / sqrt(0.9999^2 + 0.005^2) at Q = 2
+    expected = -20 * math.log10(0.005 / math.sqrt(0.9999 ** 2 + 0.005 ** 2))
+    assert measure.skirt_db(FREQ, bandpass(FREQ, 2000.0, 2.0), 100) == pytest.approx(expected, abs=0.02)
+    assert measure.skirt_db(FREQ, bandpass(FREQ, 2000.0, 2.0), 100) > measure.skirt_db(FREQ, bandpass(FREQ, 2000.0, 2.0)) + 19
+
+
+def lossy_bandpass(freq, centre, quality, loss, gain=0.25):
+    """Two-integrator bandpass whose lossless integrator has the given loss, by its transfer function."""
+    s = 2j * np.pi * freq
+    w = 2 * np.pi * centre
+    return gain * w * (s + loss * w) / (s * s + s * w * (1 / quality + loss) + w * w * (1 + loss / quality))
+
+
+SWEEP = np.logspace(0, 6, 361)
+
+
+@pytest.mark.parametrize("centre", [250.0, 1000.0, 8000.0])
+@pytest.mark.parametrize("loss", [0.02, -0.02])
+@pytest.mark.parametrize("gain", [0.25, -0.25])
+def test_loss_of_a_known_biquad_with_its_sign(centre, loss, gain):
+    response = lossy_bandpass(SWEEP, centre, 2.0, loss, gain)
+    assert measure.loss_pct(SWEEP, response) == pytest.approx(100 * loss, abs=0.05)
+
+
+def test_loss_of_a_lossless_biquad_is_zero():
+    assert measure.loss_pct(SWEEP, lossy_bandpass(SWEEP, 1000.0, 2.0, 0.0)) == pytest.approx(0.0, abs=0.01)
+
+
+def test_loss_needs_the_sweep_to_reach_its_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.loss_pct(FREQ, lossy_bandpass(FREQ, 1000.0, 2.0, 0.02))
+
+
+def test_complex_value_between_samples():
+    freq = np.logspace(0, 4, 241)
+    response = 1 / (1 + 1j * freq / 100.0)
+    assert measure.complex_at(freq, response, 123.4) == pytest.approx(1 / (1 + 1.234j), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.complex_at(freq, response, 0.5)
+
+
 def test_selectivity_is_centre_over_ten_times_centre():
     mag = bandpass(FREQ, 8000.0, 2.0)
     assert measure.selectivity_db(FREQ, mag, 8000.0) == pytest.approx(25.96, abs=0.05)
@@ -94,11 +136,24 @@ def test_thd_counts_second_and_tenth():
     assert measure.thd_pct(time, signal, fundamental) == pytest.approx(5.0, rel=1e-3)
 
 
-def test_tone_amplitude():
-    time = np.linspace(0, 1e-2, 50001)
-    signal = 5e-9 * np.sin(2 * np.pi * 8000 * time) + 1e-9 * np.sin(2 * np.pi * 80000 * time)
-    assert measure.tone_amplitude(time, signal, 8000, 8) == pytest.approx(5e-9, rel=1e-3)
-    assert measure.tone_amplitude(time, signal, 80000, 80) == pytest.approx(1e-9, rel=1e-3)
+def test_tone_amplitudes_of_three_tones():
+    time = np.linspace(0, 32 / 8000, 12801)
+    signal = 20e-9 + 0.3e-9 * np.sin(2 * np.pi * 800 * time) + 5e-9 * np.sin(2 * np.pi * 8000 * time) \
+        + 1e-9 * np.cos(2 * np.pi * 80000 * time)
+    # 40 samples a period of the highest tone, as the whole-channel bench takes
+    amplitudes = measure.tone_amplitudes(time, signal, (800, 8000, 80000), 20 / 8000)
+    assert amplitudes == pytest.approx([0.3e-9, 5e-9, 1e-9], rel=3e-3)
+
+
+def test_tone_amplitudes_need_whole_periods_in_the_span():
+    time = np.linspace(0, 32 / 8000, 12801)
+    signal = np.sin(2 * np.pi * 8000 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(time, signal, (800, 8000), 15 / 8000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(time, signal, (8000, 8000), 20 / 8000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(time, signal, (800, 8000), 40 / 8000)
 
 
 def test_settle_time_of_a_step_response():
@@ -193,9 +248,15 @@ def test_short_row_fails(tmp_path):
         measure.read_columns(path, 2)
 
 
+def write_ac(folder, response, freq=SWEEP):
+    """The ac bench's magnitude and complex files of one response."""
+    write(folder, "response.txt", "".join(f"{f:.10e} {abs(h):.10e}\n" for f, h in zip(freq, response)))
+    write(folder, "response_complex.txt", "".join(f"{f:.10e} {h.real:.10e} {h.imag:.10e}\n" for f, h in zip(freq, response)))
+
+
 def test_ac_post_prints_figures(tmp_path, monkeypatch, capsys):
-    mag = bandpass(FREQ, 7800.0, 2.1)
-    write(tmp_path, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, mag)))
+    dense = np.logspace(0, 6, 3601)
+    write_ac(tmp_path, lossy_bandpass(dense, 7800.0, 2.1, 0.0), dense)
     write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 1.69e-08\ntemp 27\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ac"]) == 0
@@ -204,14 +265,63 @@ def test_ac_post_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(lines["f0_err_pct"]) == pytest.approx(100 * (7800 / measure.nominal_f0(16.9e-9, 27) - 1), abs=0.05)
 
 
+@pytest.mark.parametrize("loss", [0.04, -0.02])
+def test_ac_post_prints_the_far_skirt_and_the_loss(tmp_path, monkeypatch, capsys, loss):
+    response = lossy_bandpass(SWEEP, 1000.0, 2.0, loss, -0.25)
+    write_ac(tmp_path, response)
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 2.113e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 0
+    lines = printed(capsys)
+    centre, top = measure.peak(SWEEP, np.abs(response))
+    floor = abs(lossy_bandpass(np.array([centre / 100]), 1000.0, 2.0, loss, -0.25)[0])
+    assert float(lines["far_skirt_db"]) == pytest.approx(20 * math.log10(top / floor), abs=0.05)
+    assert float(lines["loss_pct"]) == pytest.approx(100 * loss, abs=0.05)
+    assert float(lines["skirt_db"]) < float(lines["far_skirt_db"])
+
+
+def test_ac_post_without_the_complex_response_fails(tmp_path, monkeypatch):
+    write_ac(tmp_path, lossy_bandpass(SWEEP, 1000.0, 2.0, 0.04))
+    os.remove(os.path.join(tmp_path, "response_complex.txt"))
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 2.113e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
+def test_ac_post_with_a_garbled_complex_response_fails(tmp_path, monkeypatch):
+    write_ac(tmp_path, lossy_bandpass(SWEEP, 1000.0, 2.0, 0.04))
+    with open(os.path.join(tmp_path, "response_complex.txt"), "a") as handle:
+        handle.write("1.1e+06 2.0e-03\n")
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 2.113e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
+def test_ac_post_with_a_sweep_from_20_hz_fails(tmp_path, monkeypatch):
+    freq = SWEEP[SWEEP >= 20]
+    write_ac(tmp_path, lossy_bandpass(freq, 1000.0, 2.0, 0.04), freq)
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 2.113e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
+def test_ac_post_with_two_sweeps_fails(tmp_path, monkeypatch):
+    write_ac(tmp_path, lossy_bandpass(SWEEP, 1000.0, 2.0, 0.04))
+    response = lossy_bandpass(SWEEP * 1.01, 1000.0, 2.0, 0.04)
+    write(tmp_path, "response_complex.txt",
+          "".join(f"{f:.10e} {h.real:.10e} {h.imag:.10e}\n" for f, h in zip(SWEEP * 1.01, response)))
+    write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 2.113e-09\ntemp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "ac"]) == 1
+
+
 def test_ac_post_without_its_files_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ac"]) == 1
 
 
 def test_ac_post_with_a_missing_scalar_fails(tmp_path, monkeypatch):
-    mag = bandpass(FREQ, 7800.0, 2.1)
-    write(tmp_path, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, mag)))
+    write_ac(tmp_path, lossy_bandpass(SWEEP, 7800.0, 2.1, 0.04))
     write(tmp_path, "op.txt", "iout_rest_na 20.1\nibias 1.69e-08\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ac"]) == 1
@@ -229,22 +339,6 @@ def test_startup_post_fails_in_a_wrong_state(tmp_path, monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert post.main(["post", "nokit"]) == 2
-
-
-def test_func_post_takes_the_smaller_selection(tmp_path, monkeypatch, capsys):
-    centre = 8000.0
-    write_tones(tmp_path, "normal.txt", 5e-9, 0.5e-9, centre)
-    write_tones(tmp_path, "test.txt", 5e-7, 0.1e-7, centre)
-    write(tmp_path, "test_pin.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
-    write(tmp_path, "test_pad.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8400.0, 2.0, 100))))
-    write(tmp_path, "op.txt", f"iout_rest_na 20.1\nf0 {centre}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "func"]) == 0
-    lines = printed(capsys)
-    assert float(lines["select_normal_db"]) == pytest.approx(20.0, abs=0.05)
-    assert float(lines["select_test_db"]) == pytest.approx(33.98, abs=0.05)
-    assert float(lines["select_db"]) == pytest.approx(20.0, abs=0.05)
-    assert float(lines["f0_pad_pin_pct"]) == pytest.approx(5.0, abs=0.1)
 
 
 def write_step(folder, name, settle, final):
@@ -269,17 +363,165 @@ def write_tones(folder, name, low, high, centre=8000.0):
     write(folder, name, "".join(f"{t:.10e} {i:.10e}\n" for t, i in zip(time, current)))
 
 
-@pytest.mark.parametrize("worse", ["normal", "test"])
-def test_func_post_picks_the_worse_mode_in_either_order(tmp_path, monkeypatch, capsys, worse):
-    for mode in ("normal", "test"):
-        write_tones(tmp_path, f"{mode}.txt", 5e-9, 0.5e-9 if mode == worse else 0.05e-9)
-    for name in ("pin", "pad"):
-        write(tmp_path, f"test_{name}.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
-    write(tmp_path, "op.txt", "iout_rest_na 20.1\nf0 8000\n")
+def write_func(folder, normal=(0.5e-9, 5e-9, 0.25e-9), test=(10e-9, 500e-9, 25e-9), f0_normal=8000.0, f0_test=8400.0,
+               peaks=None, rests="iout_rest_na 20.1\niout_rest_normal_na 19.9\n", inputs=(5e-9, 5e-9, 5e-9)):
+    """Files of the whole-channel bench.
+
+    Each mode's record has the output's tones at f0/10, f0 and 10 f0 and the
+    input's; each sweep is a bandpass with its peak at the given frequency.
+    """
+    for mode, tones, centre in (("normal", normal, f0_normal), ("test", test, f0_test)):
+        time = np.linspace(0, 32 / centre, 12801)
+        waves = [np.sin(2 * np.pi * frequency * time) for frequency in (centre / 10, centre, 10 * centre)]
+        output = 20e-9 + sum(amplitude * wave for amplitude, wave in zip(tones, waves))
+        source = 20e-9 + sum(amplitude * wave for amplitude, wave in zip(inputs, waves))
+        write(folder, f"{mode}.txt", "".join(f"{a:.10e} {b:.10e} {c:.10e}\n" for a, b, c in zip(time, output, source)))
+    sweeps = {"test_pin": 8000.0, "test_pad": f0_test, "normal_pin": f0_normal, **(peaks or {})}
+    for name, centre in sweeps.items():
+        write(folder, f"{name}.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, centre, 2.0))))
+    write(folder, "op.txt", rests + f"f0_normal {f0_normal:.6g}\nf0_test {f0_test:.6g}\n")
+
+
+def test_func_post_of_known_tones(tmp_path, monkeypatch, capsys):
+    write_func(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "func"]) == 0
     lines = printed(capsys)
+    assert float(lines["select_low_normal_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(lines["select_high_normal_db"]) == pytest.approx(26.02, abs=0.05)
+    assert float(lines["select_normal_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(lines["select_low_test_db"]) == pytest.approx(33.98, abs=0.05)
+    assert float(lines["select_high_test_db"]) == pytest.approx(26.02, abs=0.05)
+    assert float(lines["select_test_db"]) == pytest.approx(26.02, abs=0.05)
     assert float(lines["select_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(lines["f0_pad_pin_pct"]) == pytest.approx(5.0, abs=0.1)
+    assert float(lines["f0_test_hz"]) == pytest.approx(8400.0)
+
+
+@pytest.mark.parametrize("mode", ["normal", "test"])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_func_post_picks_the_smallest_side_and_mode_in_either_order(tmp_path, monkeypatch, capsys, mode, side):
+    tones = {name: [0.05e-9, 5e-9, 0.05e-9] for name in ("normal", "test")}
+    tones[mode][0 if side == "low" else 2] = 0.5e-9
+    write_func(tmp_path, normal=tones["normal"], test=tones["test"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 0
+    lines = printed(capsys)
+    other = "high" if side == "low" else "low"
+    assert float(lines[f"select_{side}_{mode}_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(lines[f"select_{other}_{mode}_db"]) == pytest.approx(40.0, abs=0.05)
+    assert float(lines[f"select_{mode}_db"]) == pytest.approx(20.0, abs=0.05)
+    assert float(lines["select_db"]) == pytest.approx(20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("sweep", ["normal_pin", "test_pad"])
+def test_func_post_fails_with_tones_off_the_peak(tmp_path, monkeypatch, sweep):
+    write_func(tmp_path, peaks={sweep: 8800.0})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 1
+
+
+@pytest.mark.parametrize("inputs", [(5e-9, 5e-9, 0.0), (2.5e-9, 5e-9, 5e-9), (5e-9, 5e-9, 10e-9)])
+def test_func_post_fails_with_unequal_input_tones(tmp_path, monkeypatch, inputs):
+    write_func(tmp_path, inputs=inputs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 1
+
+
+@pytest.mark.parametrize("rests, code", [
+    ("iout_rest_na 20.5\niout_rest_normal_na 19.0\n", 0), ("iout_rest_na 60\niout_rest_normal_na 20\n", 1),
+    ("iout_rest_na 20\niout_rest_normal_na 60\n", 1), ("iout_rest_na 20\niout_rest_normal_na 0.4\n", 1),
+    ("iout_rest_normal_na 20\n", 1), ("iout_rest_na 20\n", 1)])
+def test_func_post_checks_the_rest_current_of_both_modes(tmp_path, monkeypatch, rests, code):
+    write_func(tmp_path, rests=rests)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == code
+
+
+@pytest.mark.parametrize("missing", ["normal_pin.txt", "test.txt"])
+def test_func_post_without_a_file_fails(tmp_path, monkeypatch, missing):
+    write_func(tmp_path)
+    os.remove(os.path.join(tmp_path, missing))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 1
+
+
+def test_func_post_without_a_tone_frequency_fails(tmp_path, monkeypatch):
+    write_func(tmp_path)
+    lines = open(os.path.join(tmp_path, "op.txt")).read().splitlines()
+    write(tmp_path, "op.txt", "\n".join(line for line in lines if not line.startswith("f0_test")) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 1
+
+
+def test_func_post_with_a_record_of_two_columns_fails(tmp_path, monkeypatch):
+    write_func(tmp_path)
+    rows = [line.split() for line in open(os.path.join(tmp_path, "normal.txt"))]
+    write(tmp_path, "normal.txt", "".join(" ".join(row[:2]) + "\n" for row in rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "func"]) == 1
+
+
+# TRACKING
+
+def write_tracking(folder, f0_1k=1100.0, f0_8k=7700.0, rests="iout_rest_na 20.1\niout_rest_8k_na 20.3\n",
+                   biases=(2.113e-9, 16.90e-9)):
+    for setting, centre in (("1k", f0_1k), ("8k", f0_8k)):
+        write(folder, f"response_{setting}.txt",
+              "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, centre, 2.0))))
+    write(folder, "op.txt", rests + f"ibias_1k {biases[0]:.6g}\ntemp_1k 27\nibias_8k {biases[1]:.6g}\ntemp_8k 27\n")
+
+
+def test_tracking_post_of_known_responses(tmp_path, monkeypatch, capsys):
+    write_tracking(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == 0
+    lines = printed(capsys)
+    assert float(lines["f0_1k_hz"]) == pytest.approx(1100.0, rel=1e-3)
+    assert float(lines["f0_8k_hz"]) == pytest.approx(7700.0, rel=1e-3)
+    assert float(lines["ratio"]) == pytest.approx(7.0, rel=1e-3)
+    assert float(lines["nominal_ratio"]) == pytest.approx(16.90 / 2.113, rel=1e-4)
+    assert float(lines["ratio_err_pct"]) == pytest.approx(100 * (7.0 / (16.90 / 2.113) - 1), abs=0.1)
+
+
+def test_tracking_post_takes_the_nominal_ratio_from_the_bias_currents(tmp_path, monkeypatch, capsys):
+    write_tracking(tmp_path, f0_1k=1000.0, f0_8k=4000.0, biases=(2e-9, 8e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == 0
+    lines = printed(capsys)
+    assert float(lines["ratio_err_pct"]) == pytest.approx(0.0, abs=0.1)
+
+
+def test_tracking_post_sign_of_a_ratio_above_nominal(tmp_path, monkeypatch, capsys):
+    write_tracking(tmp_path, f0_1k=1000.0, f0_8k=8800.0, biases=(2e-9, 16e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == 0
+    assert float(printed(capsys)["ratio_err_pct"]) == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("rests, code", [
+    ("iout_rest_na 20.1\niout_rest_8k_na 17\n", 0), ("iout_rest_na 20.1\niout_rest_8k_na 60\n", 1),
+    ("iout_rest_na 0.4\niout_rest_8k_na 20\n", 1), ("iout_rest_na 20.1\n", 1)])
+def test_tracking_post_checks_the_rest_current_of_both_settings(tmp_path, monkeypatch, rests, code):
+    write_tracking(tmp_path, rests=rests)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == code
+
+
+def test_tracking_post_fails_when_the_settings_carry_one_bias(tmp_path, monkeypatch):
+    write_tracking(tmp_path, biases=(2.113e-9, 2.113e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == 1
+
+
+def test_tracking_post_with_a_garbled_or_missing_response_fails(tmp_path, monkeypatch):
+    write_tracking(tmp_path)
+    with open(os.path.join(tmp_path, "response_8k.txt"), "a") as handle:
+        handle.write("1.1e+06 x\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tracking"]) == 1
+    os.remove(os.path.join(tmp_path, "response_8k.txt"))
+    assert post.main(["post", "tracking"]) == 1
 
 
 def write_loop(folder, name, second_pole):
@@ -304,7 +546,7 @@ def test_stab_post_reports_the_smallest_margin_in_either_order(tmp_path, monkeyp
 # OPERATING POINT
 
 def write_response(folder):
-    write(folder, "response.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 2000.0, 2.0))))
+    write_ac(folder, lossy_bandpass(SWEEP, 2000.0, 2.0, 0.04))
 
 
 @pytest.mark.parametrize("rest, code", [(20.2, 0), (16.5, 0), (23.5, 0), (0.4, 1), (15.5, 1), (24.5, 1), (60.0, 1)])
@@ -363,17 +605,6 @@ def test_thd_post_checks_the_rest_current(tmp_path, monkeypatch, rest, code):
     write(tmp_path, "op.txt", rest + "tone 8000\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "thd"]) == code
-
-
-@pytest.mark.parametrize("rest, code", [("iout_rest_na 20.5\n", 0), ("iout_rest_na 60\n", 1), ("", 1)])
-def test_func_post_checks_the_test_mode_rest_current(tmp_path, monkeypatch, rest, code):
-    for mode in ("normal", "test"):
-        write_tones(tmp_path, f"{mode}.txt", 5e-9, 0.5e-9)
-    for name in ("pin", "pad"):
-        write(tmp_path, f"test_{name}.txt", "".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(FREQ, bandpass(FREQ, 8000.0, 2.0))))
-    write(tmp_path, "op.txt", rest + "f0 8000\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "func"]) == code
 
 
 # ABSENT INPUTS
