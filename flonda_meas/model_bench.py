@@ -107,21 +107,22 @@ def stimulus(bias):
     ])
 
 
-def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0):
-    """One setting of the blocks: the closed-loop response, or the sweep for the fit.
+def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0, sweep=True):
+    """One setting of the blocks: its operating point, then the closed-loop response or the sweep for the fit.
 
     Each setting runs in its own ngspice run, because an operating point
     found after a reset of another setting can stop short of its rest. When
     Newton, gmin and source stepping fail, the transient operating point runs
-    for 30 ms, with its sources ramped over ramp_ms.
+    for 30 ms, with its sources ramped over ramp_ms. Without sweep the deck
+    stops after the operating point.
     """
     bias = BIAS_FIT if tag == "fit" else BIAS[tag]
     control = ["set num_threads=1", "set wr_singlescale", f"optran 1 1 1 10u 30m {ramp_ms}m",
                "op", f"print {OP_VECTORS} > op_{tag}.txt"]
-    if tag == "fit":
+    if sweep and tag == "fit":
         f_fit = measure.nominal_f0(BIAS_FIT, 27)
         control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}"]
-    else:
+    elif sweep:
         control += ["ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
     return "\n".join([
         f"* Flonda blocks at the {tag} setting",
@@ -248,7 +249,12 @@ def currents(op, tag):
     return {"bias": abs(op["i(vmbias)"]), "out": out, "x": x, "core_in": core_in,
             "mi1": mi1, "mi2": mi2, "ib1": ib1, "ib2": ib2, "sub1": sub1, "sub2": mi2 - net2,
             "net1": net1, "net2": net2, "l1": got["ib_l1"], "l2": got["ib_l2"], "off": got["idc_off"],
-            "idd": abs(op["i(vdd)"])}
+            "a2": got["ia_2"], "amp2": got["ib_a3"], "idd": abs(op["i(vdd)"])}
+
+
+def lossless_loss(flow):
+    """The lossless section's net DC loss, (I_a2 - I_L2 - I_amp) / I_b, signed."""
+    return flow["net2"] / flow["ib2"]
 
 
 def slope_factor(points):
@@ -310,7 +316,7 @@ def parameters(folder):
         "n": n, "n_rise": n_rise, "bias_ref": fit["bias"], **caps,
         "ib_ratio1": fit["ib1"] / fit["bias"], "ib_ratio2": fit["ib2"] / fit["bias"],
         "il_ratio1": fit["l1"] / fit["ib1"], "il_ratio2": fit["l2"] / fit["ib2"],
-        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": fit["net2"] / fit["ib2"],
+        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": lossless_loss(fit),
         "idc_ratio": (fit["mi2"] - fit["net2"]) * fit["x"] / fit["ib2"] / I_DC,
         "ioff_ratio": fit["off"] / I_DC,
         "v_in": ops["fit"]["v(iin)"],
@@ -331,7 +337,8 @@ def peak_hz(path):
     return measure.peak(freq, mag)[0]
 
 
-def main():
+def bench_inputs():
+    """The run folder, the project's root, the header, the netlist and the probe's lines, from signoff's variables."""
     folder = os.environ.get("SIGNOFF_DIR")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
@@ -341,17 +348,30 @@ def main():
         channel = handle.read()
     with open(netlist) as handle:
         probe = probe_lines(channel, handle.read())
+    return folder, root, header, netlist, probe
 
+
+def block_runs(folder, root, header, netlist, probe, sweep=True):
+    """Every setting of the blocks, each in its own ngspice run, and their operating points.
+
+    The transient operating point, with every source switched on at once,
+    can leave the lossless level shift's regulated cascode collapsed, a
+    state that the pin check passes. Such a setting runs once more with its
+    sources ramped over 5 ms, as at power-up.
+    """
     for tag in SETTINGS:
-        simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag))
-
-    # The transient operating point, with every source switched on at once,
-    # can leave the lossless level shift's regulated cascode collapsed, a
-    # state that the pin check passes. Such a setting runs once more with its
-    # sources ramped over 5 ms, as at power-up.
+        simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag, sweep=sweep))
     ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
-    for tag in stalled_settings(ops):
-        simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 5))
+    stalled = stalled_settings(ops)
+    for tag in stalled:
+        simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 5, sweep))
+        ops[tag] = read_op(os.path.join(folder, f"op_{tag}.txt"))
+    return ops
+
+
+def main():
+    folder, root, header, netlist, probe = bench_inputs()
+    block_runs(folder, root, header, netlist, probe)
     values = parameters(folder)
     for name in PARAMETERS:
         emit(name, values[name])

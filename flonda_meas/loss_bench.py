@@ -1,0 +1,41 @@
+"""Loss bench: the lossless section's net DC loss from an operating point of the blocks.
+
+Run by signoff as a command bench at one corner and seed. It takes the
+operating points of the model bench's block runs, without their sweeps, and
+reads A2 = (I_a2 - I_L2 - I_amp) / I_b of the lossless section at the fit
+setting from the probe's ammeters. The other two settings are there for the
+model bench's check that no setting's bias feeds stop short. Everything it
+writes goes into $SIGNOFF_DIR, and it exits non-zero when a simulation fails
+or a figure can't be read.
+"""
+
+import sys
+
+from flonda_meas import measure, model_bench
+from flonda_meas.model_bench import BenchError
+from flonda_meas.post import emit
+
+
+def figures(ops):
+    """A2 in percent and the currents that make it, in nA, from the operating points by setting."""
+    model_bench.checked_shares(ops)
+    flow = model_bench.currents(ops["fit"], "fit")
+    if not flow["ib2"] > 0:
+        raise BenchError(f"the lossless section's I_b is {flow['ib2']:.4g} A")
+    return {"a2_pct": 100 * model_bench.lossless_loss(flow), "i_b2_na": 1e9 * flow["ib2"],
+            "i_a2_na": 1e9 * flow["a2"], "i_l2_na": 1e9 * flow["l2"], "i_amp_na": 1e9 * flow["amp2"]}
+
+
+def main():
+    folder, root, header, netlist, probe = model_bench.bench_inputs()
+    ops = model_bench.block_runs(folder, root, header, netlist, probe, sweep=False)
+    for name, value in figures(ops).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"loss bench: {error}", file=sys.stderr)
+        sys.exit(1)
