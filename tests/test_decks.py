@@ -4,6 +4,8 @@ import tomllib
 
 import pytest
 
+from flonda_meas import model_bench, trim
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -32,7 +34,7 @@ def expanded(path, seen=None):
 DECKS = [bench["deck"] for bench in config()["bench"] if "deck" in bench]
 POSTS = {bench["deck"]: bench.get("post", "") for bench in config()["bench"] if "deck" in bench}
 ANALYSES = ("op", "ac", "dc", "tran", "noise", "foreach")
-REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func", "absent")
+REST_CHECKED = ("ac", "quiescent", "thd", "tgain", "idd", "func", "tracking", "absent")
 
 
 def control(text):
@@ -107,6 +109,67 @@ def test_deck_from_an_operating_point_records_the_rest_current(deck):
     assert "let rest = 1e9*i(vmout)" in between, deck
     assert 'echo "iout_rest_na $&rest" > op.txt' in between, deck
     assert POSTS[deck].split()[-1] in REST_CHECKED, deck
+
+
+def test_tracking_deck_records_the_rest_and_bias_of_each_setting():
+    commands = control(expanded(os.path.join(ROOT, "benches", "tracking.sp")))
+    ops = [index for index, line in enumerate(commands) if line == "op"]
+    assert len(ops) == 2
+    for start, setting, stop in ((ops[0], "1k", ops[1]), (ops[1], "8k", len(commands))):
+        between = commands[start + 1:stop]
+        rest = "iout_rest_na" if setting == "1k" else "iout_rest_8k_na"
+        assert f'echo "{rest} $&rest" {">" if setting == "1k" else ">>"} op.txt' in between
+        assert f'echo "ibias_{setting} $&i(vmbias)" >> op.txt' in between
+        assert f'wrdata response_{setting}.txt mag' in between
+    assert commands[ops[1] - 2:ops[1]] == ["alterparam ibias27 = 16.90n", "reset"]
+
+
+def test_func_deck_gives_its_three_tones_one_amplitude_and_the_measured_peak():
+    commands = control(expanded(os.path.join(ROOT, "benches", "func.sp")))
+    amplitudes = {line.split()[1]: line.split()[-1] for line in commands
+                  if re.match(r"alterparam tone\d?_amp = ", line)}
+    assert set(amplitudes) == {"tone_amp", "tone2_amp", "tone3_amp"}
+    assert len(set(amplitudes.values())) == 1
+    for mode in ("normal", "test"):
+        assert f"alterparam tone_freq = $f0_{mode}" in commands
+        assert f'echo "f0_{mode} $f0_{mode}" >> op.txt' in commands
+        assert f"let f10 = 10*$f0_{mode}" in commands and f"let f01 = $f0_{mode}/10" in commands
+
+
+def harness_parameters():
+    """Parameters that the harness's lines use and leave to the deck."""
+    with open(os.path.join(ROOT, "benches", "harness.sp")) as handle:
+        text = handle.read()
+    used = set()
+    for expression in re.findall(r"\{([^}]*)\}", text):
+        used.update(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
+    own = set(re.findall(r"\b(\w+)\s*=", "".join(re.findall(r"^\.param .*$", text, re.MULTILINE))))
+    return used - own - {"vdd"}
+
+
+def defined(text):
+    """Names that the .param lines of a deck define."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(".param")]
+    return set(re.findall(r"\b(\w+)\s*=", " ".join(lines)))
+
+
+def test_harness_parameters_are_known():
+    assert {"ibias27", "tone_amp", "tone2_freq", "tone3_amp", "tone3_freq", "test_time"} <= harness_parameters()
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_defines_every_harness_parameter(deck):
+    missing = harness_parameters() - defined(expanded(os.path.join(ROOT, deck)))
+    assert not missing, f"{deck}: no .param for " + ", ".join(sorted(missing))
+
+
+def test_written_decks_define_every_harness_parameter():
+    values = {name: 1.0 for name in model_bench.PARAMETERS}
+    texts = {"model bench": model_bench.stimulus(2.113e-9),
+             "trim": trim.pad_deck("header.spice", "flonda.osdi", values, 2.113e-9, "low")}
+    for name, text in texts.items():
+        missing = harness_parameters() - defined(text)
+        assert not missing, f"{name}: no .param for " + ", ".join(sorted(missing))
 
 
 def test_top_level_puts_no_multiplier_on_own_cells():
