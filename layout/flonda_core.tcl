@@ -602,24 +602,23 @@ section flonda_damped \
 # The regulation switch on the substrate; the subtraction units in the n2
 # pocket; the z2 clamp stack in a z1 pocket of its own; the lossless input
 # with its cascode, level shift and the replica cascode in the z2 pocket; the
-# DC reference diode with its series trim stack in the vp pocket.
+# DC reference diode in the vp pocket.
 set sub {
     {MZ1 nfet_01v8_lvt 8 1 r1 gsink vss}
     {MR1 nfet_g5v0d10v5 1 4 n2 g10 r1}
 }
-set n2rows [array_rows {{A MSA 4 s9 b2 n2} {B MSB 6 z2 vdc n2}} 1 10 n2 5 4]
+set n2rows [array_rows {{A MSA 6 s9 b2 n2} {B MSB 6 z2 vdc n2}} 2 6 n2 5 4]
 set z1rows [list [list {MX1 nfet_01v8 1 4 z2 b2 x1} {MX2 nfet_01v8 1 4 x1 b2 z1}]]
 set z2rows [list [list {MK1 nfet_01v8 5 1 vdd e3c c2} {MC1 nfet_01v8 5 1 b2 e3c l2d} {MA3 nfet_01v8_lvt 10 1 e3a l2d z2}]]
 lappend z2rows {*}[array_rows {{I MI 6 c2 b1 z2} {L ML 12 l2d b2 z2} {Q MQ 15 d9 b2 s9}} 3 11 z2 5 4]
-set vprows [array_rows {{D MD 23 dcd vdc vp} {E MDE 1 dcd vdc dt1} {F MDF 1 dt1 vdc dt2} \
-        {G MDG 1 dt2 vdc vp}} 2 13 vp 5 4]
+set vprows [array_rows {{D MD 15 dcd vdc vp}} 1 15 vp 5 4]
 lappend vprows [list {MC2 nfet_01v8 5 1 vdc e4c dcd} {MA4 nfet_01v8_lvt 10 1 e4a dcd vp}]
 section flonda_lossless \
     {vdd vss vp b1 z2 b2 vdc d9 g10 e3a e3c e4a e4c z1 gsink} \
     $sub [list [list n2 $n2rows] [list z1 $z1rows] [list z2 $z2rows] [list vp $vprows]] \
     [list {one CC1 e3c vss 10 10} {one CC3 e4c vss 10 10} {one CC2 g10 vss 20 20} \
          [list array C z2 vp 20 20 [ring_keys 4 5 {}]]] \
-    {c2 l2d s9 n2 r1 dcd dt1 dt2 x1 b1 b2 vdc d9 e3a e4a gsink g10 vdd e4c e3c vss z1 vp z2}
+    {c2 l2d s9 n2 r1 dcd x1 b1 b2 vdc d9 e3a e4a gsink g10 vdd e4c e3c vss z1 vp z2}
 
 snap $snapsave
 quit -noprompt

@@ -202,7 +202,7 @@ C {lab_pin.sym} 20 1990 0 1 {name=l127 lab=s9}
 C {lab_pin.sym} -20 2020 0 0 {name=l128 lab=b2}
 C {lab_pin.sym} 20 2050 0 1 {name=l129 lab=n2}
 C {lab_pin.sym} 20 2020 0 1 {name=l130 lab=n2}
-T {4 units at 5/4 I_b} 40 1970 0 0 0.2 0.2 {}
+T {6 units at 5/4 I_b: 3 times the level shift's density leaves MS1 to MS12 a V_DS of 1.6 U_T, and the pin moves by 3% from 1 kHz to 8 kHz} 40 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2020 0 0 {name=MS2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1990 0 1 {name=l131 lab=s9}
 C {lab_pin.sym} 400 2020 0 0 {name=l132 lab=b2}
@@ -219,14 +219,13 @@ C {lab_pin.sym} 1240 2020 0 0 {name=l140 lab=b2}
 C {lab_pin.sym} 1280 2050 0 1 {name=l141 lab=n2}
 C {lab_pin.sym} 1280 2020 0 1 {name=l142 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2020 0 0 {name=MS5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1990 0 1 {name=l143 lab=z2}
-C {lab_pin.sym} 1660 2020 0 0 {name=l144 lab=vdc}
+C {lab_pin.sym} 1700 1990 0 1 {name=l143 lab=s9}
+C {lab_pin.sym} 1660 2020 0 0 {name=l144 lab=b2}
 C {lab_pin.sym} 1700 2050 0 1 {name=l145 lab=n2}
 C {lab_pin.sym} 1700 2020 0 1 {name=l146 lab=n2}
-T {6 units, the density of MI1 to MI6, so the two currents that cancel at z2 share gm/Id; take I_DC' I_b / I_x out of z2} 1720 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2020 0 0 {name=MS6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1990 0 1 {name=l147 lab=z2}
-C {lab_pin.sym} 2080 2020 0 0 {name=l148 lab=vdc}
+C {lab_pin.sym} 2120 1990 0 1 {name=l147 lab=s9}
+C {lab_pin.sym} 2080 2020 0 0 {name=l148 lab=b2}
 C {lab_pin.sym} 2120 2050 0 1 {name=l149 lab=n2}
 C {lab_pin.sym} 2120 2020 0 1 {name=l150 lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 2020 0 0 {name=MS7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -234,6 +233,7 @@ C {lab_pin.sym} 2540 1990 0 1 {name=l151 lab=z2}
 C {lab_pin.sym} 2500 2020 0 0 {name=l152 lab=vdc}
 C {lab_pin.sym} 2540 2050 0 1 {name=l153 lab=n2}
 C {lab_pin.sym} 2540 2020 0 1 {name=l154 lab=n2}
+T {6 units, the density of MI1 to MI6, so the two currents that cancel at z2 share gm/Id; take I_DC' I_b / I_x out of z2} 2560 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 2020 0 0 {name=MS8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 1990 0 1 {name=l155 lab=z2}
 C {lab_pin.sym} 2920 2020 0 0 {name=l156 lab=vdc}
@@ -249,256 +249,210 @@ C {lab_pin.sym} 440 2290 0 1 {name=l163 lab=z2}
 C {lab_pin.sym} 400 2320 0 0 {name=l164 lab=vdc}
 C {lab_pin.sym} 440 2350 0 1 {name=l165 lab=n2}
 C {lab_pin.sym} 440 2320 0 1 {name=l166 lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2320 0 0 {name=MQ1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2290 0 1 {name=l167 lab=d9}
-C {lab_pin.sym} 820 2320 0 0 {name=l168 lab=b2}
-C {lab_pin.sym} 860 2350 0 1 {name=l169 lab=s9}
-C {lab_pin.sym} 860 2320 0 1 {name=l170 lab=z2}
-T {15 units at the level-shift density, in the z2 pocket, hold s9 at z2 so MS1 and MS5 see the same V_DS} 880 2270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2320 0 0 {name=MQ2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2290 0 1 {name=l171 lab=d9}
-C {lab_pin.sym} 1240 2320 0 0 {name=l172 lab=b2}
-C {lab_pin.sym} 1280 2350 0 1 {name=l173 lab=s9}
-C {lab_pin.sym} 1280 2320 0 1 {name=l174 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2320 0 0 {name=MQ3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2320 0 0 {name=MS11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2290 0 1 {name=l167 lab=z2}
+C {lab_pin.sym} 820 2320 0 0 {name=l168 lab=vdc}
+C {lab_pin.sym} 860 2350 0 1 {name=l169 lab=n2}
+C {lab_pin.sym} 860 2320 0 1 {name=l170 lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2320 0 0 {name=MS12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2290 0 1 {name=l171 lab=z2}
+C {lab_pin.sym} 1240 2320 0 0 {name=l172 lab=vdc}
+C {lab_pin.sym} 1280 2350 0 1 {name=l173 lab=n2}
+C {lab_pin.sym} 1280 2320 0 1 {name=l174 lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2320 0 0 {name=MQ1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2290 0 1 {name=l175 lab=d9}
 C {lab_pin.sym} 1660 2320 0 0 {name=l176 lab=b2}
 C {lab_pin.sym} 1700 2350 0 1 {name=l177 lab=s9}
 C {lab_pin.sym} 1700 2320 0 1 {name=l178 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2320 0 0 {name=MQ4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 units at the level-shift density, in the z2 pocket, hold s9 at z2, so MS1 and MS7 see the same V_DS} 1720 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2320 0 0 {name=MQ2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2290 0 1 {name=l179 lab=d9}
 C {lab_pin.sym} 2080 2320 0 0 {name=l180 lab=b2}
 C {lab_pin.sym} 2120 2350 0 1 {name=l181 lab=s9}
 C {lab_pin.sym} 2120 2320 0 1 {name=l182 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2320 0 0 {name=MQ5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 2320 0 0 {name=MQ3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 2290 0 1 {name=l183 lab=d9}
 C {lab_pin.sym} 2500 2320 0 0 {name=l184 lab=b2}
 C {lab_pin.sym} 2540 2350 0 1 {name=l185 lab=s9}
 C {lab_pin.sym} 2540 2320 0 1 {name=l186 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 2320 0 0 {name=MQ6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2320 0 0 {name=MQ4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 2290 0 1 {name=l187 lab=d9}
 C {lab_pin.sym} 2920 2320 0 0 {name=l188 lab=b2}
 C {lab_pin.sym} 2960 2350 0 1 {name=l189 lab=s9}
 C {lab_pin.sym} 2960 2320 0 1 {name=l190 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2620 0 0 {name=MQ7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2620 0 0 {name=MQ5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 1 {name=l191 lab=d9}
 C {lab_pin.sym} -20 2620 0 0 {name=l192 lab=b2}
 C {lab_pin.sym} 20 2650 0 1 {name=l193 lab=s9}
 C {lab_pin.sym} 20 2620 0 1 {name=l194 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2620 0 0 {name=MQ8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2620 0 0 {name=MQ6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2590 0 1 {name=l195 lab=d9}
 C {lab_pin.sym} 400 2620 0 0 {name=l196 lab=b2}
 C {lab_pin.sym} 440 2650 0 1 {name=l197 lab=s9}
 C {lab_pin.sym} 440 2620 0 1 {name=l198 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2620 0 0 {name=MQ9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2620 0 0 {name=MQ7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2590 0 1 {name=l199 lab=d9}
 C {lab_pin.sym} 820 2620 0 0 {name=l200 lab=b2}
 C {lab_pin.sym} 860 2650 0 1 {name=l201 lab=s9}
 C {lab_pin.sym} 860 2620 0 1 {name=l202 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2620 0 0 {name=MQ10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2620 0 0 {name=MQ8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2590 0 1 {name=l203 lab=d9}
 C {lab_pin.sym} 1240 2620 0 0 {name=l204 lab=b2}
 C {lab_pin.sym} 1280 2650 0 1 {name=l205 lab=s9}
 C {lab_pin.sym} 1280 2620 0 1 {name=l206 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2620 0 0 {name=MQ11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2620 0 0 {name=MQ9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2590 0 1 {name=l207 lab=d9}
 C {lab_pin.sym} 1660 2620 0 0 {name=l208 lab=b2}
 C {lab_pin.sym} 1700 2650 0 1 {name=l209 lab=s9}
 C {lab_pin.sym} 1700 2620 0 1 {name=l210 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2620 0 0 {name=MQ12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2620 0 0 {name=MQ10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2590 0 1 {name=l211 lab=d9}
 C {lab_pin.sym} 2080 2620 0 0 {name=l212 lab=b2}
 C {lab_pin.sym} 2120 2650 0 1 {name=l213 lab=s9}
 C {lab_pin.sym} 2120 2620 0 1 {name=l214 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2620 0 0 {name=MQ13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 2620 0 0 {name=MQ11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 2590 0 1 {name=l215 lab=d9}
 C {lab_pin.sym} 2500 2620 0 0 {name=l216 lab=b2}
 C {lab_pin.sym} 2540 2650 0 1 {name=l217 lab=s9}
 C {lab_pin.sym} 2540 2620 0 1 {name=l218 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 2620 0 0 {name=MQ14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2620 0 0 {name=MQ12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 2590 0 1 {name=l219 lab=d9}
 C {lab_pin.sym} 2920 2620 0 0 {name=l220 lab=b2}
 C {lab_pin.sym} 2960 2650 0 1 {name=l221 lab=s9}
 C {lab_pin.sym} 2960 2620 0 1 {name=l222 lab=z2}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2920 0 0 {name=MQ15 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2920 0 0 {name=MQ13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l223 lab=d9}
 C {lab_pin.sym} -20 2920 0 0 {name=l224 lab=b2}
 C {lab_pin.sym} 20 2950 0 1 {name=l225 lab=s9}
 C {lab_pin.sym} 20 2920 0 1 {name=l226 lab=z2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 2920 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 440 2890 0 1 {name=l227 lab=n2}
-C {lab_pin.sym} 400 2920 0 0 {name=l228 lab=g10}
-C {lab_pin.sym} 440 2950 0 1 {name=l229 lab=r1}
-C {lab_pin.sym} 440 2920 0 1 {name=l230 lab=vss}
-T {thick oxide, its high V_GS keeps d9 well above s9} 460 2870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2920 0 0 {name=MZ1 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 2890 0 1 {name=l231 lab=r1}
-C {lab_pin.sym} 820 2920 0 0 {name=l232 lab=gsink}
-C {lab_pin.sym} 860 2950 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 860 2920 0 1 {name=l234 lab=vss}
-T {lvt switch from the I_b sink mirror gate, some 30 I_b when saturated; opens the regulation path when ibias is absent} 880 2870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2920 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 2890 0 1 {name=l235 lab=g10}
-C {lab_pin.sym} 1260 2950 0 1 {name=l236 lab=vss}
-T {0.8 pF sets the n2 loop pole below the s9 cascode pole} 1300 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2920 0 0 {name=MQ14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2890 0 1 {name=l227 lab=d9}
+C {lab_pin.sym} 400 2920 0 0 {name=l228 lab=b2}
+C {lab_pin.sym} 440 2950 0 1 {name=l229 lab=s9}
+C {lab_pin.sym} 440 2920 0 1 {name=l230 lab=z2}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2920 0 0 {name=MQ15 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2890 0 1 {name=l231 lab=d9}
+C {lab_pin.sym} 820 2920 0 0 {name=l232 lab=b2}
+C {lab_pin.sym} 860 2950 0 1 {name=l233 lab=s9}
+C {lab_pin.sym} 860 2920 0 1 {name=l234 lab=z2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 2920 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 2890 0 1 {name=l235 lab=n2}
+C {lab_pin.sym} 1240 2920 0 0 {name=l236 lab=g10}
+C {lab_pin.sym} 1280 2950 0 1 {name=l237 lab=r1}
+C {lab_pin.sym} 1280 2920 0 1 {name=l238 lab=vss}
+T {thick oxide, its high V_GS keeps d9 well above s9} 1300 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2920 0 0 {name=MZ1 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 2890 0 1 {name=l239 lab=r1}
+C {lab_pin.sym} 1660 2920 0 0 {name=l240 lab=gsink}
+C {lab_pin.sym} 1700 2950 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1700 2920 0 1 {name=l242 lab=vss}
+T {lvt switch from the I_b sink mirror gate, some 30 I_b when saturated; opens the regulation path when ibias is absent} 1720 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2920 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2890 0 1 {name=l243 lab=g10}
+C {lab_pin.sym} 2100 2950 0 1 {name=l244 lab=vss}
+T {0.8 pF sets the n2 loop pole below the s9 cascode pole} 2140 2870 0 0 0.2 0.2 {}
 T {DC REFERENCE DIODE} -100 3380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3490 0 0 {name=MD1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3460 0 1 {name=l237 lab=dcd}
-C {lab_pin.sym} -20 3490 0 0 {name=l238 lab=vdc}
-C {lab_pin.sym} 20 3520 0 1 {name=l239 lab=vp}
-C {lab_pin.sym} 20 3490 0 1 {name=l240 lab=vp}
-T {23 units at I_DC, twice the first count, since MS5 to MS10 doubled} 40 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3460 0 1 {name=l245 lab=dcd}
+C {lab_pin.sym} -20 3490 0 0 {name=l246 lab=vdc}
+C {lab_pin.sym} 20 3520 0 1 {name=l247 lab=vp}
+C {lab_pin.sym} 20 3490 0 1 {name=l248 lab=vp}
+T {15 units at I_DC, the trim point for the pin} 40 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3490 0 0 {name=MD2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3460 0 1 {name=l241 lab=dcd}
-C {lab_pin.sym} 400 3490 0 0 {name=l242 lab=vdc}
-C {lab_pin.sym} 440 3520 0 1 {name=l243 lab=vp}
-C {lab_pin.sym} 440 3490 0 1 {name=l244 lab=vp}
+C {lab_pin.sym} 440 3460 0 1 {name=l249 lab=dcd}
+C {lab_pin.sym} 400 3490 0 0 {name=l250 lab=vdc}
+C {lab_pin.sym} 440 3520 0 1 {name=l251 lab=vp}
+C {lab_pin.sym} 440 3490 0 1 {name=l252 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3490 0 0 {name=MD3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3460 0 1 {name=l245 lab=dcd}
-C {lab_pin.sym} 820 3490 0 0 {name=l246 lab=vdc}
-C {lab_pin.sym} 860 3520 0 1 {name=l247 lab=vp}
-C {lab_pin.sym} 860 3490 0 1 {name=l248 lab=vp}
+C {lab_pin.sym} 860 3460 0 1 {name=l253 lab=dcd}
+C {lab_pin.sym} 820 3490 0 0 {name=l254 lab=vdc}
+C {lab_pin.sym} 860 3520 0 1 {name=l255 lab=vp}
+C {lab_pin.sym} 860 3490 0 1 {name=l256 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3490 0 0 {name=MD4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3460 0 1 {name=l249 lab=dcd}
-C {lab_pin.sym} 1240 3490 0 0 {name=l250 lab=vdc}
-C {lab_pin.sym} 1280 3520 0 1 {name=l251 lab=vp}
-C {lab_pin.sym} 1280 3490 0 1 {name=l252 lab=vp}
+C {lab_pin.sym} 1280 3460 0 1 {name=l257 lab=dcd}
+C {lab_pin.sym} 1240 3490 0 0 {name=l258 lab=vdc}
+C {lab_pin.sym} 1280 3520 0 1 {name=l259 lab=vp}
+C {lab_pin.sym} 1280 3490 0 1 {name=l260 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 3490 0 0 {name=MD5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3460 0 1 {name=l253 lab=dcd}
-C {lab_pin.sym} 1660 3490 0 0 {name=l254 lab=vdc}
-C {lab_pin.sym} 1700 3520 0 1 {name=l255 lab=vp}
-C {lab_pin.sym} 1700 3490 0 1 {name=l256 lab=vp}
+C {lab_pin.sym} 1700 3460 0 1 {name=l261 lab=dcd}
+C {lab_pin.sym} 1660 3490 0 0 {name=l262 lab=vdc}
+C {lab_pin.sym} 1700 3520 0 1 {name=l263 lab=vp}
+C {lab_pin.sym} 1700 3490 0 1 {name=l264 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 3490 0 0 {name=MD6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3460 0 1 {name=l257 lab=dcd}
-C {lab_pin.sym} 2080 3490 0 0 {name=l258 lab=vdc}
-C {lab_pin.sym} 2120 3520 0 1 {name=l259 lab=vp}
-C {lab_pin.sym} 2120 3490 0 1 {name=l260 lab=vp}
+C {lab_pin.sym} 2120 3460 0 1 {name=l265 lab=dcd}
+C {lab_pin.sym} 2080 3490 0 0 {name=l266 lab=vdc}
+C {lab_pin.sym} 2120 3520 0 1 {name=l267 lab=vp}
+C {lab_pin.sym} 2120 3490 0 1 {name=l268 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 3490 0 0 {name=MD7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 3460 0 1 {name=l261 lab=dcd}
-C {lab_pin.sym} 2500 3490 0 0 {name=l262 lab=vdc}
-C {lab_pin.sym} 2540 3520 0 1 {name=l263 lab=vp}
-C {lab_pin.sym} 2540 3490 0 1 {name=l264 lab=vp}
+C {lab_pin.sym} 2540 3460 0 1 {name=l269 lab=dcd}
+C {lab_pin.sym} 2500 3490 0 0 {name=l270 lab=vdc}
+C {lab_pin.sym} 2540 3520 0 1 {name=l271 lab=vp}
+C {lab_pin.sym} 2540 3490 0 1 {name=l272 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 3490 0 0 {name=MD8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 3460 0 1 {name=l265 lab=dcd}
-C {lab_pin.sym} 2920 3490 0 0 {name=l266 lab=vdc}
-C {lab_pin.sym} 2960 3520 0 1 {name=l267 lab=vp}
-C {lab_pin.sym} 2960 3490 0 1 {name=l268 lab=vp}
+C {lab_pin.sym} 2960 3460 0 1 {name=l273 lab=dcd}
+C {lab_pin.sym} 2920 3490 0 0 {name=l274 lab=vdc}
+C {lab_pin.sym} 2960 3520 0 1 {name=l275 lab=vp}
+C {lab_pin.sym} 2960 3490 0 1 {name=l276 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3790 0 0 {name=MD9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3760 0 1 {name=l269 lab=dcd}
-C {lab_pin.sym} -20 3790 0 0 {name=l270 lab=vdc}
-C {lab_pin.sym} 20 3820 0 1 {name=l271 lab=vp}
-C {lab_pin.sym} 20 3790 0 1 {name=l272 lab=vp}
+C {lab_pin.sym} 20 3760 0 1 {name=l277 lab=dcd}
+C {lab_pin.sym} -20 3790 0 0 {name=l278 lab=vdc}
+C {lab_pin.sym} 20 3820 0 1 {name=l279 lab=vp}
+C {lab_pin.sym} 20 3790 0 1 {name=l280 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3790 0 0 {name=MD10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3760 0 1 {name=l273 lab=dcd}
-C {lab_pin.sym} 400 3790 0 0 {name=l274 lab=vdc}
-C {lab_pin.sym} 440 3820 0 1 {name=l275 lab=vp}
-C {lab_pin.sym} 440 3790 0 1 {name=l276 lab=vp}
+C {lab_pin.sym} 440 3760 0 1 {name=l281 lab=dcd}
+C {lab_pin.sym} 400 3790 0 0 {name=l282 lab=vdc}
+C {lab_pin.sym} 440 3820 0 1 {name=l283 lab=vp}
+C {lab_pin.sym} 440 3790 0 1 {name=l284 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3790 0 0 {name=MD11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3760 0 1 {name=l277 lab=dcd}
-C {lab_pin.sym} 820 3790 0 0 {name=l278 lab=vdc}
-C {lab_pin.sym} 860 3820 0 1 {name=l279 lab=vp}
-C {lab_pin.sym} 860 3790 0 1 {name=l280 lab=vp}
+C {lab_pin.sym} 860 3760 0 1 {name=l285 lab=dcd}
+C {lab_pin.sym} 820 3790 0 0 {name=l286 lab=vdc}
+C {lab_pin.sym} 860 3820 0 1 {name=l287 lab=vp}
+C {lab_pin.sym} 860 3790 0 1 {name=l288 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3790 0 0 {name=MD12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3760 0 1 {name=l281 lab=dcd}
-C {lab_pin.sym} 1240 3790 0 0 {name=l282 lab=vdc}
-C {lab_pin.sym} 1280 3820 0 1 {name=l283 lab=vp}
-C {lab_pin.sym} 1280 3790 0 1 {name=l284 lab=vp}
+C {lab_pin.sym} 1280 3760 0 1 {name=l289 lab=dcd}
+C {lab_pin.sym} 1240 3790 0 0 {name=l290 lab=vdc}
+C {lab_pin.sym} 1280 3820 0 1 {name=l291 lab=vp}
+C {lab_pin.sym} 1280 3790 0 1 {name=l292 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 3790 0 0 {name=MD13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3760 0 1 {name=l285 lab=dcd}
-C {lab_pin.sym} 1660 3790 0 0 {name=l286 lab=vdc}
-C {lab_pin.sym} 1700 3820 0 1 {name=l287 lab=vp}
-C {lab_pin.sym} 1700 3790 0 1 {name=l288 lab=vp}
+C {lab_pin.sym} 1700 3760 0 1 {name=l293 lab=dcd}
+C {lab_pin.sym} 1660 3790 0 0 {name=l294 lab=vdc}
+C {lab_pin.sym} 1700 3820 0 1 {name=l295 lab=vp}
+C {lab_pin.sym} 1700 3790 0 1 {name=l296 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 3790 0 0 {name=MD14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3760 0 1 {name=l289 lab=dcd}
-C {lab_pin.sym} 2080 3790 0 0 {name=l290 lab=vdc}
-C {lab_pin.sym} 2120 3820 0 1 {name=l291 lab=vp}
-C {lab_pin.sym} 2120 3790 0 1 {name=l292 lab=vp}
+C {lab_pin.sym} 2120 3760 0 1 {name=l297 lab=dcd}
+C {lab_pin.sym} 2080 3790 0 0 {name=l298 lab=vdc}
+C {lab_pin.sym} 2120 3820 0 1 {name=l299 lab=vp}
+C {lab_pin.sym} 2120 3790 0 1 {name=l300 lab=vp}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 3790 0 0 {name=MD15 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 3760 0 1 {name=l293 lab=dcd}
-C {lab_pin.sym} 2500 3790 0 0 {name=l294 lab=vdc}
-C {lab_pin.sym} 2540 3820 0 1 {name=l295 lab=vp}
-C {lab_pin.sym} 2540 3790 0 1 {name=l296 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 3790 0 0 {name=MD16 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 3760 0 1 {name=l297 lab=dcd}
-C {lab_pin.sym} 2920 3790 0 0 {name=l298 lab=vdc}
-C {lab_pin.sym} 2960 3820 0 1 {name=l299 lab=vp}
-C {lab_pin.sym} 2960 3790 0 1 {name=l300 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4090 0 0 {name=MD17 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4060 0 1 {name=l301 lab=dcd}
-C {lab_pin.sym} -20 4090 0 0 {name=l302 lab=vdc}
-C {lab_pin.sym} 20 4120 0 1 {name=l303 lab=vp}
-C {lab_pin.sym} 20 4090 0 1 {name=l304 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 420 4090 0 0 {name=MD18 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4060 0 1 {name=l305 lab=dcd}
-C {lab_pin.sym} 400 4090 0 0 {name=l306 lab=vdc}
-C {lab_pin.sym} 440 4120 0 1 {name=l307 lab=vp}
-C {lab_pin.sym} 440 4090 0 1 {name=l308 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 840 4090 0 0 {name=MD19 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 4060 0 1 {name=l309 lab=dcd}
-C {lab_pin.sym} 820 4090 0 0 {name=l310 lab=vdc}
-C {lab_pin.sym} 860 4120 0 1 {name=l311 lab=vp}
-C {lab_pin.sym} 860 4090 0 1 {name=l312 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 4090 0 0 {name=MD20 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 4060 0 1 {name=l313 lab=dcd}
-C {lab_pin.sym} 1240 4090 0 0 {name=l314 lab=vdc}
-C {lab_pin.sym} 1280 4120 0 1 {name=l315 lab=vp}
-C {lab_pin.sym} 1280 4090 0 1 {name=l316 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 4090 0 0 {name=MD21 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 4060 0 1 {name=l317 lab=dcd}
-C {lab_pin.sym} 1660 4090 0 0 {name=l318 lab=vdc}
-C {lab_pin.sym} 1700 4120 0 1 {name=l319 lab=vp}
-C {lab_pin.sym} 1700 4090 0 1 {name=l320 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 4090 0 0 {name=MD22 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 4060 0 1 {name=l321 lab=dcd}
-C {lab_pin.sym} 2080 4090 0 0 {name=l322 lab=vdc}
-C {lab_pin.sym} 2120 4120 0 1 {name=l323 lab=vp}
-C {lab_pin.sym} 2120 4090 0 1 {name=l324 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 4090 0 0 {name=MD23 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 4060 0 1 {name=l325 lab=dcd}
-C {lab_pin.sym} 2500 4090 0 0 {name=l326 lab=vdc}
-C {lab_pin.sym} 2540 4120 0 1 {name=l327 lab=vp}
-C {lab_pin.sym} 2540 4090 0 1 {name=l328 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 4090 0 0 {name=MD24 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 4060 0 1 {name=l329 lab=dcd}
-C {lab_pin.sym} 2920 4090 0 0 {name=l330 lab=vdc}
-C {lab_pin.sym} 2960 4120 0 1 {name=l331 lab=dt1}
-C {lab_pin.sym} 2960 4090 0 1 {name=l332 lab=vp}
-T {trim: three units in series count as a third of a unit in weak inversion, so the pin centres at I_DC with units of one size} 2980 4040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4390 0 0 {name=MD25 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4360 0 1 {name=l333 lab=dt1}
-C {lab_pin.sym} -20 4390 0 0 {name=l334 lab=vdc}
-C {lab_pin.sym} 20 4420 0 1 {name=l335 lab=dt2}
-C {lab_pin.sym} 20 4390 0 1 {name=l336 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 420 4390 0 0 {name=MD26 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4360 0 1 {name=l337 lab=dt2}
-C {lab_pin.sym} 400 4390 0 0 {name=l338 lab=vdc}
-C {lab_pin.sym} 440 4420 0 1 {name=l339 lab=vp}
-C {lab_pin.sym} 440 4390 0 1 {name=l340 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 840 4390 0 0 {name=MC2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 4360 0 1 {name=l341 lab=vdc}
-C {lab_pin.sym} 820 4390 0 0 {name=l342 lab=e4c}
-C {lab_pin.sym} 860 4420 0 1 {name=l343 lab=dcd}
-C {lab_pin.sym} 860 4390 0 1 {name=l344 lab=vp}
-T {regulated cascode} 880 4340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 4390 0 0 {name=MA2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 4360 0 1 {name=l345 lab=e4a}
-C {lab_pin.sym} 1240 4390 0 0 {name=l346 lab=dcd}
-C {lab_pin.sym} 1280 4420 0 1 {name=l347 lab=vp}
-C {lab_pin.sym} 1280 4390 0 1 {name=l348 lab=vp}
-T {lvt amplifier, bias I_DC/4} 1300 4340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 4390 0 0 {name=CC3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 4360 0 1 {name=l349 lab=e4c}
-C {lab_pin.sym} 1680 4420 0 1 {name=l350 lab=vss}
-T {loop compensation} 1720 4340 0 0 0.2 0.2 {}
-T {START-UP CLAMP} -100 4850 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4960 0 0 {name=MX1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4930 0 1 {name=l351 lab=z2}
-C {lab_pin.sym} -20 4960 0 0 {name=l352 lab=b2}
-C {lab_pin.sym} 20 4990 0 1 {name=l353 lab=x1}
-C {lab_pin.sym} 20 4960 0 1 {name=l354 lab=z1}
-T {two 1/4 units in series on b2, so the clamp carries a fixed fraction of I_b times exp((z2 - z1) / n U_T) and pulls back any start-up that leaves z2 above z1, whatever the loss. Narrow, because gate area on b2 lowers f0} 40 4910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 4960 0 0 {name=MX2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4930 0 1 {name=l355 lab=x1}
-C {lab_pin.sym} 400 4960 0 0 {name=l356 lab=b2}
-C {lab_pin.sym} 440 4990 0 1 {name=l357 lab=z1}
-C {lab_pin.sym} 440 4960 0 1 {name=l358 lab=z1}
+C {lab_pin.sym} 2540 3760 0 1 {name=l301 lab=dcd}
+C {lab_pin.sym} 2500 3790 0 0 {name=l302 lab=vdc}
+C {lab_pin.sym} 2540 3820 0 1 {name=l303 lab=vp}
+C {lab_pin.sym} 2540 3790 0 1 {name=l304 lab=vp}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 3790 0 0 {name=MC2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 3760 0 1 {name=l305 lab=vdc}
+C {lab_pin.sym} 2920 3790 0 0 {name=l306 lab=e4c}
+C {lab_pin.sym} 2960 3820 0 1 {name=l307 lab=dcd}
+C {lab_pin.sym} 2960 3790 0 1 {name=l308 lab=vp}
+T {regulated cascode} 2980 3740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4090 0 0 {name=MA2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4060 0 1 {name=l309 lab=e4a}
+C {lab_pin.sym} -20 4090 0 0 {name=l310 lab=dcd}
+C {lab_pin.sym} 20 4120 0 1 {name=l311 lab=vp}
+C {lab_pin.sym} 20 4090 0 1 {name=l312 lab=vp}
+T {lvt amplifier, bias I_DC/4} 40 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4090 0 0 {name=CC3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 4060 0 1 {name=l313 lab=e4c}
+C {lab_pin.sym} 420 4120 0 1 {name=l314 lab=vss}
+T {loop compensation} 460 4040 0 0 0.2 0.2 {}
+T {START-UP CLAMP} -100 4550 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4660 0 0 {name=MX1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4630 0 1 {name=l315 lab=z2}
+C {lab_pin.sym} -20 4660 0 0 {name=l316 lab=b2}
+C {lab_pin.sym} 20 4690 0 1 {name=l317 lab=x1}
+C {lab_pin.sym} 20 4660 0 1 {name=l318 lab=z1}
+T {two 1/4 units in series on b2, so the clamp carries a fixed fraction of I_b times exp((z2 - z1) / n U_T) and pulls back any start-up that leaves z2 above z1, whatever the loss. Narrow, because gate area on b2 lowers f0} 40 4610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 4660 0 0 {name=MX2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4630 0 1 {name=l319 lab=x1}
+C {lab_pin.sym} 400 4660 0 0 {name=l320 lab=b2}
+C {lab_pin.sym} 440 4690 0 1 {name=l321 lab=z1}
+C {lab_pin.sym} 440 4660 0 1 {name=l322 lab=z1}
