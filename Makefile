@@ -6,7 +6,7 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-actio
 CROSSING_CORNERS := ss_hot_lowv ff_cold_highv ff_hot_lowv ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := ac1k ac8k thd quiescent tgain idd stab startup absent
 
-.PHONY: all netlists layout layout-plots model model-fit model-seeds datasheet-plots records record-plots check test signoff demo crossings trim-record clean
+.PHONY: all netlists layout layout-plots model model-fit model-seeds datasheet-plots records record-plots check test signoff demo crossings startup-stress trim-record clean
 
 all: netlists layout model
 
@@ -106,6 +106,29 @@ crossings: netlists layout
 	    echo "wall $$(( $$(date +%s) - start ))" >> build/crossings/$$case.log; \
 	done
 	$(PYTHON) -m flonda_meas.crossings build/crossings $(CROSSING_CORNERS) stab250
+
+# Once after a change to the lossless section, not in CI. A copy of the
+# working tree gets tests/cases/startup_stress_a2.patch, which sets the
+# lossless section's net loss to its design value less four sigma, and runs
+# start-up, both absent inputs at both settings and a sensor overload at the
+# three corners. Every case runs to the end and the summary comes last.
+STRESS_CORNERS := tt ss_cold ff_hot
+STRESS_BENCHES := startup absent absent8k overload
+
+startup-stress:
+	@rm -rf build/stress && mkdir -p build/stress/tree
+	git ls-files -z | rsync -a --from0 --files-from=- ./ build/stress/tree/
+	patch -d build/stress/tree -p1 < tests/cases/startup_stress_a2.patch
+	$(MAKE) -C build/stress/tree netlists layout
+	@for case in $(STRESS_CORNERS); do \
+	    echo "stress $$case"; start=$$(date +%s); \
+	    (cd build/stress/tree && signoff sim benches/startup_stress.toml $(STRESS_BENCHES) --corner $$case \
+	        --samples 0 --out ../runs/$$case -j 2) > build/stress/$$case.log 2>&1; \
+	    echo "exit $$?" >> build/stress/$$case.log; \
+	    echo "wall $$(( $$(date +%s) - start ))" >> build/stress/$$case.log; \
+	done
+	$(PYTHON) -m flonda_meas.crossings --title "Start-up stress, net loss at its design value less four sigma" \
+	    build/stress $(STRESS_CORNERS)
 
 # Outside CI. The two-point trim on the model at every corner and seed, from
 # the model bench's runs in MODEL_RUNS (make model-seeds), into

@@ -2,23 +2,5 @@
 .param ibias27=2.113n idc=20n ramp=0 tramp=10u sensor_ac=0 tester_ac=0
 .param tone_amp=0 tone_freq=1k tone2_amp=0 tone2_freq=10k tone3_amp=0 tone3_freq=100 tone_delay=0
 .param test_start=0 test_end=0 test_time=1
-.include $ROOT/benches/harness.sp
-.include $ROOT/flonda.spice
-xdut vdd 0 iin itst ibias idc test iout ipad flonda
-
-* WINDOWS
-* 5 ms in normal operation, then each input absent for 10 ms and present
-* again for 25 ms.
-.param ibias_off=5m ibias_on=15m idc_off=40m idc_on=50m
-
-.control
-set num_threads=1
-set wr_singlescale
-op
-let rest = 1e9*i(vmout)
-echo "iout_rest_na $&rest" > op.txt
-tran 10u 75m 0 10u
-let supply = -i(vdd)
-wrdata absent.txt i(vmout) supply i(vmbias) i(vmdc)
-.endc
+.include $ROOT/benches/absent_body.sp
 .end

@@ -1,4 +1,4 @@
-"""Summary table of the crossings runs from each case's signoff sim log."""
+"""Summary table of runs of several cases, from each case's signoff sim log."""
 
 import os
 import re
@@ -47,7 +47,7 @@ def cell(verdicts):
     return ", ".join(shown)
 
 
-def summary(folder, names):
+def summary(folder, names, title="Crossings, nominal seed"):
     """The summary text and the count of verdicts not met and cases unfinished."""
     cases = {name: read_case(os.path.join(folder, f"{name}.log")) for name in names}
     rows = []
@@ -58,7 +58,7 @@ def summary(folder, names):
     first = max([len(row) for row in rows] + [len("row")]) + 2
 
     # CASES
-    lines = ["Crossings on the schematic netlists, nominal seed", ""]
+    lines = [title, ""]
     lines.append(f"{'case':<16}{'finished':<10}{'exit':<6}wall")
     for name, case in cases.items():
         finished = "yes" if case["finished"] else "NO"
@@ -81,11 +81,16 @@ def summary(folder, names):
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: python3 -m flonda_meas.crossings FOLDER CASE...", file=sys.stderr)
+    args = argv[1:]
+    title = {}
+    if args[:1] == ["--title"] and len(args) > 1:
+        title["title"] = args[1]
+        args = args[2:]
+    if len(args) < 2:
+        print("usage: python3 -m flonda_meas.crossings [--title TEXT] FOLDER CASE...", file=sys.stderr)
         return 2
-    text, problems = summary(argv[1], argv[2:])
-    with open(os.path.join(argv[1], "summary.txt"), "w") as handle:
+    text, problems = summary(args[0], args[1:], **title)
+    with open(os.path.join(args[0], "summary.txt"), "w") as handle:
         handle.write(text)
     print(text, end="")
     return 1 if problems else 0

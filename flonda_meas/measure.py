@@ -216,18 +216,31 @@ def settle_time(time, signal, target, tolerance=0.1):
     return float(time[last + 1])
 
 
+def _one_window(time, inside, what):
+    """Start and end of the one span in which inside holds, wholly inside the record."""
+    starts = np.nonzero(~inside[:-1] & inside[1:])[0]
+    ends = np.nonzero(inside[:-1] & ~inside[1:])[0]
+    if starts.size != 1 or ends.size != 1 or inside[0] or inside[-1]:
+        raise MeasureError(f"expected one {what} window inside the record, found {starts.size} starts and {ends.size} ends")
+    return float(time[starts[0] + 1]), float(time[ends[0] + 1])
+
+
 def absent_window(time, source):
     """Start and end of the one span in which a source is below half its first value."""
     time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
     if source[0] <= 0:
         raise MeasureError("source is not present at the start of the record")
-    low = source < source[0] / 2
-    falls = np.nonzero(~low[:-1] & low[1:])[0]
-    rises = np.nonzero(low[:-1] & ~low[1:])[0]
-    if falls.size != 1 or rises.size != 1 or low[-1]:
-        raise MeasureError(f"expected one absent window inside the record, found {falls.size} falls and {rises.size} returns")
-    return float(time[falls[0] + 1]), float(time[rises[0] + 1])
+    return _one_window(time, source < source[0] / 2, "absent")
+
+
+def overload_window(time, source):
+    """Start and end of the one span in which a source is above twice its first value."""
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    if source[0] <= 0:
+        raise MeasureError("source is not present at the start of the record")
+    return _one_window(time, source > 2 * source[0], "overload")
 
 
 def mean_over(time, signal, start, stop):

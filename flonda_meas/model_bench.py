@@ -20,7 +20,7 @@ SETTINGS = ("1k", "8k", "fit")
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
 PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
-              "il_ratio2", "ia_ratio1", "leak", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
+              "il_ratio2", "ia_ratio1", "leak", "leak_ss", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
               "v_dc", "idd_bias", "idd_dc")
 
 # The probe's ammeters sit between the bias tree and the nets it feeds, and
@@ -121,9 +121,11 @@ def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0, sweep=True):
                "op", f"print {OP_VECTORS} > op_{tag}.txt"]
     if sweep and tag == "fit":
         f_fit = measure.nominal_f0(BIAS_FIT, 27)
-        control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}"]
+        control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}",
+                    "ac dec 60 1 1meg", "let re = real(i(vmout))", "let im = imag(i(vmout))",
+                    "wrdata response_fit.txt re im"]
     elif sweep:
-        control += ["ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
+        control += ["ac dec 60 1 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
     return "\n".join([
         f"* Flonda blocks at the {tag} setting",
         f".include {header}", f".include {netlist}", stimulus(bias),
@@ -157,7 +159,7 @@ def model_deck(root, header, osdi, values):
         if tag != "1k":
             control += [f"alterparam ibias27={BIAS[tag]:.6g}", "reset"]
         control += ["op", f"print i(vmout) > model_op_{tag}.txt",
-                    "ac dec 60 20 1meg", "let mag = abs(i(vmout))", f"wrdata model_response_{tag}.txt mag"]
+                    "ac dec 60 1 1meg", "let mag = abs(i(vmout))", f"wrdata model_response_{tag}.txt mag"]
     return "\n".join([
         "* Flonda model at both settings", f".include {header}", stimulus(BIAS["1k"]),
         f".include {root}/benches/harness.sp", *model_lines(values),
@@ -311,12 +313,15 @@ def parameters(folder):
     slope = n * thermal(ops["fit"])
     freq, ac = read_complex(os.path.join(folder, "fit.txt"), AC_VECTORS.split())
     caps = capacitances(freq, ac, fit, slope)
+    loss_freq, real, imag = measure.read_columns(os.path.join(folder, "response_fit.txt"), 3)
+    leak = lossless_loss(fit)
+    leak_ss = measure.loss_pct(loss_freq, real + 1j * imag) / 100 - leak
     idd_bias = (high["idd"] - low["idd"]) / (high["bias"] - low["bias"])
     return {
         "n": n, "n_rise": n_rise, "bias_ref": fit["bias"], **caps,
         "ib_ratio1": fit["ib1"] / fit["bias"], "ib_ratio2": fit["ib2"] / fit["bias"],
         "il_ratio1": fit["l1"] / fit["ib1"], "il_ratio2": fit["l2"] / fit["ib2"],
-        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": lossless_loss(fit),
+        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": leak, "leak_ss": leak_ss,
         "idc_ratio": (fit["mi2"] - fit["net2"]) * fit["x"] / fit["ib2"] / I_DC,
         "ioff_ratio": fit["off"] / I_DC,
         "v_in": ops["fit"]["v(iin)"],
@@ -330,11 +335,6 @@ def larger_difference(diffs):
     if not diffs or not all(math.isfinite(value) for value in diffs):
         raise BenchError("no finite difference to compare")
     return max(diffs, key=abs)
-
-
-def peak_hz(path):
-    freq, mag = measure.read_columns(path, 2)
-    return measure.peak(freq, mag)[0]
 
 
 def bench_inputs():
@@ -387,11 +387,13 @@ def main():
     diffs = []
     for tag in ("1k", "8k"):
         checked_rest(read_op(os.path.join(folder, f"model_op_{tag}.txt")), f"model {tag}")
-        transistors = peak_hz(os.path.join(folder, f"response_{tag}.txt"))
-        model = peak_hz(os.path.join(folder, f"model_response_{tag}.txt"))
-        emit(f"f0_transistors_{tag}_hz", transistors)
-        emit(f"f0_model_{tag}_hz", model)
-        diffs.append(measure.error_pct(model, transistors))
+        transistors = measure.read_columns(os.path.join(folder, f"response_{tag}.txt"), 2)
+        model = measure.read_columns(os.path.join(folder, f"model_response_{tag}.txt"), 2)
+        emit(f"f0_transistors_{tag}_hz", measure.peak(*transistors)[0])
+        emit(f"f0_model_{tag}_hz", measure.peak(*model)[0])
+        emit(f"far_skirt_transistors_{tag}_db", measure.skirt_db(*transistors, 100))
+        emit(f"far_skirt_model_{tag}_db", measure.skirt_db(*model, 100))
+        diffs.append(measure.error_pct(measure.peak(*model)[0], measure.peak(*transistors)[0]))
     emit("f0_diff_pct", larger_difference(diffs))
 
 

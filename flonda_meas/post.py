@@ -252,8 +252,31 @@ def absent(folder):
     emit("recovery_ms", max(recoveries))
 
 
+def overload(folder):
+    values = operating_point(folder)
+    checked_rest(values, "iout_rest_8k_na", "the 8 kHz setting's operating point")
+    recoveries = []
+    for setting in ("1k", "8k"):
+        time, pin, sensor = measure.read_columns(os.path.join(folder, f"overload_{setting}.txt"), 3)
+        start, end = measure.overload_window(time, np.abs(sensor))
+        before = time < start
+        try:
+            measure.settle_time(time[before], pin[before], I_DC, 0.1)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{setting}: not in normal operation before the overload: {error}") from None
+        after = time >= end
+        try:
+            recovery = 1e3 * (measure.settle_time(time[after], pin[after], I_DC, 0.1) - end)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{setting}: no recovery after the overload: {error}") from None
+        emit(f"recovery_{setting}_ms", recovery)
+        recoveries.append(recovery)
+    emit("recovery_ms", max(recoveries))
+
+
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
-           "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent}
+           "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent,
+           "overload": overload}
 
 
 def main(argv):

@@ -30,6 +30,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real il_ratio2 = 0.97 from (0:inf);   // level shift / I_b, lossless
     parameter real ia_ratio1 = 1.53 from (1:inf);   // I_a / I_b, damped
     parameter real leak = 0.039 from (-1:1);        // lossless I_a / I_b less one
+    parameter real leak_ss = 0.0 from (-1:1);       // lossless loss in small signal only
     parameter real idc_ratio = 3.90 from (0:inf);   // I_DC' / I_DC
     parameter real ioff_ratio = 4.51 from [0:inf);  // I_off / I_DC
 
@@ -100,11 +101,15 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
             + ib1 * x_rest / out_rest * limexp(V(b2, b1) / slope)) * 1n / ib1;
 
         // LOSSLESS SECTION
+        // The loss leak is a DC current, so it also sets the rest. The loss
+        // leak_ss acts on I_x less its rest value: the cancelling currents at
+        // z2 that differ in slope but not at rest.
         I(b2, vss) <+ (c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2) * 1n / ib2;
         I(z2, vss) <+ (c2 * ddt(V(z2, vss))
             - ib2 * out_rest / x_rest * limexp(V(b1, z2) / slope)
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
+            + leak_ss * ib2 * (1 - limexp(-V(b2, vss) / slope))
             + idc_ratio * reference * ib2 / x_rest * limexp(-V(b2, vss) / slope)) * 1n / ib2;
 
         // OUTPUTS

@@ -50,3 +50,9 @@ def test_a_case_without_its_closing_line_fails(tmp_path):
 def test_a_missing_log_fails(tmp_path):
     write(tmp_path, "ss_hot_lowv.log", MET)
     assert crossings.main(["crossings", str(tmp_path), "ss_hot_lowv", "stab250"]) == 1
+
+
+def test_title_heads_the_summary(tmp_path):
+    write(tmp_path, "ss_hot_lowv.log", MET)
+    assert crossings.main(["crossings", "--title", "Start-up stress", str(tmp_path), "ss_hot_lowv"]) == 0
+    assert (tmp_path / "summary.txt").read_text().startswith("Start-up stress\n")

@@ -689,3 +689,70 @@ def test_absent_post_from_a_false_operating_point_fails(tmp_path, monkeypatch):
     write(tmp_path, "op.txt", "iout_rest_na 0.4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "absent"]) == 1
+
+
+# OVERLOAD
+
+def write_overload(folder, recoveries=(4e-3, 2e-3), final=20e-9):
+    """Records of the overload bench: 10 I_DC from 5 to 6 ms, then a return to I_DC.
+
+    Each recovery is the time to within 10% of I_DC after the step ends, at
+    the 1 kHz and 8 kHz settings.
+    """
+    time = np.arange(3101) * 10e-6
+    sensor = np.where((time >= 5e-3) & (time < 6e-3), 200e-9, 20e-9)
+    for setting, recovery in zip(("1k", "8k"), recoveries):
+        pin = np.full_like(time, 20e-9)
+        pin[sensor > 20e-9] = 60e-9
+        after = time >= 6e-3
+        pin[after] = final + 20e-9 * np.exp(-(time[after] - 6e-3) * math.log(10) / recovery)
+        rows = zip(time, pin, -sensor)
+        write(folder, f"overload_{setting}.txt", "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    write(folder, "op.txt", "iout_rest_na 20.2\niout_rest_8k_na 19.9\n")
+
+
+def test_overload_post_of_a_known_record(tmp_path, monkeypatch, capsys):
+    write_overload(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 0
+    lines = printed(capsys)
+    assert float(lines["recovery_1k_ms"]) == pytest.approx(4.0, abs=0.02)
+    assert float(lines["recovery_8k_ms"]) == pytest.approx(2.0, abs=0.02)
+    assert float(lines["recovery_ms"]) == pytest.approx(4.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(9e-3, 1e-3), (1e-3, 9e-3)])
+def test_overload_post_picks_the_slower_setting_in_either_order(tmp_path, monkeypatch, capsys, order):
+    write_overload(tmp_path, recoveries=order)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 0
+    assert float(printed(capsys)["recovery_ms"]) == pytest.approx(9.0, abs=0.02)
+
+
+def test_overload_post_fails_without_recovery(tmp_path, monkeypatch):
+    write_overload(tmp_path, final=0.3e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 1
+
+
+def test_overload_post_fails_without_a_step(tmp_path, monkeypatch):
+    write_overload(tmp_path)
+    rows = [line.split() for line in open(os.path.join(tmp_path, "overload_8k.txt"))]
+    write(tmp_path, "overload_8k.txt", "".join(" ".join(row[:2] + ["-2.0e-08"]) + "\n" for row in rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 1
+
+
+def test_overload_post_with_a_garbled_record_fails(tmp_path, monkeypatch):
+    write_overload(tmp_path)
+    with open(os.path.join(tmp_path, "overload_1k.txt"), "a") as handle:
+        handle.write("3.2e-02 2.0e-08\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 1
+
+
+def test_overload_post_from_a_false_operating_point_fails(tmp_path, monkeypatch):
+    write_overload(tmp_path)
+    write(tmp_path, "op.txt", "iout_rest_na 20.2\niout_rest_8k_na 0.4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "overload"]) == 1
