@@ -568,8 +568,8 @@ proc ring_keys {rows cols holes} {
 # FLONDA_DAMPED
 # Pedestal, cascode bias, the pin and test copies' cascodes, and the
 # regulation switch sit on the substrate; the input diode with the pin and
-# test copies in the vp pocket, the translinear input and level shift in the
-# z1 pocket, the subtraction pair in the n1 pocket.
+# test copies in the vp pocket, the translinear input, the level shift and the
+# subtraction cascode in the z1 pocket, the subtraction pair in the n1 pocket.
 set sub {
     {MP1 nfet_01v8 20 1 vp vp vss}
     {MP2 nfet_01v8 20 1 vp vp vss}
@@ -581,20 +581,16 @@ set sub {
     {MZ1b nfet_01v8_lvt 8 1 r1 idc vss}
     {MR1 nfet_g5v0d10v5 1 4 n1 g7 r1}
 }
-set n1rows [list [list {DLn1 nfet_01v8 5 4 n1 n1 n1} {MS1 nfet_01v8 5 4 s6 b1 n1} \
-        {MS2 nfet_01v8 5 4 z1 b2 n1} {DRn1 nfet_01v8 5 4 n1 n1 n1}]]
-set z1rows [list [list {MQ1 nfet_01v8 5 1 d6 b1 s6} {MQ2 nfet_01v8 5 1 d6 b1 s6} \
-        {MQ3 nfet_01v8 5 1 d6 b1 s6} {MQ4 nfet_01v8 5 1 d6 b1 s6} \
-        {MQ5 nfet_01v8 5 1 d6 b1 s6} {MQ6 nfet_01v8 5 1 d6 b1 s6} \
-        {MC2 nfet_01v8 5 1 b1 e2c l1d} {MA2 nfet_01v8_lvt 10 1 e2a l1d z1}]]
-lappend z1rows {*}[array_rows {{I MI 3 c1 in z1} {L ML 24 l1d b1 z1}} 3 9 z1 5 4]
+set n1rows [array_rows {{A MSA 6 s6 b1 n1} {B MSB 6 z1 b2 n1}} 1 12 n1 5 4]
+set z1rows [list [list {MC2 nfet_01v8 5 1 b1 e2c l1d} {MA2 nfet_01v8_lvt 10 1 e2a l1d z1}]]
+lappend z1rows {*}[array_rows {{I MI 3 c1 in z1} {L ML 24 l1d b1 z1} {Q MQ 24 d6 b1 s6}} 3 17 z1 5 4]
 set vprows [array_rows {{D MD 6 d1d in vp} {O MO 6 pd b1 vp} {T MT 30 td b1 vp}} 2 21 vp 5 4]
 lappend vprows [list {MB1 nfet_01v8_lvt 10 1 cm cm vp} {MC1 nfet_01v8 5 1 in e1c d1d} \
         {MA1 nfet_01v8_lvt 10 1 e1a d1d vp}]
 section flonda_damped \
     {vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc} \
     $sub [list [list n1 $n1rows] [list z1 $z1rows] [list vp $vprows]] \
-    [list {one CC1 e1c vss 10 10} {one CC2 e2c vss 10 10} {one CC3 g7 vss 10 10} \
+    [list {one CC1 e1c vss 10 10} {one CC2 e2c vss 10 10} {one CC3 g7 vss 25 25} \
          [list array C z1 vp 20 20 [ring_keys 4 4 {}]]] \
     {cm d1d c1 l1d s6 n1 r1 pd td in b1 b2 d6 e1a e2a vcas vtc iout itc idc vdd g7 e2c e1c vss vp z1}
 
