@@ -6,7 +6,11 @@ calculation against the kit's model files. Each finding below was fixed in the
 plan before design started, and each names the test or run that covers it. A
 second reading of the plan added case S1. The revision after the first cut
 (class-A bias doubled, guards for absent bias inputs) was read once more in
-the same way, which gave cases V1 to V4, and its design added case S2.
+the same way, which gave cases V1 to V4, and its design added case S2. The
+channel with both sections drawn was read by one reviewer who ran three
+benches, which gave cases W1 to W7, and the repairs were read once more by
+hand, which gave cases X1 to X5. W3, W6, X1 and X5 (supply rejection and the
+pin's DC pair) belong to the next revision and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +154,82 @@ the same way, which gave cases V1 to V4, and its design added case S2.
      - ac1k, ac8k, ac250, thd, thd1k, quiescent, tgain, idd, func and
        absent; ``tests/test_measure.py`` plants records from a false
        operating point (0.4 nA and 60 nA) and expects them to fail.
+   * - W1
+     - Below f0/10 the pin had a floor 29 to 31 dB under the peak, where an
+       ideal Q = 2 bandpass is 46 dB down at f0/100. The lossless section's
+       effective loss was about 7.5%: 3.9% designed, about 3.2% because the
+       lossless input devices and the subtraction units that cancel them at
+       z2 ran at different densities, and about 0.8% from DIBL in the
+       input devices, whose drain sat on a fixed cascode.
+     - costs the low-side skirt
+     - The subtraction output is six units at the input devices' density,
+       the input devices' cascode sits in the z2 pocket on the level
+       shift's amplifier output (e3c), and the designed loss is gone.
+     - ac1k and ac8k from 1 Hz: rows far_skirt_1k, far_skirt_8k (38 dB,
+       nominal seed), far_skirt_1k_mismatch, far_skirt_8k_mismatch (34 dB,
+       30 seeds), loss_1k and loss_8k (within 2%), at three corners.
+   * - W2
+     - f0 at the 8 kHz setting over f0 at the 1 kHz setting was 7.44 at tt,
+       and the damped subtraction pair ran at an inversion coefficient near
+       0.1 at 8 kHz.
+     - costs 7 points of the f0 window
+     - The pair is six units a side in a common-centroid array with its
+       cascode at the level shift's density. The ratio did not improve,
+       because the kit's slope factor rises with current even in deep weak
+       inversion (``doc/design_notes.rst``, "f0 tracking"). The row is
+       pending with its best figure.
+     - tracking (row tracking) at three corners.
+   * - W4
+     - The single start-up state rested on a net loss of +4% at 3.6 sigma
+       of its mismatch, so about one channel in 6,000 would start dead.
+     - a dead channel
+     - One stable state by construction (case X2).
+     - ``make startup-stress``; rows startup and startup_mismatch.
+   * - W5
+     - The whole-channel bench toned f0 and 10 f0, the side that loss and
+       mismatch do not lift.
+     - verification gap on the main figure
+     - A third tone at f0/10. Each mode's tones sit on the peak of its own
+       sweep in the same run, and the record holds two periods of f0/10
+       after settling.
+     - func (rows function_typical and function), which prints both sides
+       in both modes.
+   * - W7
+     - ``.ci/run`` failed in a fresh Python, because the tests import
+       matplotlib and only ``make demo`` installed it.
+     - CI on a new machine
+     - ``.ci/run`` installs matplotlib with the other packages, before
+       ``make check``.
+     - ``.ci/run`` on a clean clone in a fresh virtual environment with an
+       empty HOME.
+   * - X2
+     - A z2 to z1 diode clamp is not ratioed to I_b, and a start-up aid
+       gated by the bias leaves the false state reachable after idc returns
+       or a sensor overload.
+     - a dead channel
+     - A stack of two narrow units from z2 to z1 with its gate on b2
+       carries a fixed fraction of I_b times exp((z2 - z1) / n U_T), so it
+       grows without bound as z2 climbs and pulls back any state that
+       leaves z2 above z1, whatever the sign of the net loss.
+     - ``make startup-stress`` at the design net loss less four sigma:
+       start-up, ibias and idc absent at both settings, and a sensor
+       overload of ten times I_DC, at three corners.
+   * - X3
+     - The floor reads the magnitude of the loss, while start-up depends on
+       its sign, and the net loss's sigma of 1.1% put the worst seed at
+       3.3% even with a nominal of zero.
+     - a row that passes for the wrong reason
+     - Both figures are signed: the net DC loss from the operating point,
+       and the effective loss from the real part of the response at 1 Hz
+       against the peak. The bias-tree units that set the net loss are
+       four times (pfet) and three times (sink) their former area.
+     - rows lossless_a2 (within 3.3% at 30 seeds) and lossless_a2_sigma
+       (0.8% at most), loss_1k and loss_8k.
+   * - X4
+     - A regulated cascode for the lossless input devices, copied from the
+       level shift, would add its amplifier's current to z2 and a loop.
+     - costs the net-loss budget and headroom
+     - One cascode device in the z2 pocket with its gate on e3c, so its
+       source follows the level shift's drain with no new current into z2.
+     - lossless_a2; stab; the headroom of c2 in ``doc/design_notes.rst``.
+

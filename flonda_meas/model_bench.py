@@ -19,7 +19,7 @@ BIAS_FIT = math.sqrt(BIAS["1k"] * BIAS["8k"])
 SETTINGS = ("1k", "8k", "fit")
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
-PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
+PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c1_rise", "c2_rise", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
               "il_ratio2", "ia_ratio1", "leak", "leak_ss", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
               "v_dc", "idd_bias", "idd_dc")
 
@@ -119,10 +119,11 @@ def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0, sweep=True):
     bias = BIAS_FIT if tag == "fit" else BIAS[tag]
     control = ["set num_threads=1", "set wr_singlescale", f"optran 1 1 1 10u 30m {ramp_ms}m",
                "op", f"print {OP_VECTORS} > op_{tag}.txt"]
+    if sweep:
+        centre = measure.nominal_f0(bias, 27)
+        control += [f"ac dec 20 {centre / 2:.6g} {2 * centre:.6g}", f"wrdata fit_{tag}.txt {AC_VECTORS}"]
     if sweep and tag == "fit":
-        f_fit = measure.nominal_f0(BIAS_FIT, 27)
-        control += [f"ac dec 20 {f_fit / 2:.6g} {2 * f_fit:.6g}", f"wrdata fit.txt {AC_VECTORS}",
-                    "ac dec 60 1 1meg", "let re = real(i(vmout))", "let im = imag(i(vmout))",
+        control += ["ac dec 60 1 1meg", "let re = real(i(vmout))", "let im = imag(i(vmout))",
                     "wrdata response_fit.txt re im"]
     elif sweep:
         control += ["ac dec 60 1 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
@@ -310,9 +311,21 @@ def parameters(folder):
     checked_shares(ops)
     n, n_rise = slope_factor([(flows[tag]["l2"], op["v(b2)"] - op["v(z2)"], thermal(op)) for tag, op in ops.items()])
     fit, low, high = flows["fit"], flows["1k"], flows["8k"]
-    slope = n * thermal(ops["fit"])
-    freq, ac = read_complex(os.path.join(folder, "fit.txt"), AC_VECTORS.split())
-    caps = capacitances(freq, ac, fit, slope)
+
+    # The state capacitances at each setting, each with that setting's
+    # slope. They grow with the bias, so the model takes their rise per
+    # e-fold of I_bias from the 1 kHz and 8 kHz fits.
+    found = {}
+    for tag, op in ops.items():
+        slope = (n + n_rise * math.log(flows[tag]["bias"] / fit["bias"])) * thermal(op)
+        freq, ac = read_complex(os.path.join(folder, f"fit_{tag}.txt"), AC_VECTORS.split())
+        found[tag] = capacitances(freq, ac, flows[tag], slope)
+    caps = found["fit"]
+    span = math.log(high["bias"] / low["bias"])
+    for name in ("c1", "c2"):
+        if not found["1k"][name] > 0 < found["8k"][name]:
+            raise BenchError(f"{name} is not positive at both settings")
+        caps[f"{name}_rise"] = math.log(found["8k"][name] / found["1k"][name]) / span
     loss_freq, real, imag = measure.read_columns(os.path.join(folder, "response_fit.txt"), 3)
     leak = lossless_loss(fit)
     leak_ss = measure.loss_pct(loss_freq, real + 1j * imag) / 100 - leak

@@ -19,6 +19,8 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real bias_ref = 5.98n from (0:inf);
     parameter real c1 = 16.3p from (0:inf);         // z1 against the pedestal
     parameter real c2 = 20.1p from (0:inf);         // z2 against the pedestal
+    parameter real c1_rise = 0.0 from (-0.5:0.5);   // c1 per e-fold of I_bias
+    parameter real c2_rise = 0.0 from (-0.5:0.5);   // c2 per e-fold of I_bias
     parameter real c_b1 = 3.7p from [0:inf);        // gates on the damped level-shift node
     parameter real c_b2 = 0.22p from [0:inf);       // gates on the lossless level-shift node
     parameter real c_in = 0.58p from [0:inf);       // core input node, switch included
@@ -44,7 +46,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real idd_dc = 8.75 from [0:inf);      // supply per unit of I_DC
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
 
-    real slope, bias, reference, ib1, ib2, il1, il2;
+    real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2;
     real v_pin, v_tst, v_crit;
     real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest;
 
@@ -57,6 +59,8 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         bias = 0.5 * (I(bias_pin) + sqrt(I(bias_pin) * I(bias_pin) + 4e-24));
         reference = 0.5 * (I(dc_pin) + sqrt(I(dc_pin) * I(dc_pin) + 4e-24));
         slope = (n + n_rise * ln(bias / bias_ref)) * $vt;
+        cap1 = c1 * exp(c1_rise * ln(bias / bias_ref));
+        cap2 = c2 * exp(c2_rise * ln(bias / bias_ref));
         ib1 = ib_ratio1 * bias;
         ib2 = ib_ratio2 * bias;
         il1 = il_ratio1 * ib1;
@@ -94,7 +98,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // divided by its section's I_b and stays well scaled while Newton
         // starts from zero bias.
         I(b1, vss) <+ (c_b1 * ddt(V(b1, vss)) + il1 * limexp(V(b1, z1) / slope) - il1) * 1n / ib1;
-        I(z1, vss) <+ (c1 * ddt(V(z1, vss))
+        I(z1, vss) <+ (cap1 * ddt(V(z1, vss))
             - ib1 * core_in / out_rest * limexp(-V(z1, vss) / slope)
             - il1 * limexp(V(b1, z1) / slope) + il1
             + (ia_ratio1 - 1) * ib1
@@ -105,7 +109,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // leak_ss acts on I_x less its rest value: the cancelling currents at
         // z2 that differ in slope but not at rest.
         I(b2, vss) <+ (c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2) * 1n / ib2;
-        I(z2, vss) <+ (c2 * ddt(V(z2, vss))
+        I(z2, vss) <+ (cap2 * ddt(V(z2, vss))
             - ib2 * out_rest / x_rest * limexp(V(b1, z2) / slope)
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
