@@ -33,12 +33,15 @@ p-well pocket. The core output rests at 4 I_DC and the damped section's I_x near
 quarter of the core output. Each section has its own subtraction loop, which takes
 I'_x = I_x I_b / I_out out of z1 and I'_DC = I_DC' I_b / I_x out of z2
 through a device whose source node is regulated one V_GS below the level-shift
-gate. In the lossless section a cascode at the level-shift density holds both
-sides of the subtraction at the same V_DS, so the output level moves by only
-1.4% between the 1 kHz and 8 kHz settings. Regulated cascodes hold the drains
-of the input diode, both level shifts and the DC reference diode. The
-lossless section has a designed loss of 4% of I_b, so it has one stable
-state at every mismatch seed and start-up cannot leave z2 stranded above z1.
+gate. Each subtraction pair is six units a side, and a cascode at the
+level-shift density holds both sides of each pair at the same V_DS. In the
+lossless section the subtraction output runs at the density of the lossless
+input devices that it cancels at z2, and the input devices' cascode sits in
+the z2 pocket with its gate on the level shift's amplifier output, so their
+drain follows z2. The two currents then cancel in small signal as well as at
+DC, and the lossless section's net loss is zero by design. The pin rises by
+2.9% from the 1 kHz to the 8 kHz setting. Regulated cascodes hold the drains
+of the input diode, both level shifts and the DC reference diode.
 
 Each regulation device has an lvt switch in its source. It is gated from the
 idc mirror in the damped section and from the I_b sink mirror in the lossless
@@ -47,9 +50,11 @@ on and run the supply away.
 
 The ground-referenced translinear devices and both capacitors sit on ``vp``,
 a pedestal about 0.4 V above vss, so the sinks under the capacitor nodes
-have headroom. A long nfet diode from z2 to z1 carries no current in normal
-operation and pulls the lossless section back when a start-up transient
-drives z2 far above z1.
+have headroom. A stack of two narrow units from z2 to z1 with its gate on b2
+carries 0.55% to 0.87% of I_b at rest and grows as exp((z2 - z1) / n U_T)
+when z2 climbs, so the channel has one stable state whatever the sign of the
+lossless section's net loss, and start-up, an absent bias input or a sensor
+overload cannot leave z2 stranded above z1.
 
 Ports
 -----
@@ -107,7 +112,7 @@ Operating point
    * - I_bias at 27 C, 250 Hz / 1 kHz / 8 kHz
      - 0.528 / 2.113 / 16.90 nA, scaled by T / 300.15 K
    * - I_b
-     - 9/4 I_bias
+     - 10/4 I_bias
    * - C1, C2
      - 16 and 20 units of cap_mim_m3_1, 20 um by 20 um
    * - Core output at rest
@@ -119,12 +124,13 @@ Operating point
    * - Peak current gain, iin to iout
      - Q/4
    * - Supply current, 8 kHz, tt (idd bench)
-     - 0.63 uA
+     - 0.68 uA
 
 Performance
 -----------
 
-Every row holds at every corner. The figures come from one
+Every row holds at every corner except the f0 tracking row of the project.
+The figures come from one
 ``signoff run signoff/flonda.toml`` of this revision (``make check``), except
 the Q of flonda_core, which is the row of ``signoff run
 signoff/flonda_core.toml`` in the same check. Corners are tt (1.8 V, 27 C),
@@ -144,143 +150,201 @@ is held at tt alone.
      - Source
    * - f0 error, 1 kHz setting
      - within 20%
-     - +2.2%
-     - -7.0%
-     - +12.8%
+     - +3.1%
+     - -5.8%
+     - +11.8%
      - extracted
    * - f0 error, 8 kHz setting
      - within 20%
-     - -4.9%
-     - -13.1%
-     - +3.7%
+     - -6.7%
+     - -14.2%
+     - +0.6%
      - extracted
    * - f0 error, 250 Hz setting, 27 C (stretch)
      - within 20%
-     - +4.8%
-     - -4.7%
-     - +15.6%
+     - +5.5%
+     - -4.0%
+     - +15.9%
      - extracted
    * - Q, 1 kHz setting
      - 1.6 to 2.4
-     - 2.03
-     - 1.95
-     - 2.08
+     - 1.98
+     - 1.94
+     - 2.01
      - extracted
    * - Q, 8 kHz setting
      - 1.6 to 2.4
-     - 2.08
-     - 2.00
-     - 2.15
+     - 2.02
+     - 2.01
+     - 2.01
      - extracted
    * - Q, 8 kHz setting, flonda_core
      - 1.6 to 2.4
-     - 2.08
-     - 2.00
-     - 2.15
+     - 2.02
+     - 2.01
+     - 2.01
      - extracted
-   * - Skirt, 1 kHz setting, worst of 30 seeds
+   * - Skirt at f0/10, 1 kHz setting, worst of 30 seeds
      - 20 dB min
-     - 22.8 dB
-     - 22.5 dB
-     - 23.2 dB
+     - 25.3 dB
+     - 25.1 dB
+     - 25.5 dB
      - extracted
-   * - Skirt, 8 kHz setting, worst of 30 seeds
+   * - Skirt at f0/10, 8 kHz setting, worst of 30 seeds
      - 20 dB min
-     - 22.7 dB
-     - 22.3 dB
-     - 23.1 dB
+     - 25.4 dB
+     - 25.3 dB
+     - 25.4 dB
      - extracted
    * - Quiescent output, 1 kHz, 30 seeds
      - within 10%
-     - -6.0% to +4.7%
-     - -7.9% to +3.2%
-     - -6.5% to +3.2%
+     - -5.5% to +5.2%
+     - -7.3% to +3.9%
+     - -5.4% to +4.1%
      - extracted
    * - Quiescent output, 8 kHz, 30 seeds
      - within 10%
-     - -4.2% to +6.1%
-     - -6.4% to +4.5%
-     - -3.5% to +5.8%
+     - -2.6% to +8.0%
+     - -4.5% to +6.8%
+     - -2.2% to +7.2%
      - extracted
    * - THD, 8 kHz setting, tone I_DC/2 at the peak
      - 2% max
-     - 1.45%
-     - 1.33%
-     - 1.50%
+     - 1.18%
+     - 1.01%
+     - 1.22%
      - extracted
    * - THD, 1 kHz setting (project row)
      - 2% max
-     - 1.12%
-     - 0.93%
-     - 1.19%
+     - 1.06%
+     - 0.89%
+     - 1.15%
      - extracted
    * - Test-mode gain, 30 seeds
      - 94 to 106
-     - 97.5 to 102.5
-     - 98.6 to 103.8
-     - 97.6 to 102.5
+     - 96.7 to 103.5
+     - 97.8 to 105.2
+     - 96.9 to 103.1
      - extracted
-   * - Supply current, 8 kHz setting, test low
+   * - Supply current, 8 kHz setting
      - 1 uA max
-     - 0.625 uA
+     - 0.676 uA
      -
-     -
+     - 
      - extracted
    * - Supply with ibias or idc absent (project row)
      - 1 uA max
-     - 0.178 uA
-     - 0.178 uA
-     - 0.674 uA
+     - 0.179 uA
+     - 0.179 uA
+     - 0.180 uA
      - extracted
    * - Recovery after ibias or idc returns (project row)
      - 20 ms max
-     - 5.3 ms
-     - 8.9 ms
-     - 3.1 ms
+     - 4.0 ms
+     - 4.3 ms
+     - 3.7 ms
      - extracted
-   * - Whole channel, f0 over 10 f0, normal and test mode
+   * - Whole channel, f0 over f0/10 and over 10 f0, both modes
      - 20 dB min
-     - 31.0 dB
+     - 25.7 dB
      - 25.5 dB
-     - 30.7 dB
+     - 25.6 dB
      - extracted
    * - Smallest loop phase margin
      - 45 deg min
-     - 65.9 deg
-     - 67.4 deg
-     - 64.4 deg
+     - 59.3 deg
+     - 61.3 deg
+     - 57.7 deg
      - extracted
    * - Start-up to within 10% of I_DC
      - 20 ms max
+     - 8.5 ms
+     - 10.1 ms
      - 6.8 ms
-     - 11.3 ms
-     - 4.1 ms
      - extracted
    * - Start-up, worst of 30 seeds (project row)
      - 20 ms max
-     - 7.7 ms
-     - 14.9 ms
-     - 4.7 ms
+     - 9.4 ms
+     - 11.1 ms
+     - 7.6 ms
      - extracted
+   * - Far skirt at f0/100, 1 kHz setting (project row)
+     - 38 dB min
+     - 45.0 dB
+     - 45.2 dB
+     - 44.7 dB
+     - extracted
+   * - Far skirt at f0/100, 8 kHz setting (project row)
+     - 38 dB min
+     - 43.3 dB
+     - 43.9 dB
+     - 44.2 dB
+     - extracted
+   * - Far skirt, 1 kHz setting, worst of 30 seeds (project row)
+     - 34 dB min
+     - 39.3 dB
+     - 39.5 dB
+     - 40.7 dB
+     - extracted
+   * - Far skirt, 8 kHz setting, worst of 30 seeds (project row)
+     - 34 dB min
+     - 38.7 dB
+     - 39.0 dB
+     - 39.6 dB
+     - extracted
+   * - Effective lossless loss, 1 kHz setting (project row)
+     - within 2%
+     - +0.47%
+     - +0.37%
+     - -0.60%
+     - extracted
+   * - Effective lossless loss, 8 kHz setting (project row)
+     - within 2%
+     - +0.93%
+     - +0.78%
+     - +0.70%
+     - extracted
+   * - Net DC loss A2, 30 seeds (project row)
+     - within 3.3%
+     - -0.9% to +1.5%
+     - -1.0% to +1.6%
+     - -0.8% to +1.5%
+     - extracted
+   * - Sigma of A2 over 30 seeds (project row)
+     - 0.8% max
+     - 0.67%
+     - 0.72%
+     - 0.61%
+     - extracted
+   * - f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row)
+     - within 3%
+     - -9.5%
+     - -8.9%
+     - -10.0%
+     - extracted, pending
    * - Model peak frequency against the transistors
      - within 5%
-     - +2.2%
+     - +1.8%
+     - +1.5%
      - +2.1%
-     - +2.3%
      - model against extracted
-   * - Lossless section's loss (project row)
-     - 3.3% to 6%
-     - 3.94%
-     - 3.97%
-     - 3.86%
-     - model fit from extracted
 
 Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
-2.4% at 1 kHz and 2.0% to 2.4% at 8 kHz, and the test-mode gain 1.1% to
-1.2%, with means of 99.7 (tt), 101.0 (ss_cold) and 99.8 (ff_hot). The skirt
-has a sigma of 0.9 dB to 1.1 dB. The THD bench's smallest pin current during
-the tone is 15.3 nA at tt, and the whole-channel bench puts the pad's f0
-0.31% below the pin's at tt.
+2.5% at both settings, and the test-mode gain 1.3% to 1.5%, with means of
+99.8 (tt), 101.1 (ss_cold) and 99.8 (ff_hot). The skirt has a sigma of
+0.3 dB, the far skirt 1.6 dB to 2.3 dB and the net loss A2 0.61% to 0.72%.
+The THD bench's smallest pin current during the tone is 15.0 nA at tt, and
+the whole-channel bench puts the pad's f0 0.31% below the pin's at tt. The
+whole-channel figure is the smaller side of both modes. At tt the low side
+(f0 over f0/10) is 25.9 dB in normal mode and 25.7 dB in test mode, and the
+high side (f0 over 10 f0) 29.9 dB and 38.8 dB.
+
+The f0 tracking row is missed at every corner and stays pending after the
+attempts recorded in the design notes ("f0 tracking"). The kit's slope
+factor and the effective state capacitances rise with the bias current, so
+f0 grows by about 7.24 times from the 1 kHz to the 8 kHz setting where the
+bias grows by 8. The two-point trim (below) takes the error out at both
+settings.
 
 Curves
 ------
@@ -305,21 +369,24 @@ datasheet-plots``). The dotted lines are the limits.
 The long records use the model, fitted by its bench at each corner on the
 nominal seed (``make records``, which runs ``make model-fit`` first, and
 writes ``build/records/``). All 93 points of the f0 record and all 42 points
-of the THD record converged in the run that made the plots.
+of the THD record converged in the run that made the plots, one f0 point
+(ss_cold, 4.76 kHz) with the second run of 200 gmin steps.
 
 f0 against its nominal value from 100 Hz to 16 kHz, in quarter octaves at the
-corner's own temperature. The error falls by 0.9% (ss_cold) to 1.5% (ff_hot) an
-octave, as the slope factor rises with the current. At the 250 Hz setting
-and tt the model gives +2.4% where the transistors give +4.8% (ac250), so
-below the fit range the model reads about 2% low.
+corner's own temperature. The error falls by about 3% an octave (at tt,
++16.6% at 100 Hz, +4.7% at 1 kHz, -5.1% at 8 kHz and -8.2% at 16 kHz),
+as the slope factor and the state capacitances rise with the current. The
+model takes both rises as straight lines in the log of I_bias, fitted
+between 1 kHz and 8 kHz, so below that range it reads high: at the 250 Hz
+setting and tt it gives +11.7% where the transistors give +5.5% (ac250).
 
 .. image:: img/f0_vs_bias.png
 
 THD at the peak against the tone amplitude, from I_DC/16 to I_DC/2 in half
 octaves, with the method of the thd bench. THD grows about in proportion to
-the amplitude, as a second harmonic does. At I_DC/2 the model gives 0.97%
-(tt), 0.90% (ss_cold) and 1.05% (ff_hot) at 8 kHz and 0.81%, 0.76% and 0.87%
-at 1 kHz, 18% to 33% below the transistors. The model holds the distortion
+the amplitude, as a second harmonic does. At I_DC/2 the model gives 0.83%
+(tt), 0.78% (ss_cold) and 0.89% (ff_hot) at 8 kHz and 0.71%, 0.67% and 0.75%
+at 1 kHz, 23% to 35% below the transistors. The model holds the distortion
 of the gate loads on b1 and b2 and of the input node, and none of the other
 capacitances at log nodes.
 
@@ -336,24 +403,29 @@ with I_s the current's rest value, and the capacitor integrates the
 translinear current of its section:
 
 * damped: C1 dV1/dt = I_b1 (I_in + I_off - I_x) / I_out - (I_a1 / I_b1 - 1) I_b1,
-* lossless: C2 dV2/dt = I_b2 (I_out - I_DC') / I_x - leak I_b2.
+* lossless: C2 dV2/dt = I_b2 (I_out - I_DC') / I_x - leak I_b2
+  - leak_ss I_b2 (1 - I_x,rest / I_x).
 
-The gates on each level-shift node (b1 and b2) are a state of their own that
-lags its capacitor node, because their charge comes out of the level-shift
-current. This lag lifts Q and is the main source of the second harmonic.
-The core input is a diode carrying I_in + I_off, with its node capacitance,
-so the sensor's capacitance loads a log-compressed voltage as on the
-transistors. The pin carries a quarter of I_out, and in test mode ipad
-sources 100 times the pin current. The supply current is a share of I_bias
-and of I_DC. The model uses no event or delay construct.
+The term in leak is the net DC loss at z2, which sets the rest as well. The
+term in leak_ss is a loss on I_x less its rest value: the small-signal part
+of the effective loss, from currents that cancel at z2 at rest but not in
+slope. The slope factor n and both capacitances rise with I_bias, as the
+transistors' do. The gates on each level-shift node (b1 and b2) are a state
+of their own that lags its capacitor node, because their charge comes out of
+the level-shift current. This lag lifts Q and is the main source of the
+second harmonic. The core input is a diode carrying I_in + I_off, with its
+node capacitance, so the sensor's capacitance loads a log-compressed voltage
+as on the transistors. The pin carries a quarter of I_out, and in test mode
+ipad sources 100 times the pin current. The supply current is a share of
+I_bias and of I_DC. The model uses no event or delay construct.
 
 The model bench (``signoff sim signoff/flonda.toml model``, the command
 ``python3 -m flonda_meas.model_bench``) takes every parameter from short
 runs of the transistor blocks at the corner and seed it is given. It wires
 the cells of ``flonda.spice`` at the top level with ammeters between the bias
-tree and the sections and in each section's supply, then runs three
-operating points (the 1 kHz, 8 kHz and 2.83 kHz settings) and one
-small-signal sweep at 2.83 kHz.
+tree and the sections and in each section's supply. It then runs an
+operating point and a small-signal sweep around f0 at the 1 kHz, 8 kHz and
+2.83 kHz settings, and the pin's response from 1 Hz at 2.83 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -366,53 +438,63 @@ small-signal sweep at 2.83 kHz.
      - ff_hot
    * - n
      - V_GS of the lossless level shift at the three currents
-     - 1.461
      - 1.464
-     - 1.455
+     - 1.466
+     - 1.458
    * - n_rise (per e-fold)
      - the same three points, as the slope's rise
-     - 0.022
-     - 0.022
+     - 0.023
+     - 0.023
      - 0.028
    * - C1, C2
      - current balance of z1 and z2 at 1.4 kHz to 5.7 kHz
-     - 16.3, 20.1 pF
-     - 18.1, 22.2 pF
-     - 14.7, 18.2 pF
+     - 17.0, 21.0 pF
+     - 18.8, 23.1 pF
+     - 15.3, 19.3 pF
+   * - rise of C1, C2 (per e-fold)
+     - the same balance at the 1 kHz and 8 kHz settings
+     - 0.017, 0.054
+     - 0.018, 0.050
+     - 0.017, 0.056
    * - C on b1, b2
      - lag of each level-shift node behind its capacitor node
-     - 3.68, 0.22 pF
-     - 3.77, 0.22 pF
-     - 3.62, 0.23 pF
+     - 3.79, 0.59 pF
+     - 3.88, 0.59 pF
+     - 3.75, 0.60 pF
    * - I_b / I_bias, damped and lossless
      - supply current of each translinear input, with the pin and input currents
-     - 2.33, 2.34
-     - 2.31, 2.36
-     - 2.30, 2.37
+     - 2.58, 2.48
+     - 2.55, 2.49
+     - 2.54, 2.52
    * - I_a / I_b, damped
      - bias feeds into z1
-     - 1.532
-     - 1.544
-     - 1.534
+     - 1.598
+     - 1.606
+     - 1.605
    * - leak, lossless
-     - bias feeds into z2
-     - 3.94%
-     - 3.97%
-     - 3.86%
+     - bias feeds into z2 (the net DC loss A2)
+     - +0.19%
+     - +0.22%
+     - +0.21%
+   * - leak_ss, lossless
+     - effective loss from the response at 1 Hz, less leak
+     - +0.33%
+     - +0.19%
+     - -0.16%
    * - I_DC' / I_DC, I_off / I_DC
      - lossless balance, idc_off feed
-     - 3.90, 4.51
-     - 3.83, 4.50
-     - 3.90, 4.51
+     - 3.96, 4.51
+     - 3.89, 4.50
+     - 3.96, 4.51
 
 The bench then compiles the model in its run folder, runs it in the same
 harness at the 1 kHz and 8 kHz settings, and prints the larger difference of
-the two peak frequencies against the transistors' as f0_diff_pct. The same
-run gives:
+the two peak frequencies against the transistors' as f0_diff_pct, with the
+far skirt of both. The same run gives:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 10 10 10 10 10 10
 
    * - Corner, setting
      - f0, extracted
@@ -421,62 +503,77 @@ run gives:
      - Q, model
      - skirt, extracted
      - skirt, model
+     - far skirt, extracted
+     - far skirt, model
    * - tt, 1 kHz
-     - 1022 Hz
-     - 1003 Hz
-     - 2.03
-     - 2.11
-     - 24.8 dB
+     - 1031 Hz
+     - 1047 Hz
+     - 1.98
+     - 1.98
      - 25.8 dB
+     - 25.8 dB
+     - 45.0 dB
+     - 44.9 dB
    * - tt, 8 kHz
-     - 7604 Hz
-     - 7775 Hz
-     - 2.08
-     - 2.12
-     - 24.4 dB
-     - 25.8 dB
+     - 7460 Hz
+     - 7591 Hz
+     - 2.02
+     - 1.87
+     - 26.0 dB
+     - 25.3 dB
+     - 43.3 dB
+     - 44.4 dB
    * - ss_cold, 1 kHz
-     - 930 Hz
-     - 916 Hz
-     - 1.95
-     - 2.06
-     - 24.6 dB
-     - 25.5 dB
+     - 942 Hz
+     - 956 Hz
+     - 1.94
+     - 1.94
+     - 25.7 dB
+     - 25.6 dB
+     - 45.2 dB
+     - 45.0 dB
    * - ss_cold, 8 kHz
-     - 6954 Hz
-     - 7099 Hz
-     - 2.00
-     - 2.05
-     - 24.1 dB
-     - 25.5 dB
+     - 6859 Hz
+     - 6957 Hz
+     - 2.01
+     - 1.84
+     - 25.9 dB
+     - 25.2 dB
+     - 43.9 dB
+     - 44.7 dB
    * - ff_hot, 1 kHz
-     - 1128 Hz
-     - 1104 Hz
-     - 2.08
-     - 2.17
-     - 25.0 dB
+     - 1118 Hz
+     - 1141 Hz
+     - 2.01
+     - 2.01
      - 26.0 dB
+     - 26.0 dB
+     - 44.7 dB
+     - 46.1 dB
    * - ff_hot, 8 kHz
-     - 8293 Hz
-     - 8486 Hz
-     - 2.15
-     - 2.17
-     - 24.7 dB
-     - 26.0 dB
+     - 8050 Hz
+     - 8210 Hz
+     - 2.01
+     - 1.90
+     - 25.9 dB
+     - 25.5 dB
+     - 44.2 dB
+     - 45.5 dB
 
-The transistors' f0 rises by 7.4 times from the 1 kHz to the 8 kHz setting,
-not 8, because the denser translinear devices approach moderate inversion
-at the 8 kHz currents. The model follows most of this with a slope factor
-that rises with I_bias, and its remaining difference is within 2.3% at every
-corner (row model_f0). The skirt of the model is 1.0 dB to 1.4 dB better than
-the transistors' (Known limits). The figures above are from the model
-bench's run folders of that ``signoff run``.
+The transistors' f0 rises by 7.24 times from the 1 kHz to the 8 kHz setting,
+not 8, because the kit's slope factor and the effective state capacitances
+rise with the current. The model follows this with its slope and capacitance
+rise, and its remaining difference is within 2.1% at every corner (row
+model_f0). At 8 kHz the model's Q is 6% to 8% below the transistors'.
+The figures above are from the model bench's run folders of that
+``signoff run``.
 
-A planted fault (``tests/faults/sink_trim_unit_full_width.patch``) enters the
-trim unit of the lossless section's I_b sink at the width of its other units.
-The model bench then finds the lossless section's loss at 0.1%, and the row
-lossless_loss fails. In a run of the model bench on the patched copy at tt,
-model_f0 still read 2.1% and the transistors' f0 moved by about 1%.
+A planted fault (``tests/faults/sink_unit_old_width.patch``) enters the fifth
+unit of the lossless section's I_b sink at W=8, the width the sink units had
+before they grew to 24 um. The row lossless_a2 fails at every seed (-14.4%
+to -18.1%). In a run of the model bench on the patched copy at tt, the
+model's leak moved from +0.19% to -16.1% and its far skirt at 1 kHz from
+44.9 dB to 24.8 dB, while model_f0 read 1.1%.
 
 Production trim
 ---------------
@@ -567,14 +664,16 @@ q_8k_sections and a planted layout fault that LVS catches.
 * Transistors sit in rows, all in one orientation. The units of each DC
   ratio form common-centroid arrays with a dummy at each row end: the input
   diode with the pin and test copies (2 by 21), the translinear input with the
-  damped level shift (3 by 9), the lossless input with its level shift and
-  the replica cascode (3 by 11), the I'_DC subtraction units (1 by 7) and
-  the DC reference diode with its series trim stack (1 by 14).
+  damped level shift and the subtraction cascode (3 by 17), the damped
+  subtraction pair (1 by 12), the lossless input with its level shift and
+  the replica cascode (3 by 11), the lossless subtraction pair (2 by 6) and
+  the DC reference diode (1 by 15).
 * Substrate devices (pedestal, cascodes, regulation devices and their lvt
   switches) sit on vss. Everything else sits in one deep n-well a section,
   tied to vdd, with a p-well pocket for each body net of the schematic: vp,
-  z1 and n1 in flonda_damped; vp, z2, n2 and a small z1 pocket for the clamp
-  in flonda_lossless.
+  z1 and n1 in flonda_damped; vp, z2, n2 and a small z1 pocket for the
+  start-up clamp in flonda_lossless. The lossless input's cascode sits in the
+  z2 pocket.
 * C1 and C2 are arrays of unit MIMs with one dummy ring. Their bottom plates
   are one metal3 sheet on vp, their top plates are strapped in metal5. Each
   array sits on the right of its section, so a top level that places
@@ -590,11 +689,11 @@ q_8k_sections and a planted layout fault that LVS catches.
      - Size
      - Area
    * - flonda_damped
-     - 294 um by 186 um
-     - 54,790 um2
+     - 294 um by 204 um
+     - 60,027 um2
    * - flonda_lossless
-     - 280 um by 171 um
-     - 47,717 um2
+     - 283 um by 178 um
+     - 50,456 um2
 
 .. image:: img/layout_damped.png
 
@@ -606,16 +705,19 @@ KLayout's Python module).
 Known limits of this revision
 -----------------------------
 
+* f0 rises by 7.20 to 7.28 times from the 1 kHz to the 8 kHz setting, 9% to
+  10% short of the bias ratio, and the tracking row is pending. The
+  two-point trim takes the error out at its two settings.
 * At 1.62 V and 0 C the next stage holds iout near 0.67 V and the first-cut
   test mirror holds itc near 0.70 V, so both copy cascodes run out of V_DS.
-  The test-mode gain row holds with margin, but its mean over the seeds is
-  1.0% high there.
+  The test-mode gain row holds, but its mean over the seeds is 1.1% high
+  there and its worst seed is 105.2.
+* The pin rises by 2.9% from the 1 kHz to the 8 kHz setting, the price of
+  a subtraction pair dense enough to keep its V_DS (design notes,
+  "Subtraction density against the pin's drift").
 * The bias tree, input switch and test mirror are not drawn yet. They are
   simulated from their schematics, and the top-level nets carry estimated
-  wire loads.
-* Below f0/10 the transistors' response flattens at about 0.017 (pin over
-  input) where the model's falls to 0.010, so the model's skirt is about
-  1 dB optimistic. The model's leak is the lossless section's ratio of bias
-  currents at the operating point, which leaves out any small-signal loss of
-  the translinear devices themselves. The cause is not located yet, and the
-  output conductance of those devices is one candidate.
+  wire loads. The deep n-wells are tied to vdd, so supply ripple reaches the
+  log nodes through the pockets' junction capacitance.
+* The model's Q at the 8 kHz setting is 6% to 8% below the transistors', and
+  its far skirt up to 1.4 dB optimistic at ff_hot.

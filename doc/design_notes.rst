@@ -5,9 +5,11 @@ These notes keep each design failure met on the way to the working channel,
 with its cause and the fix. Figures are from ``signoff sim`` runs on the
 schematic, at tt unless a note says otherwise. The notes up to "Start-up in
 a wrong state" belong to the first cut, the notes from "Distortion" to
-"Crossings" to the revision that doubled the class-A bias, and those from
-"Layout" on to the drawn sections, whose figures are from the extracted
-netlists.
+"Crossings" to the revision that doubled the class-A bias, those from
+"Layout" to "Model" to the drawn sections, whose figures are from the
+extracted netlists, and those from "Low-side floor" on to the revision that
+holds the low side down. Where that revision names a schematic run, it says
+so; its other figures are from the extracted sections.
 
 Core ground
 -----------
@@ -139,9 +141,9 @@ The fix takes two steps.
   every corner for a supply of 0.63 uA at tt, where a factor of 2 would have
   taken about 22 and 26 units.
 
-In the final ``signoff run`` THD at the 8 kHz setting is 1.34% at tt, 1.18%
-at ss_cold and 1.40% at ff_hot, and 0.98%, 0.80% and 1.04% at the 1 kHz
-setting. The supply at 8 kHz is 0.625 uA at tt.
+In the last ``signoff run``, after the low-side revision, THD at the 8 kHz
+setting is 1.18% at tt, 1.01% at ss_cold and 1.22% at ff_hot, and 1.06%,
+0.89% and 1.15% at the 1 kHz setting. The supply at 8 kHz is 0.68 uA at tt.
 
 Output level against the setting
 --------------------------------
@@ -222,10 +224,11 @@ at ss_cold). Three attempts:
   capacity is tens of times the loop current, so f0 moves by under 0.2%.
   Taken.
 
-In the final ``signoff run`` the supply with an input absent is 0.18 uA at
-tt and ss_cold and 0.70 uA at ff_hot, where the lvt switch's leakage
-dominates, and the pin is back within 10% of I_DC 5.3 ms (tt) to 9.0 ms
-(ss_cold) after the input returns.
+In the last ``signoff run`` the supply with an input absent is 0.18 uA at
+every corner, and the pin is back within 10% of I_DC 3.7 ms (ff_hot) to
+4.3 ms (ss_cold) after the input returns. Before the sink units grew to
+24/20 the lossless section's lvt switch leaked 0.70 uA at ff_hot; the wider
+sinks put its gate, gsink, lower.
 
 Mismatch
 --------
@@ -243,12 +246,13 @@ changed:
 * the test mirror's input to 2 units and its output to 40, both of the first
   cut's 50/2 pfet units, so its input device matches to about 0.85%.
 
-In the final ``signoff run`` the quiescent output has a sigma of 2.6% at
-1 kHz and 2.5% at 8 kHz over the 90 seeds (at most 2.74% at one corner), and
-its worst seed is -7.9%. The test-mode gain has a sigma of 1.1% (at most
-1.18% at one corner) and stays within 96.8 to 102.8. Its mean is 99.6 at tt
-and ff_hot but 100.8 at ss_cold, above the 0.5% goal, for the reason in the
-next note.
+In the last ``signoff run`` the quiescent output has a sigma of 2.1% to 2.5%
+at each corner and setting, and its worst seeds are -7.3% (ss_cold, 1 kHz)
+and +8.0% (tt, 8 kHz), 2.9 points apart on average because the pin rises
+with the setting (see "Subtraction density against the pin's drift"). The
+test-mode gain has a sigma of 1.3% to 1.5% and stays within 96.7 to 105.2.
+Its mean is 99.8 at tt and ff_hot but 101.1 at ss_cold, above the 0.5% goal,
+for the reason in the next note.
 
 Test-mode mirror
 ----------------
@@ -440,3 +444,228 @@ a capacitance from a node's current balance. The failures met on the way:
   shift at the three settings (1.45 and 1.47 for the two halves at tt), and
   the model's slope follows I_bias. The largest difference fell to 2.2% (tt),
   2.1% (ss_cold) and 2.3% (ff_hot).
+
+
+Low-side floor
+--------------
+
+Extending ac1k and ac8k down to 1 Hz showed a floor under the pin: the gain
+at f0/100 was 30.7 dB (1 kHz) and 29.0 dB (8 kHz) below the peak at tt,
+where an ideal Q = 2 bandpass gives 46 dB. The effective loss of the
+lossless section, read from the real part of the response at 1 Hz against
+the peak, was 5.8% and 7.1%. Besides the designed 3.9%, two pairs of
+currents that cancel at z2 in DC did not cancel in small signal:
+
+* MS5 to MS7 (3 units) and the lossless input MI1 to MI6 (6 units) carry
+  the same current, so their densities differed by two and their gm/Id by
+  2.6% (24.57 against 25.22 /V at 8 kHz).
+* The input devices' drain c2 sat on MK1 from the fixed vcas, so DIBL
+  (gds/Id of 0.16 /V) gave their current a term in z2 that the subtraction
+  does not have.
+
+Fix, in steps on the schematic at tt (loss at 1 kHz / 8 kHz):
+
+* The subtraction output MS7 to MS12 is six units, the density of MI1 to
+  MI6, and the DC reference diode doubles so that I'_DC stays: 4.5% / 4.5%.
+* MK1 moves into the z2 pocket with its gate on e3c, the level shift's
+  amplifier output, so c2 follows l2d and the input devices keep the level
+  shift's V_DS as z2 moves: 3.7% / 3.7%, of which 3.9% is the designed part.
+* The designed loss goes (the fifth ia_2 unit at full width): 0.0% / 0.2%,
+  and the far skirt is 47 dB.
+
+MK1 needs no amplifier of its own, so no current is added at z2. The input
+devices' V_DS (c2 - z2) is then 0.19 V and 0.26 V at tt, and 0.12 V at
+ff_hot in the 1 kHz setting, still four U_T.
+
+Subtraction density against the pin's drift
+-------------------------------------------
+
+With the subtraction output at the input devices' density, the pin rested
+5% higher at 8 kHz than at 1 kHz. The I_b-scaled devices of the DC loop are
+the lossless level shift (12 units at I_b) and MS1 to MS6 (at 5/4 I_b), on
+opposite sides of the loop, so their moderate-inversion terms only cancel
+when their densities are equal. Equal densities leave the subtraction no
+V_DS, because V_DS of MS1 to MS12 is V_GS(MS1) - V_GS(level shift). Three
+sizes of MS1 to MS6 were run on the schematic at tt, each with the DC
+reference trimmed so the pin rests near I_DC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MS1 to MS6
+     - V_DS at 8 kHz
+     - pin, 1 kHz to 8 kHz
+     - loss at 8 kHz
+     - far skirt at 8 kHz
+   * - 4 units
+     - 57 mV
+     - +5.1%
+     - 0.07%
+     - 46.5 dB
+   * - 6 units
+     - 42 mV
+     - +2.8%
+     - 0.81%
+     - 44.2 dB
+   * - 8 units
+     - 34 mV
+     - +1.0%
+     - 1.63%
+     - 40.5 dB
+
+Six units were taken. Over 30 seeds at tt (schematic) the far skirt at
+8 kHz was then 39.0 dB at the worst seed and the pin's sigma 1.8%. The DC
+reference is 15 units with no series trim stack.
+
+One stable state
+----------------
+
+With the designed loss gone, the sign of the net DC loss A2 decides
+start-up, as in "Start-up under mismatch". On the schematic at ss_cold with
+A2 at -3.2% and the old 2/2 diode from z2 to z1, the supply ramp ended with
+the pin at 0.1 nA. A stack of translinear units from z2 to z1 with its gate
+on b2 carries a fixed fraction of I_b times exp((z2 - z1) / n U_T), so it
+grows without bound once z2 climbs above its rest and pulls z2 back
+whatever the sign of A2. Two trials:
+
+* Eight W=5 L=4 units in series. Start-up took 5.4 ms at A2 = -3.2% and
+  6.6 ms at -6% (ss_cold), but f0 fell by 3.9% at 8 kHz. The 160 um2 of
+  gate on b2 is charged by the level-shift current, as the gates on b1 are
+  (see "Distortion"), and four units cost 2.8%.
+* Two W=1 L=4 units in series, 8 um2 of gate: f0 falls by 0.4%, and start-up
+  took 11.7 ms at A2 = -6% and 11.6 ms at -3% (ss_cold). Taken.
+
+At rest the clamp carries 0.55% to 0.87% of the lossless level-shift
+current over the three corners and both settings (schematic operating
+point), and its share of the effective loss is inside the loss rows.
+
+``make startup-stress`` then ran the drawn channel with A2 four sigma below
+its design value (tests/cases/startup_stress_a2.patch, 2.8% of I_b off the
+sink; sigma 0.71% at ss_cold from the lossless_a2_sigma row). All 15
+verdicts were met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Start-up from the supply ramp, slower setting
+     - 9.4
+     - 11.1
+     - 7.5
+   * - Recovery after ibias or idc returns, 1 kHz
+     - 4.0
+     - 4.4
+     - 4.5
+   * - Recovery after ibias or idc returns, 8 kHz
+     - 0.73
+     - 0.76
+     - 0.71
+   * - Recovery after 1 ms of 10 I_DC at the sensor, slower setting
+     - 1.5
+     - 2.6
+     - 1.4
+
+Sigma of the net loss
+---------------------
+
+A2 = (I_a2 - I_L2 - I_amp) / I_b is a small difference of currents near
+1.25 I_b, so every mirror unit that makes them enters it. On the schematic
+at tt over 30 seeds its sigma was 1.25%, against a budget of 0.8%. Trials:
+
+* pfet units of 10/20 instead of 10/10: 0.99%, and with sink units of 16/20
+  instead of 8/20 as well: 0.89%.
+* Only the pfet units of ib_l2, ib_a3 and the sink feed at 20/20: 0.73%, but
+  Q rose from 2.1 to 2.7. A 20/20 unit carried 4.6% less than the 10/10
+  reference at the same gate voltage, which also scaled the damped
+  section's sinks against its sources. Every unit of one mirror must be the
+  same device.
+* A pfet of W=10 L=25 has no model bin in the mismatch runs ("could not find
+  a valid modelname"), so lengths stay within the bins used.
+* Every pfet unit on pgate_bias at 19.5/19.5 (four times the area, the
+  same W/L and bin) and every sink unit at 24/20: 0.70% at tt and 0.75% at
+  ss_cold. Taken. The ngate_sink and pgate_bias nodes carry about three
+  times their former gate capacitance, and start-up at ss_cold, 1 kHz, rose
+  from 5 ms to about 11 ms.
+
+In the signoff run the sigma is 0.66%, 0.71% and 0.60% at tt, ss_cold and
+ff_hot, and every seed lies within -1.0% to +1.6%.
+
+Trims after the changes
+-----------------------
+
+After the low-side changes and the damped subtraction pair (next note), f0
+at the 8 kHz setting was -21.6% at ss_cold and Q was 2.24 to 2.40. The
+lossless section no longer has the designed loss that lowered Q, and the
+subtraction pair now has its full gm/Id. The Q sink went from 0.53 I_b to
+0.60 I_b (W=58 against the 24 um units), and kb from 9/4 to 10/4, which
+moves every I_b and so f0 by 11% and the supply at 8 kHz from 0.63 uA to
+0.68 uA. f0 then lies within -14.2% to +11.8% at the three corners.
+
+f0 tracking
+-----------
+
+f0 at the 8 kHz setting over f0 at the 1 kHz setting was 7.44 at tt against
+a nominal ratio of 8.00, 7% short. The damped subtraction pair ran at an
+inversion coefficient near 0.1 at 8 kHz. Attempts:
+
+1. The pair at six W=5 L=4 units a side in one common-centroid array, with
+   its cascode MQ at 24 units of 5/4, the level shift's own density:
+   7.42 at tt (7.44 before). The pair's gain at 8 kHz was cancelled by the
+   DC loop, whose product V_GS(MS1) + V_GS(lossless level shift) -
+   V_GS(MS7) - V_GS(lossless input) the dense single unit had lifted by
+   1.1% at 8 kHz.
+2. Eight and twelve units a side (schematic): 7.41 and 7.38.
+3. Every translinear unit of the lossless section four times (a copy of the
+   schematic): 7.29.
+4. The kb mirror's output units at 2/10 instead of 4/20, to use a slope
+   difference between lengths: 7.258 against 7.236, with f0 12% lower.
+
+The cause is in the kit's devices. gm U_T / I_D of a 5/4 unit falls by
+about 1% per octave of current even at an inversion coefficient of 0.004
+(the lossless level shift gives a slope factor that rises by 0.023 per
+e-fold, 3% over the range). The model bench's capacitance fits at each
+setting show the rest: the state capacitances, with each setting's slope
+taken out, rise by 7% (C1) and 16% (C2) from 1 kHz to 8 kHz, mostly gate
+capacitance that grows with the inversion level. The revision cost a
+further 2.5 points (the lossless section 1.6, the bias tree 0.7 and the
+damped pair 0.2, found by swapping each block back on the schematic). The
+ratio is 7.20 to 7.28 at
+the three corners (-10.0% to -8.9%), and the row tracking stays pending.
+The two-point trim of the production tester takes the error out at both
+settings.
+
+Damped subtraction pair
+-----------------------
+
+The pair MS1 to MS12 is six units a side in the n1 pocket and its cascode
+MQ is 24 units of 5/4 in the z1 array, so s6 sits within 1 mV of z1 at
+rest. Failures met:
+
+* MQ at 6 units of 5/1 has the level shift's W/L but not its V_GS (an L=1
+  unit carries 1.5 times a 5/4 unit at equal V_GS), so s6 sat 27 mV below
+  z1 and MS1 ran near 20 mV of V_DS. f0 was 8 to 12% high and Q 2.26 to
+  2.30 on the schematic.
+* The n1 loop's phase margin fell from 68 degrees to 3 degrees (schematic,
+  tt, 8 kHz), because s6 and n1 carry the new gate and junction capacitance.
+  CC3 at 20, 25 and 30 um gave 46, 59 and 67 degrees, and 30 um put Q at
+  ff_hot, 8 kHz, at 2.39. CC3 is 25 um (1.3 pF).
+* The planted layout fault's patch no longer applied, because its context
+  was the rows that changed; its context was refreshed.
+
+Model after the low-side revision
+---------------------------------
+
+* With the transistors' f0 ratio at 7.24 and the model's slope rise alone,
+  model_f0 reached 5.4% at ff_hot. The bench now fits C1 and C2 at all
+  three settings and gives the model their rise per e-fold of I_bias;
+  model_f0 fell to 1.5% to 2.1%.
+* The effective loss has a small-signal part that the operating point does
+  not show. The bench reads the effective loss from the response at 1 Hz at
+  the fit setting, and the model takes the difference to the net DC loss as
+  leak_ss, a loss on I_x less its rest value. The model's far skirt is then
+  within 0.2 dB of the transistors' at 1 kHz at tt and ss_cold, and up to
+  1.4 dB optimistic at 8 kHz and at ff_hot.
+

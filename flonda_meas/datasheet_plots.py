@@ -14,6 +14,8 @@ from flonda_meas import measure  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SPREAD_ROWS = (("skirt_1k", "skirt, 1 kHz (dB)", 20, None), ("skirt_8k", "skirt, 8 kHz (dB)", 20, None),
+               ("far_skirt_1k_mismatch", "f0/100, 1 kHz (dB)", 34, None),
+               ("far_skirt_8k_mismatch", "f0/100, 8 kHz (dB)", 34, None),
                ("quiescent_1k", "quiescent, 1 kHz (%)", -10, 10), ("quiescent_8k", "quiescent, 8 kHz (%)", -10, 10))
 
 
@@ -54,8 +56,8 @@ def response_plot(model_runs, out):
             axis.loglog(freq, mag, color=COLOURS[corner], linewidth=1.2, label=label)
             freq, mag = measure.read_columns(os.path.join(folder, f"model_response_{setting}.txt"), 2)
             axis.loglog(freq, mag, color=COLOURS[corner], linewidth=0.8, linestyle="--")
-    axis.set_xlim(50, 2e5)
-    axis.set_ylim(1e-2, 1)
+    axis.set_xlim(1, 2e5)
+    axis.set_ylim(3e-3, 1)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("iout / iin")
     axis.set_title("Pin response at 1 kHz and 8 kHz, extracted sections (solid), model (dashed)", fontsize=9)
@@ -67,7 +69,7 @@ def response_plot(model_runs, out):
 
 def spread_plot(values_csv, out):
     rows = read_rows(values_csv)
-    figure, axes = plt.subplots(1, len(SPREAD_ROWS), figsize=(6.4, 3.2), dpi=100)
+    figure, axes = plt.subplots(1, len(SPREAD_ROWS), figsize=(8.8, 3.2), dpi=100)
     for axis, (name, label, low, high) in zip(axes, SPREAD_ROWS):
         samples = spread(rows, name)
         axis.boxplot(samples, whis=(0, 100), widths=0.5)

@@ -31,7 +31,7 @@ def main(out="build/demo/response.png"):
         freq, mag = response(bench)
         centre, _ = measure.peak(freq, mag)
         axis.loglog(freq, mag, label=f"{label}, f0 {centre:.0f} Hz, Q {measure.quality(freq, mag):.2f}")
-    axis.set_xlim(20, 1e6)
+    axis.set_xlim(1, 1e6)
     axis.set_ylim(1e-3, 2)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("iout / iin")

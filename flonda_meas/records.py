@@ -136,12 +136,20 @@ def thd_figures(folder):
 # RUNS
 
 def run_points(points, jobs):
-    """Simulate and measure every point, going on past a failed one."""
+    """Simulate and measure every point, going on past a failed one.
+
+    As in the trim, a point whose model operating point fails Newton, gmin
+    and source stepping with ngspice's default steps runs once more with 200
+    gmin steps.
+    """
     def one(point):
         folder = point["folder"]
         os.makedirs(folder)
         try:
-            simulate(folder, "deck", point["deck"])
+            try:
+                simulate(folder, "deck", point["deck"])
+            except BenchError:
+                simulate(folder, "deck_again", point["deck"].replace("\n.control\n", "\n.option gminsteps=200\n.control\n", 1))
             return {**point["row"], **point["measure"](folder), "status": "ok"}
         except (BenchError, measure.MeasureError, OSError, KeyError) as error:
             return {**point["row"], "status": f"failed in {folder}: {error}"}

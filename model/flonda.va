@@ -15,25 +15,25 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     // SLOPE AND CAPACITANCE
     // Defaults are the model bench's fit at tt.
     parameter real n = 1.46 from (1:2);             // at bias_ref
-    parameter real n_rise = 0.022 from [0:0.2);     // per e-fold of I_bias
+    parameter real n_rise = 0.023 from [0:0.2);     // per e-fold of I_bias
     parameter real bias_ref = 5.98n from (0:inf);
-    parameter real c1 = 16.3p from (0:inf);         // z1 against the pedestal
-    parameter real c2 = 20.1p from (0:inf);         // z2 against the pedestal
-    parameter real c1_rise = 0.0 from (-0.5:0.5);   // c1 per e-fold of I_bias
-    parameter real c2_rise = 0.0 from (-0.5:0.5);   // c2 per e-fold of I_bias
-    parameter real c_b1 = 3.7p from [0:inf);        // gates on the damped level-shift node
-    parameter real c_b2 = 0.22p from [0:inf);       // gates on the lossless level-shift node
+    parameter real c1 = 17.0p from (0:inf);         // z1 against the pedestal
+    parameter real c2 = 21.0p from (0:inf);         // z2 against the pedestal
+    parameter real c1_rise = 0.017 from (-0.5:0.5); // c1 per e-fold of I_bias
+    parameter real c2_rise = 0.054 from (-0.5:0.5); // c2 per e-fold of I_bias
+    parameter real c_b1 = 3.79p from [0:inf);       // gates on the damped level-shift node
+    parameter real c_b2 = 0.59p from [0:inf);       // gates on the lossless level-shift node
     parameter real c_in = 0.58p from [0:inf);       // core input node, switch included
 
     // BIAS RATIOS
-    parameter real ib_ratio1 = 2.33 from (0:inf);   // I_b / I_bias, damped
-    parameter real ib_ratio2 = 2.34 from (0:inf);   // I_b / I_bias, lossless
+    parameter real ib_ratio1 = 2.58 from (0:inf);   // I_b / I_bias, damped
+    parameter real ib_ratio2 = 2.48 from (0:inf);   // I_b / I_bias, lossless
     parameter real il_ratio1 = 1.94 from (0:inf);   // level shift / I_b, damped
-    parameter real il_ratio2 = 0.97 from (0:inf);   // level shift / I_b, lossless
-    parameter real ia_ratio1 = 1.53 from (1:inf);   // I_a / I_b, damped
-    parameter real leak = 0.039 from (-1:1);        // lossless I_a / I_b less one
-    parameter real leak_ss = 0.0 from (-1:1);       // lossless loss in small signal only
-    parameter real idc_ratio = 3.90 from (0:inf);   // I_DC' / I_DC
+    parameter real il_ratio2 = 1.01 from (0:inf);   // level shift / I_b, lossless
+    parameter real ia_ratio1 = 1.60 from (1:inf);   // I_a / I_b, damped
+    parameter real leak = 0.0019 from (-1:1);       // lossless I_a / I_b less one
+    parameter real leak_ss = 0.0033 from (-1:1);    // lossless loss in small signal only
+    parameter real idc_ratio = 3.96 from (0:inf);   // I_DC' / I_DC
     parameter real ioff_ratio = 4.51 from [0:inf);  // I_off / I_DC
 
     // PINS
@@ -42,7 +42,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real v_dc = 0.440;                    // idc level
     parameter real pin_ratio = 0.25 from (0:inf);   // pin copy of the core output
     parameter real test_gain = 100 from (0:inf);    // ipad over iout in test mode
-    parameter real idd_bias = 26.6 from [0:inf);    // supply per unit of I_bias
+    parameter real idd_bias = 29.7 from [0:inf);    // supply per unit of I_bias
     parameter real idd_dc = 8.75 from [0:inf);      // supply per unit of I_DC
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
 

@@ -37,38 +37,50 @@ read from the same run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, 1 kHz setting | within 20% | +2.2% | -7.0% | +12.8% | met, extracted sections |
-| f0 error, 8 kHz setting | within 20% | -4.9% | -13.1% | +3.7% | met, extracted sections |
-| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.8% | -4.7% | +15.6% | met, extracted sections |
-| Q, 1 kHz setting | 1.6 to 2.4 | 2.03 | 1.95 | 2.08 | met, extracted sections |
-| Q, 8 kHz setting | 1.6 to 2.4 | 2.08 | 2.00 | 2.15 | met, extracted sections |
-| Skirt, 1 kHz setting, worst of 30 seeds | 20 dB min | 22.8 dB | 22.5 dB | 23.2 dB | met, extracted sections |
-| Skirt, 8 kHz setting, worst of 30 seeds | 20 dB min | 22.7 dB | 22.3 dB | 23.1 dB | met, extracted sections |
-| Quiescent output, 1 kHz, 30 seeds | within 10% | -6.0% to +4.7% | -7.9% to +3.2% | -6.5% to +3.2% | met, extracted sections |
-| Quiescent output, 8 kHz, 30 seeds | within 10% | -4.2% to +6.1% | -6.4% to +4.5% | -3.5% to +5.8% | met, extracted sections |
-| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.45% | 1.33% | 1.50% | met, extracted sections |
-| THD, 1 kHz setting (project row) | 2% max | 1.12% | 0.93% | 1.19% | met, extracted sections |
-| Test-mode gain, 30 seeds | 94 to 106 | 97.5 to 102.5 | 98.6 to 103.8 | 97.6 to 102.5 | met, extracted sections |
-| Supply current, 8 kHz setting | 1 uA max | 0.625 uA | | | met, extracted sections |
-| Supply with ibias or idc absent (project row) | 1 uA max | 0.178 uA | 0.178 uA | 0.674 uA | met, extracted sections |
-| Recovery after ibias or idc returns (project row) | 20 ms max | 5.3 ms | 8.9 ms | 3.1 ms | met, extracted sections |
-| Whole channel, f0 over 10 f0 | 20 dB min | 31.0 dB | 25.5 dB | 30.7 dB | met, extracted sections |
-| Smallest loop phase margin | 45 deg min | 65.9 deg | 67.4 deg | 64.4 deg | met, extracted sections |
-| Start-up to within 10% of I_DC | 20 ms max | 6.8 ms | 11.3 ms | 4.1 ms | met, extracted sections |
-| Start-up, worst of 30 seeds (project row) | 20 ms max | 7.7 ms | 14.9 ms | 4.7 ms | met, extracted sections |
-| Model peak frequency against the transistors | within 5% | +2.2% | +2.1% | +2.3% | met, model against extracted sections |
-| Lossless section's loss, from the model fit (project row) | 3.3% to 6% | 3.94% | 3.97% | 3.86% | met, model fit from extracted sections |
+| f0 error, 1 kHz setting | within 20% | +3.1% | -5.8% | +11.8% | met, extracted sections |
+| f0 error, 8 kHz setting | within 20% | -6.7% | -14.2% | +0.6% | met, extracted sections |
+| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +5.5% | -4.0% | +15.9% | met, extracted sections |
+| Q, 1 kHz setting | 1.6 to 2.4 | 1.98 | 1.94 | 2.01 | met, extracted sections |
+| Q, 8 kHz setting | 1.6 to 2.4 | 2.02 | 2.01 | 2.01 | met, extracted sections |
+| Skirt at f0/10, 1 kHz setting, worst of 30 seeds | 20 dB min | 25.3 dB | 25.1 dB | 25.5 dB | met, extracted sections |
+| Skirt at f0/10, 8 kHz setting, worst of 30 seeds | 20 dB min | 25.4 dB | 25.3 dB | 25.4 dB | met, extracted sections |
+| Quiescent output, 1 kHz, 30 seeds | within 10% | -5.5% to +5.2% | -7.3% to +3.9% | -5.4% to +4.1% | met, extracted sections |
+| Quiescent output, 8 kHz, 30 seeds | within 10% | -2.6% to +8.0% | -4.5% to +6.8% | -2.2% to +7.2% | met, extracted sections |
+| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.18% | 1.01% | 1.22% | met, extracted sections |
+| THD, 1 kHz setting (project row) | 2% max | 1.06% | 0.89% | 1.15% | met, extracted sections |
+| Test-mode gain, 30 seeds | 94 to 106 | 96.7 to 103.5 | 97.8 to 105.2 | 96.9 to 103.1 | met, extracted sections |
+| Supply current, 8 kHz setting | 1 uA max | 0.676 uA | | | met, extracted sections |
+| Supply with ibias or idc absent (project row) | 1 uA max | 0.179 uA | 0.179 uA | 0.180 uA | met, extracted sections |
+| Recovery after ibias or idc returns (project row) | 20 ms max | 4.0 ms | 4.3 ms | 3.7 ms | met, extracted sections |
+| Whole channel, f0 over f0/10 and over 10 f0, both modes | 20 dB min | 25.7 dB | 25.5 dB | 25.6 dB | met, extracted sections |
+| Smallest loop phase margin | 45 deg min | 59.3 deg | 61.3 deg | 57.7 deg | met, extracted sections |
+| Start-up to within 10% of I_DC | 20 ms max | 8.5 ms | 10.1 ms | 6.8 ms | met, extracted sections |
+| Start-up, worst of 30 seeds (project row) | 20 ms max | 9.4 ms | 11.1 ms | 7.6 ms | met, extracted sections |
+| Far skirt at f0/100, 1 kHz setting (project row) | 38 dB min | 45.0 dB | 45.2 dB | 44.7 dB | met, extracted sections |
+| Far skirt at f0/100, 8 kHz setting (project row) | 38 dB min | 43.3 dB | 43.9 dB | 44.2 dB | met, extracted sections |
+| Far skirt, 1 kHz setting, worst of 30 seeds (project row) | 34 dB min | 39.3 dB | 39.5 dB | 40.7 dB | met, extracted sections |
+| Far skirt, 8 kHz setting, worst of 30 seeds (project row) | 34 dB min | 38.7 dB | 39.0 dB | 39.6 dB | met, extracted sections |
+| Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.47% | +0.37% | -0.60% | met, extracted sections |
+| Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.93% | +0.78% | +0.70% | met, extracted sections |
+| Net DC loss A2, 30 seeds (project row) | within 3.3% | -0.9% to +1.5% | -1.0% to +1.6% | -0.8% to +1.5% | met, extracted sections |
+| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.67% | 0.72% | 0.61% | met, extracted sections |
+| f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.5% | -8.9% | -10.0% | pending, missed after three recorded attempts |
+| Model peak frequency against the transistors | within 5% | +1.8% | +1.5% | +2.1% | met, model against extracted sections |
 
 Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
-2.4% at 1 kHz and 2.0% to 2.4% at 8 kHz, and the test-mode gain 1.1% to
-1.2%. The test-mode gain averages 99.7 at tt, 99.8 at ff_hot and 101.0 at
+2.5% at both settings, the test-mode gain 1.3% to 1.5%, and A2 0.61% to
+0.72%. The test-mode gain averages 99.8 at tt and ff_hot and 101.1 at
 ss_cold, where both copy cascodes run out of V_DS (`doc/design_notes.rst`,
 "Test-mode mirror"). The THD bench also prints the smallest pin current
-during the tone (15.3 nA at tt), and the whole-channel bench prints the pad
-against pin f0 in test mode (-0.31% at tt). Every row is met and every part
-of the specification is built, so `signoff/pending` is empty. The datasheet
-(`doc/datasheet.rst`) gives the same table with the model's parameters, the
-long records and the trim.
+during the tone (15.0 nA at tt). The whole-channel bench prints the pad
+against pin f0 in test mode (-0.31% at tt) and both sides of each mode: at
+tt the low side is 25.9 dB in normal mode and 25.7 dB in test mode, and the
+high side 29.9 dB and 38.8 dB. The far-skirt and loss figures come from the
+small-signal benches swept from 1 Hz. The f0 tracking row misses by 9 to 10
+points and stays in `signoff/pending` (`doc/design_notes.rst`,
+"f0 tracking"), so `signoff run signoff/flonda.toml` ends in SIGNOFF OPEN
+and is not signed off. The datasheet (`doc/datasheet.rst`) gives the same
+table with the model's parameters, the long records and the trim.
 
 ### The drawn sections
 
@@ -76,21 +88,33 @@ long records and the trim.
 (one thread) and in Magic's full rules, LVS, C extraction, its own row and a
 planted layout fault. Its row is Q at the 8 kHz setting with both sections
 extracted and the other leaves as schematics, fed by the harness's sources:
-2.08 (tt), 2.00 (ss_cold) and 2.15 (ff_hot), within 1.6 to 2.4. The fault
+2.02 (tt), 2.01 (ss_cold) and 2.01 (ff_hot), within 1.6 to 2.4. The fault
 (`tests/faults/pin_unit_on_test_drain.patch`) wires one unit of the pin copy
 to the test copy's drain in the layout script, and LVS finds the pin copy at
 W=25 against 30 and the test copy at W=155 against 150.
 
 | Section | Size | Area | Extracted capacitance (wiring_fF) |
 |---|---|---|---|
-| flonda_damped | 294 um by 186 um | 54,790 um2 | 4.55 pF |
-| flonda_lossless | 280 um by 171 um | 47,717 um2 | 3.71 pF |
+| flonda_damped | 294 um by 204 um | 60,027 um2 | 5.12 pF |
+| flonda_lossless | 283 um by 178 um | 50,456 um2 | 4.03 pF |
 
 The datasheet shows both layouts and describes their plan.
 
 The absent bench removes ibias for 10 ms and then idc, each followed by
 25 ms of recovery, at the 1 kHz setting. The supply figure is the larger of
 the two windows, which is the ibias one at every corner.
+
+The lossless section has one stable state whatever the sign of its net DC
+loss A2: a stack of two narrow units from z2 to z1 with its gate on b2
+carries 0.55% to 0.87% of I_b at rest and grows as exp((z2 - z1) / n U_T)
+once z2 climbs. `make startup-stress` shows it on a copy whose A2 sits four
+sigma below its design value (`tests/cases/startup_stress_a2.patch`,
+2.8% of I_b, from the sigma of the row lossless_a2_sigma at ss_cold). In the
+run recorded in `doc/design_notes.rst` ("One stable state") all 15 verdicts
+were met: start-up from the supply ramp within 11.1 ms, recovery within
+4.5 ms after ibias or idc returns at the 1 kHz setting and within 0.8 ms at
+8 kHz, and within 2.6 ms after 1 ms of ten times I_DC at the sensor, at tt,
+ss_cold and ff_hot.
 
 Every bench that starts from an operating point of the closed channel (all
 but stab, which opens the loops) fails unless the pin rests within 20% of
@@ -104,14 +128,21 @@ without a word. The configuration runs that fallback for 30 ms.
 channel's pins, so it can replace `flonda` in any bench. Each capacitor
 voltage is a state with I = I_s exp(V / (n U_T)), and each capacitor
 integrates its section's translinear current. The model bench
-(`signoff sim signoff/flonda.toml model`) takes n, C1, C2, the log-node
-capacitances and every bias ratio from operating points and one
-small-signal run of the transistor blocks at the same corner and seed,
+(`signoff sim signoff/flonda.toml model`) takes n and its rise with current,
+C1 and C2 with their rise, the log-node capacitances, every bias ratio and
+the lossless section's loss (the net DC part from the operating point and
+the small-signal part from the response at 1 Hz) from operating points and
+small-signal runs of the transistor blocks at the same corner and seed,
 compiles the model in its run folder, and compares the peak frequencies at
-the 1 kHz and 8 kHz settings. The datasheet lists the parameters and the
-comparison. A planted fault in the bias tree
-(`tests/faults/sink_trim_unit_full_width.patch`) removes the lossless
-section's designed loss, which the row on the fitted loss catches.
+the 1 kHz and 8 kHz settings. It also prints the model's far skirt against
+the transistors'. The datasheet lists the parameters and the comparison.
+
+A planted fault in the bias tree (`tests/faults/sink_unit_old_width.patch`)
+enters the fifth unit of the lossless I_b sink at the sink units' former
+width. The row lossless_a2 catches it (-14.4% to -18.1% over the 90 seeds of
+the signoff run), and in one model bench run at tt on the patched copy the
+model's fitted net loss moved from +0.19% to -16.1% and its far skirt at
+1 kHz from 44.9 dB to 24.8 dB.
 
 The channel has no clocked logic. Test mode is one static pin, decoded by
 transistor-level inverters in `flonda_insw` and `flonda_tmirror`, so the
@@ -125,6 +156,7 @@ synthesis flow, slack and a logic fault) do not apply.
     make check      # what CI runs: netlists, layout, the Python tests and both signoff runs
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
+    make startup-stress  # start-up, absent inputs and an overload with A2 four sigma low, on a copy
     make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
     make datasheet-plots  # doc/img/response_corners.png and mismatch_spread.png from the last signoff run
     make records    # model records into build/records, and their plots in doc/img
