@@ -321,6 +321,15 @@ No block stopped working there, so no crossing was added as a row. An
 earlier pass, before the lossless section had its designed loss, also met
 all 76 verdicts.
 
+After the low-side revision ``make crossings`` ran again on the drawn
+sections, now with the far-skirt and loss rows: all 96 verdicts were met and
+every case finished (72 s to 82 s a case). The closest figures were f0 at
+8 kHz, -14.7% with ff transistors and high capacitors, f0 at 1 kHz, +11.9%
+with ss transistors and low capacitors, the smallest phase margin,
+56.1 degrees (ss, 0 C, low capacitors), start-up, 10.5 ms in the same case,
+and the far skirt at 8 kHz, 42.9 dB (ss, 70 C, 1.62 V). The supply with
+ibias absent is now 0.18 uA at every crossing.
+
 Layout
 ------
 
@@ -655,9 +664,18 @@ rest. Failures met:
 * The planted layout fault's patch no longer applied, because its context
   was the rows that changed; its context was refreshed.
 
+The pair and its cascode add 550 um2 of gate on b1 (about 1.9 pF at 8 kHz,
+1.5 pF of it in MQ) and 100 um2 on b2 (0.37 pF). The charge of the b1 gates
+goes to n1, s6 and z1, which follow b1, so C1 does not grow, and THD at
+8 kHz moved from 1.45% to 1.48% at tt before the trims.
+
 Model after the low-side revision
 ---------------------------------
 
+* The slope factor's rise stays, fitted as before on the lossless level
+  shift. That device carries I_b at an inversion coefficient of 0.004 and
+  still shows the rise, so the rise belongs to the kit's units at every
+  density, not to the dense pair that the revision removed.
 * With the transistors' f0 ratio at 7.24 and the model's slope rise alone,
   model_f0 reached 5.4% at ff_hot. The bench now fits C1 and C2 at all
   three settings and gives the model their rise per e-fold of I_bias;

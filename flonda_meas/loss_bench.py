@@ -1,13 +1,4 @@
-"""Loss bench: the lossless section's net DC loss from an operating point of the blocks.
-
-Run by signoff as a command bench at one corner and seed. It takes the
-operating points of the model bench's block runs, without their sweeps, and
-reads A2 = (I_a2 - I_L2 - I_amp) / I_b of the lossless section at the fit
-setting from the probe's ammeters. The other two settings are there for the
-model bench's check that no setting's bias feeds stop short. Everything it
-writes goes into $SIGNOFF_DIR, and it exits non-zero when a simulation fails
-or a figure can't be read.
-"""
+"""Loss bench: the lossless section's net DC loss from the operating points of the model bench's block runs."""
 
 import sys
 
