@@ -218,17 +218,31 @@ def startup(folder):
     emit("settle_ms", max(worst))
 
 
+def settled_before(time, pin, start, event):
+    """Fail unless the pin sits within 10% of I_DC before the event starts."""
+    before = time < start
+    try:
+        measure.settle_time(time[before], pin[before], I_DC, 0.1)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"not in normal operation before {event}: {error}") from None
+
+
+def recovery_ms(time, pin, start, stop, event):
+    """Time from start until the pin stays within 10% of I_DC, in ms, over the record up to stop."""
+    window = (time >= start) & (time < stop)
+    try:
+        return 1e3 * (measure.settle_time(time[window], pin[window], I_DC, 0.1) - start)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"no recovery after {event}: {error}") from None
+
+
 def absent(folder):
     operating_point(folder)
     time, pin, supply, bias, reference = measure.read_columns(os.path.join(folder, "absent.txt"), 5)
     windows = {"ibias": measure.absent_window(time, bias), "idc": measure.absent_window(time, reference)}
     if not windows["ibias"][1] < windows["idc"][0]:
         raise measure.MeasureError("ibias must return before idc goes absent")
-    before = time < windows["ibias"][0]
-    try:
-        measure.settle_time(time[before], pin[before], I_DC, 0.1)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"not in normal operation before ibias goes absent: {error}") from None
+    settled_before(time, pin, windows["ibias"][0], "ibias goes absent")
 
     # SUPPLY WHILE ABSENT
     supplies = []
@@ -242,11 +256,7 @@ def absent(folder):
     recoveries = []
     ends = {"ibias": windows["idc"][0], "idc": math.inf}
     for name, (_, back) in windows.items():
-        after = (time >= back) & (time < ends[name])
-        try:
-            recovery = 1e3 * (measure.settle_time(time[after], pin[after], I_DC, 0.1) - back)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"no recovery after {name} returns: {error}") from None
+        recovery = recovery_ms(time, pin, back, ends[name], f"{name} returns")
         emit(f"recovery_{name}_ms", recovery)
         recoveries.append(recovery)
     emit("recovery_ms", max(recoveries))
@@ -259,16 +269,8 @@ def overload(folder):
     for setting in ("1k", "8k"):
         time, pin, sensor = measure.read_columns(os.path.join(folder, f"overload_{setting}.txt"), 3)
         start, end = measure.overload_window(time, np.abs(sensor))
-        before = time < start
-        try:
-            measure.settle_time(time[before], pin[before], I_DC, 0.1)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{setting}: not in normal operation before the overload: {error}") from None
-        after = time >= end
-        try:
-            recovery = 1e3 * (measure.settle_time(time[after], pin[after], I_DC, 0.1) - end)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{setting}: no recovery after the overload: {error}") from None
+        settled_before(time, pin, start, f"the overload at the {setting} setting")
+        recovery = recovery_ms(time, pin, end, math.inf, f"the overload at the {setting} setting")
         emit(f"recovery_{setting}_ms", recovery)
         recoveries.append(recovery)
     emit("recovery_ms", max(recoveries))
