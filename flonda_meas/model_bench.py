@@ -20,7 +20,7 @@ SETTINGS = ("1k", "8k", "fit")
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
 PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c1_rise", "c2_rise", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
-              "il_ratio2", "ia_ratio1", "leak", "leak_ss", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
+              "il_ratio2", "ia_ratio1", "leak", "leak_ss", "clamp_fwd", "clamp_rev", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
               "v_dc", "idd_bias", "idd_dc")
 
 # The probe's ammeters sit between the bias tree and the nets it feeds, and
@@ -88,6 +88,10 @@ def probe_lines(channel_text, cells_text):
             elif cell in METERED_SUPPLY and port == "vdd":
                 lines.append(f"vm_{cell} vdd vdd_{cell} 0")
                 wired[index] = f"vdd_{cell}"
+            elif cell == "flonda_lossless" and port == "z1":
+                # the lossless cell reaches z1 only through the start-up clamp
+                lines.append(f"vm_clamp {wired[index]} clamp_z1 0")
+                wired[index] = "clamp_z1"
         lines.append(" ".join([name] + wired + [cell]))
     return lines
 
@@ -95,7 +99,7 @@ def probe_lines(channel_text, cells_text):
 # DECKS
 
 OP_VECTORS = ("v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) v(ibias) v(idc) v(tempc) i(vmbias) i(vmout) i(vdd) "
-              + " ".join(f"i(vm_{port})" for port in METERED_BIAS + METERED_SUPPLY))
+              + " ".join(f"i(vm_{port})" for port in METERED_BIAS + METERED_SUPPLY) + " i(vm_clamp)")
 AC_VECTORS = "v(b1) v(b2) v(z1) v(z2) v(vp) v(in) v(iin) i(vmsen)"
 
 
@@ -243,16 +247,34 @@ def currents(op, tag):
     core_in = I_DC + got["idc_off"]
     mi1 = op["i(vm_flonda_damped)"]
     mi2 = op["i(vm_flonda_lossless)"]
+    clamp = -op["i(vm_clamp)"]
     ib1 = mi1 * out / core_in
     net1 = got["ia_1"] + got["iq_1"] - got["ib_l1"] - got["ib_a2"]
-    sub1 = mi1 - net1
+    sub1 = mi1 - net1 + clamp
     x = sub1 * out / ib1
     ib2 = mi2 * x / out
     net2 = got["ia_2"] - got["ib_l2"] - got["ib_a3"]
-    return {"bias": abs(op["i(vmbias)"]), "out": out, "x": x, "core_in": core_in,
-            "mi1": mi1, "mi2": mi2, "ib1": ib1, "ib2": ib2, "sub1": sub1, "sub2": mi2 - net2,
+    return {"bias": abs(op["i(vmbias)"]), "out": out, "x": x, "core_in": core_in, "clamp": clamp,
+            "mi1": mi1, "mi2": mi2, "ib1": ib1, "ib2": ib2, "sub1": sub1, "sub2": mi2 - net2 - clamp,
             "net1": net1, "net2": net2, "l1": got["ib_l1"], "l2": got["ib_l2"], "off": got["idc_off"],
             "a2": got["ia_2"], "amp2": got["ib_a3"], "idd": abs(op["i(vdd)"])}
+
+
+def clamp_terms(share, offset, thermal_voltage):
+    """The clamp's forward and reverse terms over I_b, from its current and z2 - z1 at rest.
+
+    In weak inversion the stack from z2 to z1 carries a forward term that
+    grows as exp((z2 - z1) / n U_T) and a reverse one that falls as
+    exp(-(n - 1) (z2 - z1) / n U_T). Their ratio at rest is exp(offset / U_T),
+    and their difference is the clamp's rest current.
+    """
+    ratio = math.exp(-offset / thermal_voltage)
+    if abs(1 - ratio) < 0.05:
+        raise BenchError(f"z2 rests {1e3 * offset:.3g} mV from z1, too close to split the clamp's terms")
+    forward = share / (1 - ratio)
+    if not forward > 0:
+        raise BenchError(f"the clamp's rest current ({share:.3g} I_b) has the wrong sign for z2 - z1 = {offset:.3g} V")
+    return {"clamp_fwd": forward, "clamp_rev": forward * ratio}
 
 
 def lossless_loss(flow):
@@ -335,7 +357,8 @@ def parameters(folder):
         "ib_ratio1": fit["ib1"] / fit["bias"], "ib_ratio2": fit["ib2"] / fit["bias"],
         "il_ratio1": fit["l1"] / fit["ib1"], "il_ratio2": fit["l2"] / fit["ib2"],
         "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": leak, "leak_ss": leak_ss,
-        "idc_ratio": (fit["mi2"] - fit["net2"]) * fit["x"] / fit["ib2"] / I_DC,
+        **clamp_terms(fit["clamp"] / fit["ib2"], ops["fit"]["v(z2)"] - ops["fit"]["v(z1)"], thermal(ops["fit"])),
+        "idc_ratio": fit["sub2"] * fit["x"] / fit["ib2"] / I_DC,
         "ioff_ratio": fit["off"] / I_DC,
         "v_in": ops["fit"]["v(iin)"],
         "v_bias": ops["fit"]["v(ibias)"], "v_dc": ops["fit"]["v(idc)"],

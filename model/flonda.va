@@ -33,7 +33,9 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real ia_ratio1 = 1.60 from (1:inf);   // I_a / I_b, damped
     parameter real leak = 0.0019 from (-1:1);       // lossless I_a / I_b less one
     parameter real leak_ss = 0.0033 from (-1:1);    // lossless loss in small signal only
-    parameter real idc_ratio = 3.96 from (0:inf);   // I_DC' / I_DC
+    parameter real clamp_fwd = 0.0024 from [0:1);   // z2 to z1 clamp, forward term at rest, over I_b
+    parameter real clamp_rev = 0.0093 from [0:1);   // its reverse term at rest
+    parameter real idc_ratio = 3.98 from (0:inf);   // I_DC' / I_DC
     parameter real ioff_ratio = 4.51 from [0:inf);  // I_off / I_DC
 
     // PINS
@@ -46,7 +48,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real idd_dc = 8.75 from [0:inf);      // supply per unit of I_DC
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
 
-    real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2;
+    real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2, clamp;
     real v_pin, v_tst, v_crit;
     real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest;
 
@@ -91,6 +93,10 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         x_rest = 0.5 * (x_rest + sqrt(x_rest * x_rest + 4e-36));
         out = out_rest * limexp(V(b1, vss) / slope);
 
+        // CLAMP
+        clamp = ib2 * (clamp_fwd * limexp(V(z2, z1) / slope)
+            - clamp_rev * limexp(-V(z2, z1) * (1 / $vt - 1 / slope)));
+
         // DAMPED SECTION
         // Each translinear current is one exponential of a difference of
         // states, as in the devices, so no term divides two exponentials.
@@ -102,7 +108,8 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
             - ib1 * core_in / out_rest * limexp(-V(z1, vss) / slope)
             - il1 * limexp(V(b1, z1) / slope) + il1
             + (ia_ratio1 - 1) * ib1
-            + ib1 * x_rest / out_rest * limexp(V(b2, b1) / slope)) * 1n / ib1;
+            + ib1 * x_rest / out_rest * limexp(V(b2, b1) / slope)
+            - clamp) * 1n / ib1;
 
         // LOSSLESS SECTION
         // The loss leak is a DC current, so it also sets the rest. The loss
@@ -114,6 +121,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
             + leak_ss * ib2 * (1 - limexp(-V(b2, vss) / slope))
+            + clamp
             + idc_ratio * reference * ib2 / x_rest * limexp(-V(b2, vss) / slope)) * 1n / ib2;
 
         // OUTPUTS

@@ -23,7 +23,7 @@ def block_op(bias, loss, share=2.3):
     feeds["ia_2"] = feeds["ib_l2"] + feeds["ib_a3"] + loss * i_b2
     op = {f"i(vm_{port})": -value for port, value in feeds.items()}
     op.update({"i(vmout)": 20e-9, "i(vmbias)": bias, "i(vdd)": -0.4e-6,
-               "i(vm_flonda_damped)": 2.33 * bias, "i(vm_flonda_lossless)": i_b2})
+               "i(vm_flonda_damped)": 2.33 * bias, "i(vm_flonda_lossless)": i_b2, "i(vm_clamp)": 0.0})
     return op
 
 

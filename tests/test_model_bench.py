@@ -171,3 +171,16 @@ def test_stalled_settings_names_only_the_outlier():
     ops = {"1k": {"i(vm_ib_l2)": 4.3e-9, "i(vmbias)": -1.92e-9}, "fit": {"i(vm_ib_l2)": 12.2e-9, "i(vmbias)": -5.44e-9},
            "8k": {"i(vm_ib_l2)": 1.78e-9, "i(vmbias)": -15.38e-9}}
     assert model_bench.stalled_settings(ops) == ["8k"]
+
+
+def test_clamp_current_moves_from_the_lossless_subtraction_to_the_damped_one():
+    feeds = {"ib_l1": 4e-9, "ib_a2": 1e-9, "ia_1": 5e-9, "iq_1": 1.2e-9, "idc_off": 90e-9,
+             "ib_l2": 2e-9, "ib_a3": 0.5e-9, "ia_2": 2.5e-9}
+    op = {f"i(vm_{port})": -value for port, value in feeds.items()}
+    op.update({"i(vmout)": 20e-9, "i(vmbias)": 2e-9, "i(vdd)": -0.4e-6,
+               "i(vm_flonda_damped)": 6e-9, "i(vm_flonda_lossless)": 5e-9})
+    still = model_bench.currents(dict(op, **{"i(vm_clamp)": 0.0}), "tt")
+    clamped = model_bench.currents(dict(op, **{"i(vm_clamp)": -0.03e-9}), "tt")
+    assert clamped["clamp"] == pytest.approx(0.03e-9)
+    assert clamped["sub1"] - still["sub1"] == pytest.approx(0.03e-9)
+    assert clamped["sub2"] - still["sub2"] == pytest.approx(-0.03e-9)
