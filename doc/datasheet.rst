@@ -404,7 +404,13 @@ translinear current of its section:
 
 * damped: C1 dV1/dt = I_b1 (I_in + I_off - I_x) / I_out - (I_a1 / I_b1 - 1) I_b1,
 * lossless: C2 dV2/dt = I_b2 (I_out - I_DC') / I_x - leak I_b2
-  - leak_ss I_b2 (1 - I_x,rest / I_x).
+  - leak_ss I_b2 (1 - I_x,rest / I_x) - I_clamp,
+
+where the clamp current I_clamp leaves z2 for z1 and has a forward term that
+grows as exp((V2 - V1) / n U_T) and a reverse term that falls as
+exp(-(n - 1) (V2 - V1) / n U_T), as a weak-inversion device between the two
+nodes. At rest the reverse term is the larger, so the clamp carries about
+0.7% of I_b from z1 into z2.
 
 The term in leak is the net DC loss at z2, which sets the rest as well. The
 term in leak_ss is a loss on I_x less its rest value: the small-signal part
@@ -448,24 +454,24 @@ operating point and a small-signal sweep around f0 at the 1 kHz, 8 kHz and
      - 0.028
    * - C1, C2
      - current balance of z1 and z2 at 1.4 kHz to 5.7 kHz
-     - 17.0, 21.0 pF
-     - 18.8, 23.1 pF
-     - 15.3, 19.3 pF
+     - 16.8, 21.0 pF
+     - 18.7, 23.1 pF
+     - 15.1, 19.3 pF
    * - rise of C1, C2 (per e-fold)
      - the same balance at the 1 kHz and 8 kHz settings
      - 0.017, 0.054
-     - 0.018, 0.050
+     - 0.017, 0.050
      - 0.017, 0.056
    * - C on b1, b2
      - lag of each level-shift node behind its capacitor node
-     - 3.79, 0.59 pF
+     - 3.80, 0.59 pF
      - 3.88, 0.59 pF
      - 3.75, 0.60 pF
    * - I_b / I_bias, damped and lossless
      - supply current of each translinear input, with the pin and input currents
-     - 2.58, 2.48
-     - 2.55, 2.49
-     - 2.54, 2.52
+     - 2.58, 2.46
+     - 2.55, 2.48
+     - 2.54, 2.49
    * - I_a / I_b, damped
      - bias feeds into z1
      - 1.598
@@ -481,11 +487,17 @@ operating point and a small-signal sweep around f0 at the 1 kHz, 8 kHz and
      - +0.33%
      - +0.19%
      - -0.16%
+   * - clamp, forward and reverse terms
+     - the clamp's current (an ammeter at the lossless cell's z1 port) and
+       z2 - z1 at rest
+     - 0.24%, 0.93%
+     - 0.20%, 0.78%
+     - 0.27%, 1.10%
    * - I_DC' / I_DC, I_off / I_DC
      - lossless balance, idc_off feed
-     - 3.96, 4.51
-     - 3.89, 4.50
-     - 3.96, 4.51
+     - 3.98, 4.51
+     - 3.91, 4.50
+     - 3.98, 4.51
 
 The bench then compiles the model in its run folder, runs it in the same
 harness at the 1 kHz and 8 kHz settings, and prints the larger difference of
@@ -507,64 +519,65 @@ far skirt of both. The same run gives:
      - far skirt, model
    * - tt, 1 kHz
      - 1031 Hz
-     - 1047 Hz
+     - 1045 Hz
      - 1.98
-     - 1.98
+     - 1.91
      - 25.8 dB
-     - 25.8 dB
+     - 25.5 dB
      - 45.0 dB
-     - 44.9 dB
+     - 44.7 dB
    * - tt, 8 kHz
      - 7460 Hz
-     - 7591 Hz
+     - 7579 Hz
      - 2.02
-     - 1.87
+     - 1.80
      - 26.0 dB
-     - 25.3 dB
+     - 25.0 dB
      - 43.3 dB
-     - 44.4 dB
+     - 44.1 dB
    * - ss_cold, 1 kHz
      - 942 Hz
-     - 956 Hz
+     - 954 Hz
      - 1.94
-     - 1.94
+     - 1.88
      - 25.7 dB
-     - 25.6 dB
+     - 25.4 dB
      - 45.2 dB
-     - 45.0 dB
+     - 44.9 dB
    * - ss_cold, 8 kHz
      - 6859 Hz
-     - 6957 Hz
+     - 6944 Hz
      - 2.01
-     - 1.84
+     - 1.78
      - 25.9 dB
-     - 25.2 dB
+     - 25.0 dB
      - 43.9 dB
-     - 44.7 dB
+     - 44.4 dB
    * - ff_hot, 1 kHz
      - 1118 Hz
-     - 1141 Hz
+     - 1140 Hz
      - 2.01
-     - 2.01
+     - 1.92
      - 26.0 dB
-     - 26.0 dB
+     - 25.6 dB
      - 44.7 dB
-     - 46.1 dB
+     - 45.7 dB
    * - ff_hot, 8 kHz
      - 8050 Hz
-     - 8210 Hz
+     - 8200 Hz
      - 2.01
-     - 1.90
+     - 1.82
      - 25.9 dB
-     - 25.5 dB
+     - 25.1 dB
      - 44.2 dB
-     - 45.5 dB
+     - 45.1 dB
 
 The transistors' f0 rises by 7.24 times from the 1 kHz to the 8 kHz setting,
 not 8, because the kit's slope factor and the effective state capacitances
 rise with the current. The model follows this with its slope and capacitance
-rise, and its remaining difference is within 2.1% at every corner (row
-model_f0). At 8 kHz the model's Q is 6% to 8% below the transistors'.
+rise, and its remaining difference is within 1.9% at every corner (row
+model_f0). Its far skirt is within 1.0 dB of the transistors'. The model's
+Q is 3% to 5% below the transistors' at 1 kHz and 9% to 11% below at 8 kHz.
 The figures above are from the model bench's run folders of that
 ``signoff run``.
 
@@ -719,5 +732,4 @@ Known limits of this revision
   simulated from their schematics, and the top-level nets carry estimated
   wire loads. The deep n-wells are tied to vdd, so supply ripple reaches the
   log nodes through the pockets' junction capacitance.
-* The model's Q at the 8 kHz setting is 6% to 8% below the transistors', and
-  its far skirt up to 1.4 dB optimistic at ff_hot.
+* The model's Q at the 8 kHz setting is 9% to 11% below the transistors'.

@@ -546,7 +546,9 @@ whatever the sign of A2. Two trials:
 
 At rest the clamp carries 0.55% to 0.87% of the lossless level-shift
 current over the three corners and both settings (schematic operating
-point), and its share of the effective loss is inside the loss rows.
+point). It flows from z1 into z2, because z2 rests below z1, so the clamp
+lowers the DC loss at z2 a little, and its share of the effective loss is
+inside the loss rows.
 
 ``make startup-stress`` then ran the drawn channel with A2 four sigma below
 its design value (tests/cases/startup_stress_a2.patch, 2.8% of I_b off the
@@ -680,10 +682,20 @@ Model after the low-side revision
   model_f0 reached 5.4% at ff_hot. The bench now fits C1 and C2 at all
   three settings and gives the model their rise per e-fold of I_bias;
   model_f0 fell to 1.5% to 2.1%.
+* The first trim record of the revision trimmed 90 of 93 cases. At three
+  seeds the model's operating point at a trimmed 250 Hz setting (0.34 nA at
+  0 C) settled with the pad at 4.5 to 4.9 uA, the false state that the
+  transistors' clamp removes: the model had no clamp, and its net DC loss,
+  the fitted leak with the clamp's rest current in it, was below zero. The
+  model now has the clamp with a forward and a reverse weak-inversion term,
+  fitted from an ammeter at the lossless cell's z1 port, which reaches z1
+  only through the clamp, and from z2 - z1 at rest. model_f0 moved to 1.3%
+  to 1.9%, and the model's Q at 8 kHz from 6% to 8% below the transistors'
+  to 9% to 11% below.
 * The effective loss has a small-signal part that the operating point does
   not show. The bench reads the effective loss from the response at 1 Hz at
   the fit setting, and the model takes the difference to the net DC loss as
-  leak_ss, a loss on I_x less its rest value. The model's far skirt is then
-  within 0.2 dB of the transistors' at 1 kHz at tt and ss_cold, and up to
-  1.4 dB optimistic at 8 kHz and at ff_hot.
+  leak_ss, a loss on I_x less its rest value. With the clamp modelled, the
+  model's far skirt is within 1.0 dB of the transistors' at both settings
+  and every corner.
 

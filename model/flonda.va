@@ -94,8 +94,10 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         out = out_rest * limexp(V(b1, vss) / slope);
 
         // CLAMP
-        clamp = ib2 * (clamp_fwd * limexp(V(z2, z1) / slope)
-            - clamp_rev * limexp(-V(z2, z1) * (1 / $vt - 1 / slope)));
+        // The reverse term is held at its rest value. Written with its own
+        // exponential it grows without bound as z2 falls below z1 and gives
+        // the model a state with the pin at zero.
+        clamp = ib2 * (clamp_fwd * limexp(V(z2, z1) / slope) - clamp_rev);
 
         // DAMPED SECTION
         // Each translinear current is one exponential of a difference of
