@@ -408,9 +408,11 @@ translinear current of its section:
 
 where the clamp current I_clamp leaves z2 for z1 and has a forward term that
 grows as exp((V2 - V1) / n U_T) and a reverse term that falls as
-exp(-(n - 1) (V2 - V1) / n U_T), as a weak-inversion device between the two
+exp(-(n - 1) (V2 - V1) / n U_T), as in a weak-inversion device between the two
 nodes. At rest the reverse term is the larger, so the clamp carries about
-0.7% of I_b from z1 into z2.
+0.7% of I_b from z1 into z2. The model holds the reverse term at its rest
+value, because written with its own exponential it grows without bound as
+z2 falls below z1 and gives the model a false state.
 
 The term in leak is the net DC loss at z2, which sets the rest as well. The
 term in leak_ss is a loss on I_x less its rest value: the small-signal part
@@ -521,63 +523,64 @@ far skirt of both. The same run gives:
      - 1031 Hz
      - 1045 Hz
      - 1.98
-     - 1.91
+     - 1.94
      - 25.8 dB
-     - 25.5 dB
+     - 25.7 dB
      - 45.0 dB
-     - 44.7 dB
+     - 45.7 dB
    * - tt, 8 kHz
      - 7460 Hz
-     - 7579 Hz
+     - 7577 Hz
      - 2.02
-     - 1.80
+     - 1.83
      - 26.0 dB
-     - 25.0 dB
+     - 25.2 dB
      - 43.3 dB
-     - 44.1 dB
+     - 45.2 dB
    * - ss_cold, 1 kHz
      - 942 Hz
      - 954 Hz
      - 1.94
-     - 1.88
+     - 1.90
      - 25.7 dB
-     - 25.4 dB
+     - 25.5 dB
      - 45.2 dB
-     - 44.9 dB
+     - 45.6 dB
    * - ss_cold, 8 kHz
      - 6859 Hz
-     - 6944 Hz
+     - 6942 Hz
      - 2.01
-     - 1.78
-     - 25.9 dB
-     - 25.0 dB
-     - 43.9 dB
-     - 44.4 dB
-   * - ff_hot, 1 kHz
-     - 1118 Hz
-     - 1140 Hz
-     - 2.01
-     - 1.92
-     - 26.0 dB
-     - 25.6 dB
-     - 44.7 dB
-     - 45.7 dB
-   * - ff_hot, 8 kHz
-     - 8050 Hz
-     - 8200 Hz
-     - 2.01
-     - 1.82
+     - 1.81
      - 25.9 dB
      - 25.1 dB
-     - 44.2 dB
+     - 43.9 dB
      - 45.1 dB
+   * - ff_hot, 1 kHz
+     - 1118 Hz
+     - 1139 Hz
+     - 2.01
+     - 1.96
+     - 26.0 dB
+     - 25.8 dB
+     - 44.7 dB
+     - 44.9 dB
+   * - ff_hot, 8 kHz
+     - 8050 Hz
+     - 8198 Hz
+     - 2.01
+     - 1.85
+     - 25.9 dB
+     - 25.2 dB
+     - 44.2 dB
+     - 44.4 dB
 
 The transistors' f0 rises by 7.24 times from the 1 kHz to the 8 kHz setting,
 not 8, because the kit's slope factor and the effective state capacitances
 rise with the current. The model follows this with its slope and capacitance
 rise, and its remaining difference is within 1.9% at every corner (row
-model_f0). Its far skirt is within 1.0 dB of the transistors'. The model's
-Q is 3% to 5% below the transistors' at 1 kHz and 9% to 11% below at 8 kHz.
+model_f0). Its far skirt is up to 1.9 dB better than the transistors', and
+its Q is 2% to 3% below the transistors' at 1 kHz and 8% to 10% below at
+8 kHz.
 The figures above are from the model bench's run folders of that
 ``signoff run``.
 
@@ -732,4 +735,5 @@ Known limits of this revision
   simulated from their schematics, and the top-level nets carry estimated
   wire loads. The deep n-wells are tied to vdd, so supply ripple reaches the
   log nodes through the pockets' junction capacitance.
-* The model's Q at the 8 kHz setting is 9% to 11% below the transistors'.
+* The model's Q at the 8 kHz setting is 8% to 10% below the transistors',
+  and its far skirt up to 1.9 dB better.

@@ -689,13 +689,16 @@ Model after the low-side revision
   the fitted leak with the clamp's rest current in it, was below zero. The
   model now has the clamp with a forward and a reverse weak-inversion term,
   fitted from an ammeter at the lossless cell's z1 port, which reaches z1
-  only through the clamp, and from z2 - z1 at rest. model_f0 moved to 1.3%
-  to 1.9%, and the model's Q at 8 kHz from 6% to 8% below the transistors'
-  to 9% to 11% below.
+  only through the clamp, and from z2 - z1 at rest. Written with its own
+  exponential, the reverse term grew without bound as z2 fell below z1, and
+  the f0 record then had a point with the pin at zero and Q as low as 0.53.
+  The reverse term is held at its rest value. model_f0 moved to 1.3% to
+  1.9%, and the model's Q at 8 kHz from 6% to 8% below the transistors' to
+  8% to 10% below.
 * The effective loss has a small-signal part that the operating point does
   not show. The bench reads the effective loss from the response at 1 Hz at
   the fit setting, and the model takes the difference to the net DC loss as
-  leak_ss, a loss on I_x less its rest value. With the clamp modelled, the
-  model's far skirt is within 1.0 dB of the transistors' at both settings
-  and every corner.
+  leak_ss, a loss on I_x less its rest value. The model's far skirt is then
+  within 0.7 dB of the transistors' at 1 kHz and up to 1.9 dB better at
+  8 kHz.
 
