@@ -369,24 +369,24 @@ datasheet-plots``). The dotted lines are the limits.
 The long records use the model, fitted by its bench at each corner on the
 nominal seed (``make records``, which runs ``make model-fit`` first, and
 writes ``build/records/``). All 93 points of the f0 record and all 42 points
-of the THD record converged in the run that made the plots, one f0 point
-(ss_cold, 4.76 kHz) with the second run of 200 gmin steps.
+of the THD record converged in the run that made the plots, none of them
+needing the second run with 200 gmin steps.
 
 f0 against its nominal value from 100 Hz to 16 kHz, in quarter octaves at the
 corner's own temperature. The error falls by about 3% an octave (at tt,
-+16.6% at 100 Hz, +4.7% at 1 kHz, -5.1% at 8 kHz and -8.2% at 16 kHz),
++16.3% at 100 Hz, +4.4% at 1 kHz, -5.3% at 8 kHz and -8.4% at 16 kHz),
 as the slope factor and the state capacitances rise with the current. The
 model takes both rises as straight lines in the log of I_bias, fitted
 between 1 kHz and 8 kHz, so below that range it reads high: at the 250 Hz
-setting and tt it gives +11.7% where the transistors give +5.5% (ac250).
+setting and tt it gives +11.5% where the transistors give +5.5% (ac250).
 
 .. image:: img/f0_vs_bias.png
 
 THD at the peak against the tone amplitude, from I_DC/16 to I_DC/2 in half
 octaves, with the method of the thd bench. THD grows about in proportion to
-the amplitude, as a second harmonic does. At I_DC/2 the model gives 0.83%
-(tt), 0.78% (ss_cold) and 0.89% (ff_hot) at 8 kHz and 0.71%, 0.67% and 0.75%
-at 1 kHz, 23% to 35% below the transistors. The model holds the distortion
+the amplitude, as a second harmonic does. At I_DC/2 the model gives 0.82%
+(tt), 0.77% (ss_cold) and 0.87% (ff_hot) at 8 kHz and 0.70%, 0.66% and 0.73%
+at 1 kHz, 24% to 37% below the transistors. The model holds the distortion
 of the gate loads on b1 and b2 and of the input node, and none of the other
 capacitances at log nodes.
 
