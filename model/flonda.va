@@ -50,7 +50,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
 
     real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2, clamp;
     real v_pin, v_tst, v_crit;
-    real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest;
+    real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest, leak_rest, damping_rest;
 
     analog begin
         // BIAS INPUTS
@@ -88,8 +88,12 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // STATES
         // Each state is the log of its current over the current's rest value
         // at I_in = I_DC, so every node starts Newton at its rest.
-        out_rest = (idc_ratio + leak * (1 + ioff_ratio)) * reference / (1 + (ia_ratio1 - 1) * leak);
-        x_rest = (1 + ioff_ratio) * reference - (ia_ratio1 - 1) * out_rest;
+        // The clamp's rest current adds to the loss at z2 and takes from
+        // the damping at z1.
+        leak_rest = leak + clamp_fwd - clamp_rev;
+        damping_rest = ia_ratio1 - 1 - (clamp_fwd - clamp_rev) * ib_ratio2 / ib_ratio1;
+        out_rest = (idc_ratio + leak_rest * (1 + ioff_ratio)) * reference / (1 + damping_rest * leak_rest);
+        x_rest = (1 + ioff_ratio) * reference - damping_rest * out_rest;
         x_rest = 0.5 * (x_rest + sqrt(x_rest * x_rest + 4e-36));
         out = out_rest * limexp(V(b1, vss) / slope);
 
