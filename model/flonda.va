@@ -47,10 +47,12 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real idd_bias = 29.7 from [0:inf);    // supply per unit of I_bias
     parameter real idd_dc = 8.75 from [0:inf);      // supply per unit of I_DC
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
+    parameter real sub_max = 30 from (1:inf);       // lossless subtraction's largest current, over I_b
 
     real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2, clamp;
     real v_pin, v_tst, v_crit;
     real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest, leak_rest, damping_rest;
+    real subtraction;
 
     analog begin
         // BIAS INPUTS
@@ -121,6 +123,12 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         // The loss leak is a DC current, so it also sets the rest. The loss
         // leak_ss acts on I_x less its rest value: the cancelling currents at
         // z2 that differ in slope but not at rest.
+        // The subtraction's regulation device and its switch sink a few
+        // tens of I_b at most. Without that limit the model has a state with
+        // I_x near zero, where the input and the subtraction both grow
+        // without bound and cancel.
+        subtraction = idc_ratio * reference * ib2 / x_rest * limexp(-V(b2, vss) / slope);
+        subtraction = subtraction / pow(1 + pow(subtraction / (sub_max * ib2), 4), 0.25);
         I(b2, vss) <+ (c_b2 * ddt(V(b2, vss)) + il2 * limexp(V(b2, z2) / slope) - il2) * 1n / ib2;
         I(z2, vss) <+ (cap2 * ddt(V(z2, vss))
             - ib2 * out_rest / x_rest * limexp(V(b1, z2) / slope)
@@ -128,7 +136,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
             + leak * ib2
             + leak_ss * ib2 * (1 - limexp(-V(b2, vss) / slope))
             + clamp
-            + idc_ratio * reference * ib2 / x_rest * limexp(-V(b2, vss) / slope)) * 1n / ib2;
+            + subtraction) * 1n / ib2;
 
         // OUTPUTS
         pin = pin_ratio * out;
