@@ -412,7 +412,9 @@ exp(-(n - 1) (V2 - V1) / n U_T), as in a weak-inversion device between the two
 nodes. At rest the reverse term is the larger, so the clamp carries about
 0.7% of I_b from z1 into z2. The model holds the reverse term at its rest
 value, because written with its own exponential it grows without bound as
-z2 falls below z1 and gives the model a false state.
+z2 falls below z1 and gives the model a false state. The subtraction current
+at z2 is limited to 30 I_b, the most that its regulation device and lvt
+switch sink, which removes a false state with I_x near zero.
 
 The term in leak is the net DC loss at z2, which sets the rest as well. The
 term in leak_ss is a loss on I_x less its rest value: the small-signal part

@@ -695,6 +695,23 @@ Model after the low-side revision
   The reverse term is held at its rest value. model_f0 moved to 1.3% to
   1.9%, and the model's Q at 8 kHz from 6% to 8% below the transistors' to
   8% to 10% below.
+* With the clamp in the model, four of the 90 mismatch fits and one point
+  of the f0 record still settled with the pin at 45 to 47 nA. There the
+  lossless state had collapsed (z2 22 V below its rest in the model): the
+  input term and the subtraction term of z2 both grew without bound and
+  cancelled, and the damped section alone set the pin at
+  (I_in + I_off) / (4 (I_a / I_b - 1)). Two changes:
+
+  * The clamp's rest current now enters the model's rest levels, so Newton
+    starts at the rest at every seed.
+  * The subtraction is limited to 30 I_b, the most that the regulation
+    device and its lvt switch sink, so its term cannot keep up with the
+    input's as I_x falls.
+
+  A transient operating point with the sources ramped over 5 ms, tried
+  first in place of gmin and source stepping, failed at 14 of the 93 f0
+  points at ss_cold and was not taken. The f0 and THD records then
+  converged at every point.
 * The effective loss has a small-signal part that the operating point does
   not show. The bench reads the effective loss from the response at 1 Hz at
   the fit setting, and the model takes the difference to the net DC loss as
