@@ -288,7 +288,8 @@ every seed. All 30 seeds at ss_cold then start up within 15.6 ms. The loss
 costs about 1.6 dB of skirt at the nominal seed and lowered Q by 0.13, which
 the Q sink trim takes back. Start-up is now a row of the project at 30 seeds
 and three corners (startup_mismatch). Limiting the damped subtraction to a few
-I_b was tried first and made every seed stick at 7 nA.
+I_b was tried first and made every seed stick at 7 nA. The low-side revision
+replaced the designed loss with a clamp ratioed to I_b ("One stable state").
 
 A trim unit in another model bin
 --------------------------------
