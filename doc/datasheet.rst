@@ -607,9 +607,9 @@ measured again. The procedure is ``flonda_meas/trim.py``, with its tests in
 
 ``make model-seeds`` ran the model bench at the three corners on the nominal
 seed and 30 mismatch seeds, and ``make trim-record`` ran the trim on the
-model of each of these 93 fits (``build/trim/residual.csv``). All 93 cases
-were trimmed. At two settings the model's operating point needed a second
-run with 200 gmin steps. The residual f0 error after trim:
+model of each of these 93 fits (``build/trim/residual.csv``). All 93 fits
+converged and all 93 cases were trimmed, none needing the second run with
+200 gmin steps. The residual f0 error after trim:
 
 .. list-table::
    :header-rows: 1
@@ -622,53 +622,53 @@ run with 200 gmin steps. The residual f0 error after trim:
      - Sigma of 30 seeds
    * - tt
      - 1 kHz
-     - -0.01%
-     - +0.08%
-     - 0.03%
+     - -0.30%
+     - -0.42%
+     - 0.06%
    * - tt
      - 8 kHz
-     - -0.03%
-     - -0.08%
-     - 0.02%
-   * - ss_cold
-     - 1 kHz
-     - +0.17%
-     - +0.25%
+     - -0.19%
+     - -0.25%
      - 0.03%
    * - ss_cold
+     - 1 kHz
+     - +0.29%
+     - +0.42%
+     - 0.05%
+   * - ss_cold
      - 8 kHz
-     - -0.13%
-     - -0.19%
-     - 0.02%
+     - -0.48%
+     - -0.55%
+     - 0.03%
    * - ff_hot
      - 1 kHz
-     - -0.29%
-     - -0.34%
-     - 0.04%
+     - -1.07%
+     - -1.22%
+     - 0.08%
    * - ff_hot
      - 8 kHz
      - +0.09%
-     - +0.10%
-     - 0.02%
+     - +0.14%
+     - 0.03%
    * - tt, ss_cold, ff_hot
      - 16 kHz, extrapolated
-     - -0.98%, -1.09%, -1.08%
-     - -1.06%, -1.16%, -1.17%
-     - 0.03% to 0.04%
+     - -2.9%, -3.2%, -2.8%
+     - -3.1%, -3.3%, -3.0%
+     - 0.07% to 0.08%
    * - tt, ss_cold, ff_hot
      - 250 Hz, extrapolated
-     - -9.1%, -7.8%, -13.4%
-     - -9.3%, -8.1%, -13.8%
-     - 0.22% to 0.32%
+     - -32%, -27%, -40%
+     - -34%, -28%, -42%
+     - 0.9% to 1.1%
 
-Before the trim the model's f0 missed its nominal by -3.9% to +12.0% at
-1 kHz and -15.3% to +7.6% at 8 kHz over the 93 cases. The trim's scale came
-out between 0.935 and 1.186 and its offset between -0.077 nA and -0.102 nA.
+Before the trim the model's f0 missed its nominal by -6.9% to +15.6% at
+1 kHz and -15.0% to +3.8% at 8 kHz over the 93 cases. The trim's scale came
+out between 0.979 and 1.193 and its offset between -0.288 nA and -0.232 nA.
 The residual at the two settings is not zero, because f0 rises more slowly
 than I_bias and the trimmed currents are not the measured ones. The offset
-that straightens f0 between 1 kHz and 8 kHz is about 15% of the 250 Hz
-bias, so below the trim range the trim makes f0 worse, and a channel used
-at 250 Hz must be trimmed at settings around its own.
+that straightens f0 between 1 kHz and 8 kHz is about half of the 250 Hz
+bias, so below the trim range the trim makes f0 much worse, and a channel
+used at 250 Hz must be trimmed at settings around its own.
 
 Layout
 ------

@@ -178,9 +178,10 @@ with f0 taken as linear in I_bias, and measures again. The residual error at
 both settings, and at 250 Hz (0.528 nA) and 16 kHz (33.8 nA) where the line
 is extrapolated, goes to `build/trim/residual.csv`. The target fails when a
 run folder is missing or any case fails. In the run that the datasheet
-records, all 93 cases were trimmed, and the residual stayed within 0.34% at
-both settings at every corner and seed. Extrapolated, it was about -1.1% at
-16 kHz and -8% to -14% at 250 Hz, where the trim's offset does harm.
+records, all 93 cases were trimmed, and the residual stayed within 1.3% at
+both settings at every corner and seed. Extrapolated, it was about -3% at
+16 kHz and -27% to -42% at 250 Hz, where the trim's offset, about half of
+the 250 Hz bias because f0 rises more slowly than I_bias, does harm.
 
 `make crossings` is run once before the corners count as closed, not in CI.
 It runs ac1k, ac8k, thd, quiescent, tgain, idd, stab, startup and absent on
