@@ -312,7 +312,7 @@ is held at tt alone.
      - extracted
    * - Sigma of A2 over 30 seeds (project row)
      - 0.8% max
-     - 0.67%
+     - 0.68%
      - 0.72%
      - 0.61%
      - extracted
@@ -324,9 +324,9 @@ is held at tt alone.
      - extracted, pending
    * - Model peak frequency against the transistors
      - within 5%
-     - +1.8%
-     - +1.5%
-     - +2.1%
+     - +1.6%
+     - +1.3%
+     - +1.9%
      - model against extracted
 
 Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
@@ -588,7 +588,7 @@ The figures above are from the model bench's run folders of that
 
 A planted fault (``tests/faults/sink_unit_old_width.patch``) enters the fifth
 unit of the lossless section's I_b sink at W=8, the width the sink units had
-before they grew to 24 um. The row lossless_a2 fails at every seed (-14.4%
+before they grew to 24 um. The row lossless_a2 fails at every seed (-14.5%
 to -18.1%). In a run of the model bench on the patched copy at tt, the
 model's leak moved from +0.19% to -16.1% and its far skirt at 1 kHz from
 44.9 dB to 24.8 dB, while model_f0 read 1.1%.

@@ -552,8 +552,8 @@ lowers the DC loss at z2 a little, and its share of the effective loss is
 inside the loss rows.
 
 ``make startup-stress`` then ran the drawn channel with A2 four sigma below
-its design value (tests/cases/startup_stress_a2.patch, 2.8% of I_b off the
-sink; sigma 0.71% at ss_cold from the lossless_a2_sigma row). All 15
+its design value (tests/cases/startup_stress_a2.patch, 2.9% of I_b off the
+sink; sigma 0.72% at ss_cold from the lossless_a2_sigma row). All 15
 verdicts were met:
 
 .. list-table::
@@ -564,9 +564,9 @@ verdicts were met:
      - ss_cold
      - ff_hot
    * - Start-up from the supply ramp, slower setting
-     - 9.4
+     - 9.3
      - 11.1
-     - 7.5
+     - 7.6
    * - Recovery after ibias or idc returns, 1 kHz
      - 4.0
      - 4.4
@@ -602,7 +602,7 @@ at tt over 30 seeds its sigma was 1.25%, against a budget of 0.8%. Trials:
   times their former gate capacitance, and start-up at ss_cold, 1 kHz, rose
   from 5 ms to about 11 ms.
 
-In the signoff run the sigma is 0.66%, 0.71% and 0.60% at tt, ss_cold and
+In the signoff run the sigma is 0.68%, 0.72% and 0.61% at tt, ss_cold and
 ff_hot, and every seed lies within -1.0% to +1.6%.
 
 Trims after the changes

@@ -17,7 +17,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real n = 1.46 from (1:2);             // at bias_ref
     parameter real n_rise = 0.023 from [0:0.2);     // per e-fold of I_bias
     parameter real bias_ref = 5.98n from (0:inf);
-    parameter real c1 = 17.0p from (0:inf);         // z1 against the pedestal
+    parameter real c1 = 16.8p from (0:inf);         // z1 against the pedestal
     parameter real c2 = 21.0p from (0:inf);         // z2 against the pedestal
     parameter real c1_rise = 0.017 from (-0.5:0.5); // c1 per e-fold of I_bias
     parameter real c2_rise = 0.054 from (-0.5:0.5); // c2 per e-fold of I_bias
@@ -27,7 +27,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
 
     // BIAS RATIOS
     parameter real ib_ratio1 = 2.58 from (0:inf);   // I_b / I_bias, damped
-    parameter real ib_ratio2 = 2.48 from (0:inf);   // I_b / I_bias, lossless
+    parameter real ib_ratio2 = 2.46 from (0:inf);   // I_b / I_bias, lossless
     parameter real il_ratio1 = 1.94 from (0:inf);   // level shift / I_b, damped
     parameter real il_ratio2 = 1.01 from (0:inf);   // level shift / I_b, lossless
     parameter real ia_ratio1 = 1.60 from (1:inf);   // I_a / I_b, damped

@@ -63,9 +63,9 @@ read from the same run's values.
 | Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.47% | +0.37% | -0.60% | met, extracted sections |
 | Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.93% | +0.78% | +0.70% | met, extracted sections |
 | Net DC loss A2, 30 seeds (project row) | within 3.3% | -0.9% to +1.5% | -1.0% to +1.6% | -0.8% to +1.5% | met, extracted sections |
-| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.67% | 0.72% | 0.61% | met, extracted sections |
+| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.68% | 0.72% | 0.61% | met, extracted sections |
 | f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.5% | -8.9% | -10.0% | pending, missed after three recorded attempts |
-| Model peak frequency against the transistors | within 5% | +1.8% | +1.5% | +2.1% | met, model against extracted sections |
+| Model peak frequency against the transistors | within 5% | +1.6% | +1.3% | +1.9% | met, model against extracted sections |
 
 Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
 2.5% at both settings, the test-mode gain 1.3% to 1.5%, and A2 0.61% to
@@ -109,11 +109,11 @@ loss A2: a stack of two narrow units from z2 to z1 with its gate on b2
 carries 0.55% to 0.87% of I_b at rest and grows as exp((z2 - z1) / n U_T)
 once z2 climbs. `make startup-stress` shows it on a copy whose A2 sits four
 sigma below its design value (`tests/cases/startup_stress_a2.patch`,
-2.8% of I_b, from the sigma of the row lossless_a2_sigma at ss_cold). In the
+2.9% of I_b, from the sigma of the row lossless_a2_sigma at ss_cold). In the
 run recorded in `doc/design_notes.rst` ("One stable state") all 15 verdicts
-were met: start-up from the supply ramp within 11.1 ms, recovery within
+were met: start-up from the supply ramp within 11.2 ms, recovery within
 4.5 ms after ibias or idc returns at the 1 kHz setting and within 0.8 ms at
-8 kHz, and within 2.6 ms after 1 ms of ten times I_DC at the sensor, at tt,
+8 kHz, and within 2.7 ms after 1 ms of ten times I_DC at the sensor, at tt,
 ss_cold and ff_hot.
 
 Every bench that starts from an operating point of the closed channel (all
@@ -139,7 +139,7 @@ the transistors'. The datasheet lists the parameters and the comparison.
 
 A planted fault in the bias tree (`tests/faults/sink_unit_old_width.patch`)
 enters the fifth unit of the lossless I_b sink at the sink units' former
-width. The row lossless_a2 catches it (-14.4% to -18.1% over the 90 seeds of
+width. The row lossless_a2 catches it (-14.5% to -18.1% over the 90 seeds of
 the signoff run), and in one model bench run at tt on the patched copy the
 model's fitted net loss moved from +0.19% to -16.1% and its far skirt at
 1 kHz from 44.9 dB to 24.8 dB.
