@@ -425,11 +425,12 @@ def main():
         checked_rest(read_op(os.path.join(folder, f"model_op_{tag}.txt")), f"model {tag}")
         transistors = measure.read_columns(os.path.join(folder, f"response_{tag}.txt"), 2)
         model = measure.read_columns(os.path.join(folder, f"model_response_{tag}.txt"), 2)
-        emit(f"f0_transistors_{tag}_hz", measure.peak(*transistors)[0])
-        emit(f"f0_model_{tag}_hz", measure.peak(*model)[0])
+        peaks = measure.peak(*transistors)[0], measure.peak(*model)[0]
+        emit(f"f0_transistors_{tag}_hz", peaks[0])
+        emit(f"f0_model_{tag}_hz", peaks[1])
         emit(f"far_skirt_transistors_{tag}_db", measure.skirt_db(*transistors, 100))
         emit(f"far_skirt_model_{tag}_db", measure.skirt_db(*model, 100))
-        diffs.append(measure.error_pct(measure.peak(*model)[0], measure.peak(*transistors)[0]))
+        diffs.append(measure.error_pct(peaks[1], peaks[0]))
     emit("f0_diff_pct", larger_difference(diffs))
 
 
