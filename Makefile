@@ -25,7 +25,7 @@ LAYOUTS := build/layout/flonda_damped.gds build/layout/flonda_lossless.gds
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/flonda_core.tcl
+$(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	@mkdir -p build/layout
 	cd build/layout && rm -f *.mag *.gds && \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
