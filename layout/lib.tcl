@@ -115,10 +115,23 @@ proc row {name body y x0 slots} {
     # body tap strip below the row, and under the body's track when the
     # devices are tall enough that their far end would be over 15 um from
     # the lower strip (LU.2)
+    # a pfet row gets n taps and its own n-well, over the devices and both
+    # tap strips
+    set ptype [string match pfet* [lindex $slots 0 1]]
+    foreach s $slots {
+        if {[string match pfet* [lindex $s 1]] != $ptype} { error "row $name mixes nfet and pfet" }
+    }
+    set tdiff [expr {$ptype ? "nsd" : "psd"}]
+    set tcont [expr {$ptype ? "nsc" : "psc"}]
     set ytap [expr {$y - $wmax/2.0 - 0.44 - 0.55}]
-    tap_strip psd psc $body [expr {$x0 - 0.2}] [expr {$xend + 0.2}] $ytap
+    tap_strip $tdiff $tcont $body [expr {$x0 - 0.2}] [expr {$xend + 0.2}] $ytap
+    set ywell [expr {$y + $wmax/2.0 + 0.44}]
     if {$wmax > 10} {
-        tap_strip psd psc $body [expr {$x0 - 0.2}] [expr {$xend + 0.2}] $yt($body)
+        tap_strip $tdiff $tcont $body [expr {$x0 - 0.2}] [expr {$xend + 0.2}] $yt($body)
+        set ywell [expr {$yt($body) + 0.25}]
+    }
+    if {$ptype} {
+        rect nwell [expr {$x0 - 0.6}] [expr {$ytap - 0.65}] [expr {$xend + 0.6}] [expr {$ywell + 0.4}]
     }
     set top [expr {$ytrack0 + ([llength $nets] - 1) * $TRACK + 0.15}]
     return [list $x0 [expr {$ytap - 0.3}] $xend $top]
@@ -226,7 +239,7 @@ proc centroid {kinds rows cols} {
 
 # Slots of a matched array: unit kinds are {key prefix count d g s}; every row
 # gets a dummy at each end, with all its terminals on the body net.
-proc array_rows {kinds rows cols body w l} {
+proc array_rows {kinds rows cols body w l {dev nfet_01v8}} {
     set keys {}
     foreach k $kinds { lappend keys [list [lindex $k 0] [lindex $k 2]] }
     set grid [centroid $keys $rows $cols]
@@ -235,17 +248,17 @@ proc array_rows {kinds rows cols body w l} {
     set rn 0
     foreach line $grid {
         incr rn
-        set slots [list [list DL$rn$body nfet_01v8 $w $l $body $body $body]]
+        set slots [list [list DL$rn$body $dev $w $l $body $body $body]]
         foreach key $line {
             foreach k $kinds {
                 if {[lindex $k 0] eq $key} {
                     lassign $k key prefix count d g s
-                    lappend slots [list $prefix$next($key) nfet_01v8 $w $l $d $g $s]
+                    lappend slots [list $prefix$next($key) $dev $w $l $d $g $s]
                     incr next($key)
                 }
             }
         }
-        lappend slots [list DR$rn$body nfet_01v8 $w $l $body $body $body]
+        lappend slots [list DR$rn$body $dev $w $l $body $body $body]
         lappend out $slots
     }
     return $out
@@ -533,4 +546,47 @@ proc ring_keys {rows cols holes} {
         lappend out $line
     }
     return $out
+}
+
+# Draws a block without deep n-well: groups of rows bottom to top, nfet rows
+# on the substrate with vss taps and pfet rows in their own n-wells, the
+# channel right of the rows, and the capacitors as in a section.
+# groups: list of {body rows}, bottom first; caps and spinenets as for
+# section.
+proc block {cell ports groups caps spinenets} {
+    global rowbox
+    array unset rowbox
+    file delete -force $cell.mag
+    load $cell -silent
+    set xmax 0
+    foreach g $groups {
+        foreach slots [lindex $g 1] {
+            set len [row_length $slots]
+            if {$len > $xmax} { set xmax $len }
+        }
+    }
+    set xch [expr {$xmax + 0.2 + 0.6 + 2.0}]
+    set xend [assign_spines $spinenets $xch]
+    set y 0
+    set i 0
+    foreach g $groups {
+        lassign $g body rows
+        set y [stack_rows g$i $body $rows 0 $y]
+        set y [expr {$y + 1.0}]
+        incr i
+    }
+    paint_taps
+    set yc [expr {$y + 4.0}]
+    foreach c $caps {
+        lassign $c kind name top bot w l keys
+        if {$kind eq "one"} {
+            set b [mim_one $name $top $bot $w $l [expr {$xch - 4.0 - $w - 1.86}] $yc]
+            set yc [expr {[lindex $b 3] + 4.0}]
+        } else {
+            mim_array $name $top $bot $w $l [expr {$xend + 4.0}] 0 $keys
+        }
+    }
+    section_done $ports
+    save $cell
+    gds write $cell
 }
