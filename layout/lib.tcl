@@ -46,12 +46,17 @@ proc spine_reach {net y} {
 # DEVICES
 # A generated nfet of width w and length l has its diffusion 0.29 um past
 # the gate, its drain contact on the left at l/2 + 0.145 from the centre, its
-# source on the right, and gate contacts l/2 + 0.275 above and below.
+# source on the right, and gate contacts w/2 + 0.275 above and below
+# (w/2 + 0.32 on a pfet).
+proc gate_contact {dev} {
+    return [expr {[string match pfet* $dev] ? 0.32 : 0.275}]
+}
 proc mos {inst dev w l x y} {
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] \
             [list w $w l $l nf 1 m 1 guard 0]]
-    bx [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - 0.44}] \
-       [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - 0.44}]
+    set ext [expr {[gate_contact $dev] + 0.165}]
+    bx [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - $ext}] \
+       [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - $ext}]
     magic::gencell sky130::sky130_fd_pr__$dev $inst {*}$p
 }
 
@@ -96,7 +101,7 @@ proc row {name body y x0 slots} {
         mos $inst $dev $w $l $xc $y
         set xd [expr {$xc - $l/2.0 - 0.145}]
         set xs [expr {$xc + $l/2.0 + 0.145}]
-        set yg [expr {$y + $w/2.0 + 0.275}]
+        set yg [expr {$y + $w/2.0 + [gate_contact $dev]}]
         foreach {net xx yy} [list $d $xd $y $src $xs $y $g $xc $yg] {
             via1 $xx $yy
             rect metal2 [expr {$xx - 0.2}] $yy [expr {$xx + 0.2}] $yt($net)
