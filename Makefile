@@ -23,7 +23,9 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/flonda_damped.gds build/layout/flonda_lossless.gds
 
-layout: $(LAYOUTS)
+TMIRROR := build/layout/flonda_tmirror.gds
+
+layout: $(LAYOUTS) $(TMIRROR)
 
 $(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	@mkdir -p build/layout
@@ -31,6 +33,14 @@ $(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@for f in $(LAYOUTS); do [ -s $$f ] || { echo "$$f: not written"; tail -20 build/layout/magic.log; exit 1; }; done
+
+# The test mirror, drawn after the sections because their rule empties the
+# folder first.
+$(TMIRROR): layout/flonda_tmirror.tcl layout/lib.tcl $(LAYOUTS)
+	cd build/layout && rm -f flonda_tmirror.mag flonda_tmirror.gds && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_tmirror.tcl > tmirror.log 2>&1 \
+	    || { tail -20 tmirror.log; exit 1; }
+	@[ -s $@ ] || { echo "$@: not written"; tail -20 build/layout/tmirror.log; exit 1; }
 
 # The behavioural model, for records outside CI. The model bench compiles
 # its own copy in each run folder.
