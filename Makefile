@@ -23,23 +23,27 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/flonda_damped.gds build/layout/flonda_lossless.gds
 
-layout: $(LAYOUTS) build/layout/flonda_bias.gds
+BLOCKS := build/layout/flonda_bias.gds build/layout/flonda_insw.gds build/layout/flonda_tmirror.gds
+
+layout: $(LAYOUTS) $(BLOCKS)
 
 $(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	@mkdir -p build/layout
-	cd build/layout && rm -f *.mag *.gds && \
+	cd build/layout && rm -f *.mag flonda_damped.gds flonda_lossless.gds && \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@for f in $(LAYOUTS); do [ -s $$f ] || { echo "$$f: not written"; tail -20 build/layout/magic.log; exit 1; }; done
 
-# The bias tree, from its own script, with its own log. It is drawn after
-# the sections because their rule empties the folder.
-build/layout/flonda_bias.gds: layout/flonda_bias.tcl layout/lib.tcl $(LAYOUTS)
-	@mkdir -p build/layout
-	cd build/layout && rm -f flonda_bias.mag flonda_bias.gds && \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_bias.tcl > magic_bias.log 2>&1 \
-	    || { tail -20 magic_bias.log; exit 1; }
-	@[ -s $@ ] || { echo "$@: not written"; tail -20 build/layout/magic_bias.log; exit 1; }
+# The bias tree, the input switch and the test mirror, each from its own
+# script in a folder of its own, so that the kit's device cells of one run
+# never meet another's.
+$(BLOCKS): build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@[ -s build/layout/$*/$*.gds ] || { echo "$@: not written"; tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # The behavioural model, for records outside CI. The model bench compiles
 # its own copy in each run folder.

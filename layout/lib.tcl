@@ -47,15 +47,18 @@ proc spine_reach {net y} {
 # A generated nfet of width w and length l has its diffusion 0.29 um past
 # the gate, its drain contact on the left at l/2 + 0.145 from the centre, its
 # source on the right, and gate contacts w/2 + 0.275 above and below. The
-# generator puts a pfet's gate contacts at w/2 + 0.32.
+# generator puts a pfet's gate contacts at w/2 + 0.32, and a pfet's cell
+# holds its n-well, 0.18 um further out in x, so its corner moves out too and
+# every device is centred on (x, y).
 proc gate_reach {dev} {
     return [expr {[string match pfet* $dev] ? 0.32 : 0.275}]
 }
 proc mos {inst dev w l x y} {
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] \
             [list w $w l $l nf 1 m 1 guard 0]]
+    set xb [expr {$x - $l/2.0 - ([string match pfet* $dev] ? 0.47 : 0.29)}]
     set yb [expr {$y - $w/2.0 - [gate_reach $dev] - 0.165}]
-    bx [expr {$x - $l/2.0 - 0.29}] $yb [expr {$x - $l/2.0 - 0.29}] $yb
+    bx $xb $yb $xb $yb
     magic::gencell sky130::sky130_fd_pr__$dev $inst {*}$p
 }
 
