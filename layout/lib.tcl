@@ -46,12 +46,18 @@ proc spine_reach {net y} {
 # DEVICES
 # A generated nfet of width w and length l has its diffusion 0.29 um past
 # the gate, its drain contact on the left at l/2 + 0.145 from the centre, its
-# source on the right, and gate contacts l/2 + 0.275 above and below.
+# source on the right, and gate contacts l/2 + 0.275 above and below. A
+# pfet's cell also holds its n-well, 0.18 um further out in x and 0.06 um in
+# y, so its corner moves out as well and every device is centred on (x, y).
+# A pfet's gate contacts sit 0.045 um further out than an nfet's.
 proc mos {inst dev w l x y} {
     set p [dict merge [sky130::sky130_fd_pr__${dev}_defaults] \
             [list w $w l $l nf 1 m 1 guard 0]]
-    bx [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - 0.44}] \
-       [expr {$x - $l/2.0 - 0.29}] [expr {$y - $w/2.0 - 0.44}]
+    set pfet [string match pfet* $dev]
+    set mx [expr {$pfet ? 0.47 : 0.29}]
+    set my [expr {$pfet ? 0.5 : 0.44}]
+    bx [expr {$x - $l/2.0 - $mx}] [expr {$y - $w/2.0 - $my}] \
+       [expr {$x - $l/2.0 - $mx}] [expr {$y - $w/2.0 - $my}]
     magic::gencell sky130::sky130_fd_pr__$dev $inst {*}$p
 }
 
