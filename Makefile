@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/flonda_damped.gds build/layout/flonda_lossless.gds
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/flonda_insw.gds
 
 $(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	@mkdir -p build/layout
@@ -31,6 +31,14 @@ $(LAYOUTS) &: layout/flonda_core.tcl layout/lib.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_core.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@for f in $(LAYOUTS); do [ -s $$f ] || { echo "$$f: not written"; tail -20 build/layout/magic.log; exit 1; }; done
+
+# The input switch, drawn after the sections because their rule empties the
+# folder.
+build/layout/flonda_insw.gds: layout/flonda_insw.tcl layout/lib.tcl $(LAYOUTS)
+	cd build/layout && rm -f flonda_insw.mag flonda_insw.gds && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flonda_insw.tcl > magic_insw.log 2>&1 \
+	    || { tail -20 magic_insw.log; exit 1; }
+	@[ -s $@ ] || { echo "$@: not written"; tail -20 build/layout/magic_insw.log; exit 1; }
 
 # The behavioural model, for records outside CI. The model bench compiles
 # its own copy in each run folder.

@@ -276,9 +276,30 @@ def overload(folder):
     emit("recovery_ms", max(recoveries))
 
 
+def insw(folder):
+    """Tester current that reaches the core input in normal mode, and each source's share in its own mode.
+
+    The sensor's own current is what its source puts into iin, I_DC less the
+    current in its 100 GOhm at v(iin). The rest of the current at the core
+    input came through the tester's switches or the junctions on iin and in,
+    and its magnitude is the figure, since either sign is an error of the
+    input. The decode must sit at the rails in both modes.
+    """
+    values = read_scalars(os.path.join(folder, "op.txt"))
+    supply, normal, test = need(values, "vdd", "tb_normal", "tb_test")
+    if not (normal > 0.9 * supply and test < 0.1 * supply):
+        raise measure.MeasureError(f"tb at {normal:.3g} V in normal mode and {test:.3g} V in test mode, not at the rails")
+    excess, sensor, tester, offset = need(values, "excess_normal", "sensor_share", "tester_share", "park_offset")
+    emit("tester_leak_pa", 1e12 * abs(excess))
+    emit("excess_pa", 1e12 * excess)
+    emit("sensor_frac", sensor)
+    emit("tester_frac", tester)
+    emit("park_offset_mv", 1e3 * offset)
+
+
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
            "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent,
-           "overload": overload}
+           "overload": overload, "insw": insw}
 
 
 def main(argv):

@@ -756,3 +756,30 @@ def test_overload_post_from_a_false_operating_point_fails(tmp_path, monkeypatch)
     write(tmp_path, "op.txt", "iout_rest_na 20.2\niout_rest_8k_na 0.4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "overload"]) == 1
+
+
+INSW_OP = ("vdd 1.98\ntb_normal 1.98\ntb_test 1.8e-08\nexcess_normal -6.29e-13\n"
+           "sensor_share 0.999611\ntester_share 0.999611\npark_offset 0.1289\n")
+
+
+def test_insw_post_takes_the_magnitude_of_the_excess(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "op.txt", INSW_OP)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "insw"]) == 0
+    lines = printed(capsys)
+    assert float(lines["tester_leak_pa"]) == pytest.approx(0.629)
+    assert float(lines["excess_pa"]) == pytest.approx(-0.629)
+    assert float(lines["park_offset_mv"]) == pytest.approx(128.9)
+
+
+@pytest.mark.parametrize("name", ["excess_normal", "tester_share", "tb_test"])
+def test_insw_post_without_a_value_fails(tmp_path, monkeypatch, name):
+    write(tmp_path, "op.txt", "".join(line + "\n" for line in INSW_OP.splitlines() if not line.startswith(name)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "insw"]) == 1
+
+
+def test_insw_post_fails_when_the_decode_is_not_at_a_rail(tmp_path, monkeypatch):
+    write(tmp_path, "op.txt", INSW_OP.replace("tb_test 1.8e-08", "tb_test 0.9"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "insw"]) == 1
