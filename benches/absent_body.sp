@@ -15,5 +15,5 @@ let rest = 1e9*i(vmout)
 echo "iout_rest_na $&rest" > op.txt
 tran 10u 75m 0 10u
 let supply = -i(vdd)
-wrdata absent.txt i(vmout) supply i(vmbias) i(vmdc)
+wrdata absent.txt i(vmout) supply i(vmbias) i(vmdc) v(xdut.xchannel.vwell) v(xdut.xchannel.vp) v(xdut.xchannel.z1) v(xdut.xchannel.z2) v(xdut.xchannel.xdamped.n1) v(xdut.xchannel.xlossless.n2)
 .endc

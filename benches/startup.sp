@@ -10,10 +10,10 @@ xdut vdd 0 iin itst ibias idc test iout ipad flonda
 set num_threads=1
 set wr_singlescale
 tran 10u 30m 0 10u uic
-wrdata power_1k.txt i(vmout)
+wrdata power_1k.txt i(vmout) v(xdut.xchannel.vwell) v(xdut.xchannel.vp) v(xdut.xchannel.z1) v(xdut.xchannel.z2) v(xdut.xchannel.xdamped.n1) v(xdut.xchannel.xlossless.n2)
 alterparam ibias27=16.90n
 reset
 tran 10u 30m 0 10u uic
-wrdata power_8k.txt i(vmout)
+wrdata power_8k.txt i(vmout) v(xdut.xchannel.vwell) v(xdut.xchannel.vp) v(xdut.xchannel.z1) v(xdut.xchannel.z2) v(xdut.xchannel.xdamped.n1) v(xdut.xchannel.xlossless.n2)
 .endc
 .end

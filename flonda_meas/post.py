@@ -208,13 +208,24 @@ def stab(folder):
     emit("pm_deg", min(margins))
 
 
+def well_margin(columns):
+    """The well bias less the highest pocket (vp, z1, z2, n1, n2), against time."""
+    well, *pockets = columns
+    return well - np.max(np.vstack(pockets), axis=0)
+
+
 def startup(folder):
     worst = []
     for setting in ("1k", "8k"):
-        time, current = measure.read_columns(os.path.join(folder, f"power_{setting}.txt"), 2)
+        time, current, *wells = measure.read_columns(os.path.join(folder, f"power_{setting}.txt"), 8)
         settle = 1e3 * measure.settle_time(time, current, I_DC, 0.1)
         emit(f"settle_{setting}_ms", settle)
         worst.append(settle)
+        margin = well_margin(wells)
+        if not margin[-1] > 0:
+            raise measure.MeasureError(f"the well bias ends {-margin[-1]:.3g} V below a pocket at the {setting} setting")
+        emit(f"well_margin_{setting}_v", margin[-1])
+        emit(f"well_above_{setting}_ms", 1e3 * time[np.nonzero(margin <= 0)[0][-1] + 1] if np.any(margin <= 0) else 0.0)
     emit("settle_ms", max(worst))
 
 
@@ -238,7 +249,7 @@ def recovery_ms(time, pin, start, stop, event):
 
 def absent(folder):
     operating_point(folder)
-    time, pin, supply, bias, reference = measure.read_columns(os.path.join(folder, "absent.txt"), 5)
+    time, pin, supply, bias, reference, *wells = measure.read_columns(os.path.join(folder, "absent.txt"), 11)
     windows = {"ibias": measure.absent_window(time, bias), "idc": measure.absent_window(time, reference)}
     if not windows["ibias"][1] < windows["idc"][0]:
         raise measure.MeasureError("ibias must return before idc goes absent")
@@ -260,6 +271,7 @@ def absent(folder):
         emit(f"recovery_{name}_ms", recovery)
         recoveries.append(recovery)
     emit("recovery_ms", max(recoveries))
+    emit("well_margin_v", float(np.min(well_margin(wells))))
 
 
 def overload(folder):
@@ -274,6 +286,46 @@ def overload(folder):
         emit(f"recovery_{setting}_ms", recovery)
         recoveries.append(recovery)
     emit("recovery_ms", max(recoveries))
+
+
+def psrr(folder):
+    """The pin's own current per volt of supply ripple at f0, and its sensitivity to ripple currents.
+
+    f0 is the peak of the response to the sensor at each setting. The ripple
+    on both supplies together is the row's figure, the channel's vdd alone a
+    second one, in nA/V. The ripple currents at iin, ibias and idc are read as
+    A/A.
+    """
+    values = operating_point_of(folder, ("1k", "8k"))
+    worst = []
+    for setting in ("1k", "8k"):
+        responses = {}
+        for name in ("supplies", "vdd", "isen", "iripple_bias", "iripple_dc"):
+            freq, real, imag = measure.read_columns(os.path.join(folder, f"{name}-{setting}.txt"), 3)
+            responses[name] = (freq, real + 1j * imag)
+        freq, sensor = responses["isen"]
+        centre, gain = measure.peak(freq, np.abs(sensor))
+        emit(f"f0_{setting}_hz", centre)
+        for name, figure, scale in (("supplies", "na_per_v", 1e9), ("vdd", "vdd_na_per_v", 1e9),
+                                    ("isen", "iin_gain", 1.0), ("iripple_bias", "ibias_gain", 1.0),
+                                    ("iripple_dc", "idc_gain", 1.0)):
+            sweep, response = responses[name]
+            if sweep.shape != freq.shape or not np.allclose(sweep, freq, rtol=1e-6, atol=0):
+                raise measure.MeasureError(f"{name}-{setting}: a sweep of its own")
+            level = scale * abs(measure.complex_at(sweep, response, centre))
+            emit(f"{figure}_{setting}", level)
+            if name == "supplies":
+                worst.append(level)
+    emit("na_per_v", max(worst))
+
+
+def operating_point_of(folder, settings):
+    """op.txt of a bench with one operating point a setting, each pin rest checked."""
+    values = read_scalars(os.path.join(folder, "op.txt"))
+    for setting in settings:
+        name = f"iout_rest_{setting}_na"
+        emit(name, checked_rest(values, name, f"the {setting} setting's operating point"))
+    return values
 
 
 def insw(folder):
@@ -299,7 +351,7 @@ def insw(folder):
 
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
            "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent,
-           "overload": overload, "insw": insw}
+           "overload": overload, "insw": insw, "psrr": psrr}
 
 
 def main(argv):

@@ -286,24 +286,28 @@ proc bbox {boxes} {
 
 # WELLS
 # pockets: list of {net x1 y1 x2 y2} p-well regions, stacked in y. The deep
-# n-well covers them grown by 1.03 um, the n-well ring reaches 0.4 um past it,
-# and n-well fills the strips between pockets. The n tap strip for vdd sits in
-# the ring under the lowest pocket.
-proc wells {pockets} {
+# n-well covers them grown by 1.03 um, by 3 um below and up to the rows'
+# top tracks (ytop) above. The n-well ring reaches 0.4 um past it, and n-well
+# fills the strips between pockets. The n tap strips for the well bias (WELL)
+# sit in the ring under the lowest pocket and over the top tracks.
+set WELL vdd
+proc wells {pockets ytop} {
+    global WELL
     set boxes {}
     foreach p $pockets { lappend boxes [lrange $p 1 4] }
     lassign [bbox $boxes] x1 y1 x2 y2
     set dx1 [expr {$x1 - 1.03}]
     set dy1 [expr {$y1 - 3.0}]
     set dx2 [expr {$x2 + 1.03}]
-    set dy2 [expr {$y2 + 1.03}]
+    set dy2 [expr {$ytop + 1.75}]
     rect dnwell $dx1 $dy1 $dx2 $dy2
     rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
     foreach p $pockets {
         lassign $p net px1 py1 px2 py2
         unrect nwell $px1 $py1 $px2 $py2
     }
-    tap_strip nsd nsc vdd [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$dy1 + 1.5}]
+    tap_strip nsd nsc $WELL [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$dy1 + 1.5}]
+    tap_strip nsd nsc $WELL [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$ytop + 0.25}]
     return [list [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]]
 }
 
@@ -420,7 +424,10 @@ proc stack_rows {tag body rows x0 ystart} {
         set yc [expr {$y + 0.25 + 0.99 + $wmax / 2.0}]
         set b [row $tag$i $body $yc $x0 $slots]
         lassign $b bx1 by1 bx2 btop
-        lappend rowbox($tag) [list [expr {$bx1 - 0.2}] $by1 [expr {$bx2 + 0.2}] [expr {$yc + $wmax / 2.0 + 0.44}]]
+        # a tall row's second tap strip, on its body track, must stay in the
+        # row's pocket
+        set ytop [expr {$yc + $wmax / 2.0 + ($wmax > 10 ? 1.3 : 0.44)}]
+        lappend rowbox($tag) [list [expr {$bx1 - 0.2}] $by1 [expr {$bx2 + 0.2}] $ytop]
         set y [expr {$btop + $ROWGAP}]
         incr i
     }
@@ -518,7 +525,7 @@ proc section {cell ports subrow pockets caps spinenets} {
         # tap strip clears this pocket's top tracks
         set y [expr {max($y, [lindex $b 3] + 2.0 + 0.6)}]
     }
-    wells $pks
+    wells $pks $y
     paint_taps
     # the main array right of the channel; the small capacitors in a column
     # above the rows, against the channel, each feeding it at its own height

@@ -327,12 +327,24 @@ def test_ac_post_with_a_missing_scalar_fails(tmp_path, monkeypatch):
     assert post.main(["post", "ac"]) == 1
 
 
+def well_columns(time, well=1.0, rise=2e-3):
+    """The well bias rising to `well` in `rise`, and five pockets, z1 the highest at 0.46 V."""
+    pockets = [0.44, 0.46, 0.42, 0.40, 0.38]
+    level = well * np.minimum(1.0, time / rise) if rise else np.full_like(time, well)
+    return np.column_stack([level] + [np.full_like(time, p) for p in pockets])
+
+
+def write_power(folder, name, time, current, well=1.0):
+    rows = np.column_stack([time, current, well_columns(time, well)])
+    write(folder, name, "".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
+
+
 def test_startup_post_fails_in_a_wrong_state(tmp_path, monkeypatch):
     time = np.linspace(0, 30e-3, 301)
     good = 20e-9 * (1 - np.exp(-time / 2e-3))
     wrong = 60e-9 * (1 - np.exp(-time / 2e-3))
-    write(tmp_path, "power_1k.txt", "".join(f"{t:.8e} {i:.8e}\n" for t, i in zip(time, good)))
-    write(tmp_path, "power_8k.txt", "".join(f"{t:.8e} {i:.8e}\n" for t, i in zip(time, wrong)))
+    write_power(tmp_path, "power_1k.txt", time, good)
+    write_power(tmp_path, "power_8k.txt", time, wrong)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "startup"]) == 1
 
@@ -341,10 +353,10 @@ def test_unknown_bench_is_refused():
     assert post.main(["post", "nokit"]) == 2
 
 
-def write_step(folder, name, settle, final):
+def write_step(folder, name, settle, final, well=1.0):
     time = np.linspace(0, 30e-3, 3001)
     current = final * (1 - np.exp(-time / (settle / math.log(10))))
-    write(folder, name, "".join(f"{t:.8e} {i:.8e}\n" for t, i in zip(time, current)))
+    write_power(folder, name, time, current, well)
 
 
 @pytest.mark.parametrize("slow", ["1k", "8k"])
@@ -355,6 +367,15 @@ def test_startup_post_reports_the_slower_setting(tmp_path, monkeypatch, capsys, 
     assert post.main(["post", "startup"]) == 0
     lines = printed(capsys)
     assert float(lines["settle_ms"]) == pytest.approx(9.0, abs=0.05)
+    assert float(lines[f"well_margin_{slow}_v"]) == pytest.approx(0.54, abs=1e-6)
+    assert float(lines[f"well_above_{slow}_ms"]) == pytest.approx(0.92, abs=0.011)
+
+
+def test_startup_post_fails_with_the_well_below_a_pocket(tmp_path, monkeypatch):
+    write_step(tmp_path, "power_1k.txt", 3e-3, 20e-9)
+    write_step(tmp_path, "power_8k.txt", 3e-3, 20e-9, well=0.45)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "startup"]) == 1
 
 
 def write_tones(folder, name, low, high, centre=8000.0):
@@ -627,7 +648,7 @@ def write_absent(folder, ibias=(4e-3, 3.6e-6), idc=(6e-3, 0.2e-6), final=20e-9):
     pin[after] = 20e-9 + 20e-9 * np.exp(-(time[after] - 15e-3) * math.log(10) / ibias[0])
     after = time >= 50e-3
     pin[after] = final - final * np.exp(-(time[after] - 50e-3) * math.log(10) / idc[0])
-    rows = zip(time, pin, supply, bias, reference)
+    rows = np.column_stack([time, pin, supply, bias, reference, well_columns(time, 0.9, 0)])
     write(folder, "absent.txt", "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
     write(folder, "op.txt", "iout_rest_na 20.2\n")
 
@@ -643,6 +664,7 @@ def test_absent_post_of_a_known_record(tmp_path, monkeypatch, capsys):
     assert float(lines["recovery_ibias_ms"]) == pytest.approx(4.0, abs=0.02)
     assert float(lines["recovery_idc_ms"]) == pytest.approx(6.0, abs=0.02)
     assert float(lines["recovery_ms"]) == pytest.approx(6.0, abs=0.02)
+    assert float(lines["well_margin_v"]) == pytest.approx(0.44, abs=1e-6)
 
 
 @pytest.mark.parametrize("worse", ["ibias", "idc"])
@@ -665,7 +687,7 @@ def test_absent_post_fails_without_recovery(tmp_path, monkeypatch):
 def test_absent_post_fails_when_an_input_never_goes(tmp_path, monkeypatch):
     write_absent(tmp_path)
     rows = [line.split() for line in open(os.path.join(tmp_path, "absent.txt"))]
-    write(tmp_path, "absent.txt", "".join(" ".join(row[:4] + ["2.0e-08"]) + "\n" for row in rows))
+    write(tmp_path, "absent.txt", "".join(" ".join(row[:4] + ["2.0e-08"] + row[5:]) + "\n" for row in rows))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "absent"]) == 1
 
@@ -679,7 +701,7 @@ def test_absent_post_without_its_record_fails(tmp_path, monkeypatch):
 def test_absent_post_with_a_garbled_record_fails(tmp_path, monkeypatch):
     write_absent(tmp_path)
     with open(os.path.join(tmp_path, "absent.txt"), "a") as handle:
-        handle.write("7.5e-02 2.0e-08 x 2.1e-09 2.0e-08\n")
+        handle.write("7.5e-02 2.0e-08 x 2.1e-09 2.0e-08 0.9 0.44 0.46 0.42 0.40 0.38\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "absent"]) == 1
 

@@ -15,10 +15,9 @@ C {iopin.sym} -300 -760 0 0 {name=p8 lab=d9}
 C {ipin.sym} -300 -740 0 0 {name=p9 lab=g10}
 C {opin.sym} -300 -720 0 0 {name=p10 lab=e3a}
 C {ipin.sym} -300 -700 0 0 {name=p11 lab=e3c}
-C {opin.sym} -300 -680 0 0 {name=p12 lab=e4a}
-C {ipin.sym} -300 -660 0 0 {name=p13 lab=e4c}
 C {iopin.sym} -300 -640 0 0 {name=p14 lab=z1}
 C {ipin.sym} -300 -620 0 0 {name=p15 lab=gsink}
+C {iopin.sym} -300 -600 0 0 {name=p16 lab=vwell}
 T {TRANSLINEAR LOOP} -100 -430 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MI1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=c2}
@@ -351,108 +350,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2920 0 0 {name=CC2 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2100 2890 0 1 {name=l243 lab=g10}
 C {lab_pin.sym} 2100 2950 0 1 {name=l244 lab=vss}
 T {0.8 pF sets the n2 loop pole below the s9 cascode pole} 2140 2870 0 0 0.2 0.2 {}
-T {DC REFERENCE DIODE} -100 3380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3490 0 0 {name=MD1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3460 0 1 {name=l245 lab=dcd}
-C {lab_pin.sym} -20 3490 0 0 {name=l246 lab=vdc}
-C {lab_pin.sym} 20 3520 0 1 {name=l247 lab=vp}
-C {lab_pin.sym} 20 3490 0 1 {name=l248 lab=vp}
-T {15 units at I_DC, the trim point for the pin} 40 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 3490 0 0 {name=MD2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3460 0 1 {name=l249 lab=dcd}
-C {lab_pin.sym} 400 3490 0 0 {name=l250 lab=vdc}
-C {lab_pin.sym} 440 3520 0 1 {name=l251 lab=vp}
-C {lab_pin.sym} 440 3490 0 1 {name=l252 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3490 0 0 {name=MD3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3460 0 1 {name=l253 lab=dcd}
-C {lab_pin.sym} 820 3490 0 0 {name=l254 lab=vdc}
-C {lab_pin.sym} 860 3520 0 1 {name=l255 lab=vp}
-C {lab_pin.sym} 860 3490 0 1 {name=l256 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3490 0 0 {name=MD4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3460 0 1 {name=l257 lab=dcd}
-C {lab_pin.sym} 1240 3490 0 0 {name=l258 lab=vdc}
-C {lab_pin.sym} 1280 3520 0 1 {name=l259 lab=vp}
-C {lab_pin.sym} 1280 3490 0 1 {name=l260 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3490 0 0 {name=MD5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3460 0 1 {name=l261 lab=dcd}
-C {lab_pin.sym} 1660 3490 0 0 {name=l262 lab=vdc}
-C {lab_pin.sym} 1700 3520 0 1 {name=l263 lab=vp}
-C {lab_pin.sym} 1700 3490 0 1 {name=l264 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3490 0 0 {name=MD6 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3460 0 1 {name=l265 lab=dcd}
-C {lab_pin.sym} 2080 3490 0 0 {name=l266 lab=vdc}
-C {lab_pin.sym} 2120 3520 0 1 {name=l267 lab=vp}
-C {lab_pin.sym} 2120 3490 0 1 {name=l268 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 3490 0 0 {name=MD7 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 3460 0 1 {name=l269 lab=dcd}
-C {lab_pin.sym} 2500 3490 0 0 {name=l270 lab=vdc}
-C {lab_pin.sym} 2540 3520 0 1 {name=l271 lab=vp}
-C {lab_pin.sym} 2540 3490 0 1 {name=l272 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 3490 0 0 {name=MD8 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 3460 0 1 {name=l273 lab=dcd}
-C {lab_pin.sym} 2920 3490 0 0 {name=l274 lab=vdc}
-C {lab_pin.sym} 2960 3520 0 1 {name=l275 lab=vp}
-C {lab_pin.sym} 2960 3490 0 1 {name=l276 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3790 0 0 {name=MD9 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3760 0 1 {name=l277 lab=dcd}
-C {lab_pin.sym} -20 3790 0 0 {name=l278 lab=vdc}
-C {lab_pin.sym} 20 3820 0 1 {name=l279 lab=vp}
-C {lab_pin.sym} 20 3790 0 1 {name=l280 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 420 3790 0 0 {name=MD10 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3760 0 1 {name=l281 lab=dcd}
-C {lab_pin.sym} 400 3790 0 0 {name=l282 lab=vdc}
-C {lab_pin.sym} 440 3820 0 1 {name=l283 lab=vp}
-C {lab_pin.sym} 440 3790 0 1 {name=l284 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3790 0 0 {name=MD11 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3760 0 1 {name=l285 lab=dcd}
-C {lab_pin.sym} 820 3790 0 0 {name=l286 lab=vdc}
-C {lab_pin.sym} 860 3820 0 1 {name=l287 lab=vp}
-C {lab_pin.sym} 860 3790 0 1 {name=l288 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3790 0 0 {name=MD12 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3760 0 1 {name=l289 lab=dcd}
-C {lab_pin.sym} 1240 3790 0 0 {name=l290 lab=vdc}
-C {lab_pin.sym} 1280 3820 0 1 {name=l291 lab=vp}
-C {lab_pin.sym} 1280 3790 0 1 {name=l292 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3790 0 0 {name=MD13 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3760 0 1 {name=l293 lab=dcd}
-C {lab_pin.sym} 1660 3790 0 0 {name=l294 lab=vdc}
-C {lab_pin.sym} 1700 3820 0 1 {name=l295 lab=vp}
-C {lab_pin.sym} 1700 3790 0 1 {name=l296 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3790 0 0 {name=MD14 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3760 0 1 {name=l297 lab=dcd}
-C {lab_pin.sym} 2080 3790 0 0 {name=l298 lab=vdc}
-C {lab_pin.sym} 2120 3820 0 1 {name=l299 lab=vp}
-C {lab_pin.sym} 2120 3790 0 1 {name=l300 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 3790 0 0 {name=MD15 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2540 3760 0 1 {name=l301 lab=dcd}
-C {lab_pin.sym} 2500 3790 0 0 {name=l302 lab=vdc}
-C {lab_pin.sym} 2540 3820 0 1 {name=l303 lab=vp}
-C {lab_pin.sym} 2540 3790 0 1 {name=l304 lab=vp}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 3790 0 0 {name=MC2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 3760 0 1 {name=l305 lab=vdc}
-C {lab_pin.sym} 2920 3790 0 0 {name=l306 lab=e4c}
-C {lab_pin.sym} 2960 3820 0 1 {name=l307 lab=dcd}
-C {lab_pin.sym} 2960 3790 0 1 {name=l308 lab=vp}
-T {regulated cascode} 2980 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4090 0 0 {name=MA2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 4060 0 1 {name=l309 lab=e4a}
-C {lab_pin.sym} -20 4090 0 0 {name=l310 lab=dcd}
-C {lab_pin.sym} 20 4120 0 1 {name=l311 lab=vp}
-C {lab_pin.sym} 20 4090 0 1 {name=l312 lab=vp}
-T {lvt amplifier, bias I_DC/4} 40 4040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4090 0 0 {name=CC3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 4060 0 1 {name=l313 lab=e4c}
-C {lab_pin.sym} 420 4120 0 1 {name=l314 lab=vss}
-T {loop compensation} 460 4040 0 0 0.2 0.2 {}
-T {START-UP CLAMP} -100 4550 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4660 0 0 {name=MX1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4630 0 1 {name=l315 lab=z2}
-C {lab_pin.sym} -20 4660 0 0 {name=l316 lab=b2}
-C {lab_pin.sym} 20 4690 0 1 {name=l317 lab=x1}
-C {lab_pin.sym} 20 4660 0 1 {name=l318 lab=z1}
-T {two 1/4 units in series on b2, so the clamp carries a fixed fraction of I_b times exp((z2 - z1) / n U_T) and pulls back any start-up that leaves z2 above z1, whatever the loss. Narrow, because gate area on b2 lowers f0} 40 4610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 4660 0 0 {name=MX2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 4630 0 1 {name=l319 lab=x1}
-C {lab_pin.sym} 400 4660 0 0 {name=l320 lab=b2}
-C {lab_pin.sym} 440 4690 0 1 {name=l321 lab=z1}
-C {lab_pin.sym} 440 4660 0 1 {name=l322 lab=z1}
+T {START-UP CLAMP} -100 3380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3490 0 0 {name=MX1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3460 0 1 {name=l245 lab=z2}
+C {lab_pin.sym} -20 3490 0 0 {name=l246 lab=b2}
+C {lab_pin.sym} 20 3520 0 1 {name=l247 lab=x1}
+C {lab_pin.sym} 20 3490 0 1 {name=l248 lab=z1}
+T {two 1/4 units in series on b2, so the clamp carries a fixed fraction of I_b times exp((z2 - z1) / n U_T) and pulls back any start-up that leaves z2 above z1, whatever the loss. Narrow, because gate area on b2 lowers f0} 40 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3490 0 0 {name=MX2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3460 0 1 {name=l249 lab=x1}
+C {lab_pin.sym} 400 3490 0 0 {name=l250 lab=b2}
+C {lab_pin.sym} 440 3520 0 1 {name=l251 lab=z1}
+C {lab_pin.sym} 440 3490 0 1 {name=l252 lab=z1}
