@@ -134,6 +134,17 @@ def loss_pct(freq, response, low=1.0):
     return 100.0 * quality(freq, mag) * ratio.real
 
 
+def band_power(freq, density, low, high):
+    """Integral of a power density over low to high, trapezoidal in linear f."""
+    freq, density = _checked(freq, density)
+    if not freq[0] <= low < high <= freq[-1]:
+        raise MeasureError(f"{low} to {high} Hz is outside the sweep")
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [high]))
+    values = np.interp(points, freq, density)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
 def selectivity_db(freq, mag, centre):
     """Gain at the centre over the gain at ten times the centre, in dB."""
     return 20 * math.log10(magnitude_at(freq, mag, centre) / magnitude_at(freq, mag, 10 * centre))

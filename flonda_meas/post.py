@@ -328,6 +328,27 @@ def operating_point_of(folder, settings):
     return values
 
 
+def noise(folder):
+    """Pin noise over the octave around f0, input-referred density at f0, and the range to the I_DC/2 tone.
+
+    An estimate from .noise. The response is the ratio of the output to the
+    input-referred spectrum, and f0 is its peak.
+    """
+    operating_point_of(folder, ("1k", "8k"))
+    for setting in ("1k", "8k"):
+        freq, output, referred = measure.read_columns(os.path.join(folder, f"noise-{setting}.txt"), 3)
+        if np.any(referred <= 0):
+            raise measure.MeasureError(f"noise-{setting}: input-referred spectrum not positive")
+        centre, gain = measure.peak(freq, output / referred)
+        band = measure.band_power(freq, output ** 2, centre / math.sqrt(2), centre * math.sqrt(2))
+        octave = math.sqrt(band)
+        tone = gain * I_DC / 2 / math.sqrt(2)
+        emit(f"f0_{setting}_hz", centre)
+        emit(f"octave_pa_{setting}", 1e12 * octave)
+        emit(f"input_pa_rthz_{setting}", 1e12 * measure.magnitude_at(freq, referred, centre))
+        emit(f"dr_db_{setting}", 20 * math.log10(tone / octave))
+
+
 def insw(folder):
     """Tester current that reaches the core input in normal mode, and each source's share in its own mode.
 
@@ -351,7 +372,7 @@ def insw(folder):
 
 BENCHES = {"ac": ac, "quiescent": quiescent, "thd": thd, "tgain": tgain, "idd": idd,
            "func": func, "tracking": tracking, "stab": stab, "startup": startup, "absent": absent,
-           "overload": overload, "insw": insw, "psrr": psrr}
+           "overload": overload, "insw": insw, "psrr": psrr, "noise": noise}
 
 
 def main(argv):
