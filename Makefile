@@ -83,6 +83,9 @@ PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout-plots: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_damped.gds doc/img/layout_damped.png
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_lossless.gds doc/img/layout_lossless.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_bias.gds doc/img/layout_bias.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_insw.gds doc/img/layout_insw.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_tmirror.gds doc/img/layout_tmirror.png
 
 # The datasheet's response and mismatch plots, from the files of the last
 # signoff run of the channel.
@@ -95,6 +98,7 @@ test:
 
 signoff: netlists layout
 	signoff run signoff/flonda_core.toml
+	signoff run signoff/flonda_blocks.toml
 	signoff run signoff/flonda.toml
 
 check: netlists layout test signoff

@@ -1,4 +1,4 @@
-"""The datasheet's response and mismatch plots, from the files of one signoff run."""
+"""The datasheet's response, mismatch, supply-rejection and noise plots, from the files of one signoff run."""
 
 import csv
 import os
@@ -67,6 +67,48 @@ def response_plot(model_runs, out):
     figure.savefig(out)
 
 
+def complex_record(path):
+    freq, real, imag = measure.read_columns(path, 3)
+    return freq, abs(real + 1j * imag)
+
+
+def psrr_plot(runs, out):
+    """Pin current per volt of ripple, both supplies (solid) and vdd alone (dashed), at the three corners."""
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        for setting, width in (("1k", 0.8), ("8k", 1.4)):
+            folder = os.path.join(runs, corner)
+            freq, mag = complex_record(os.path.join(folder, f"supplies-{setting}.txt"))
+            label = f"{corner}, {setting}"
+            axis.loglog(freq, 1e9 * mag, color=COLOURS[corner], linewidth=width, label=label)
+            freq, mag = complex_record(os.path.join(folder, f"vdd-{setting}.txt"))
+            axis.loglog(freq, 1e9 * mag, color=COLOURS[corner], linewidth=width, linestyle="--")
+    axis.axhline(5, color="black", linewidth=0.6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("pin current per volt (nA/V)")
+    axis.set_title("Supply rejection at the 1 kHz (thin) and 8 kHz (thick) settings, every leaf extracted", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def noise_plot(runs, out):
+    """Input-referred noise density at the sensor, an estimate from .noise."""
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in CORNERS:
+        for setting, width in (("1k", 0.8), ("8k", 1.4)):
+            freq, _, referred = measure.read_columns(os.path.join(runs, corner, f"noise-{setting}.txt"), 3)
+            axis.loglog(freq, 1e12 * referred, color=COLOURS[corner], linewidth=width, label=f"{corner}, {setting}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (pA/rtHz)")
+    axis.set_title("Input-referred noise at the 1 kHz (thin) and 8 kHz (thick) settings, estimate from .noise", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def spread_plot(values_csv, out):
     rows = read_rows(values_csv)
     figure, axes = plt.subplots(1, len(SPREAD_ROWS), figsize=(8.8, 3.2), dpi=100)
@@ -92,7 +134,9 @@ def main(run="build/signoff/flonda", out="doc/img"):
     os.makedirs(out, exist_ok=True)
     response_plot(os.path.join(run, "spec", "model"), os.path.join(out, "response_corners.png"))
     spread_plot(os.path.join(run, "spec", "values.csv"), os.path.join(out, "mismatch_spread.png"))
-    print(f"wrote {out}/response_corners.png and {out}/mismatch_spread.png from {run}")
+    psrr_plot(os.path.join(run, "spec", "psrr"), os.path.join(out, "supply_rejection.png"))
+    noise_plot(os.path.join(run, "spec", "noise"), os.path.join(out, "input_noise.png"))
+    print(f"wrote {out}/response_corners.png, mismatch_spread.png, supply_rejection.png and input_noise.png from {run}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Draw a section's GDS as a small PNG for the datasheet.
+"""Draw a drawn block's GDS as a small PNG for the datasheet.
 
     $PYTHON_EXE layout/plot_layout.py build/layout/flonda_damped.gds doc/img/layout_damped.png
 

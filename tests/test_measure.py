@@ -805,3 +805,103 @@ def test_insw_post_fails_when_the_decode_is_not_at_a_rail(tmp_path, monkeypatch)
     write(tmp_path, "op.txt", INSW_OP.replace("tb_test 1.8e-08", "tb_test 0.9"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "insw"]) == 1
+
+
+# SUPPLY REJECTION
+
+PSRR_SWEEP = np.logspace(1, 5, 161)
+
+
+def write_psrr(folder, supplies=(4e-9, 2e-9), skip=None):
+    """Records of the psrr bench: flat responses of known size, the sensor's a Q = 2 bandpass.
+
+    supplies is the pin current per volt with both supplies rippled, at the
+    1 kHz and 8 kHz settings; vdd alone gives 80% of it.
+    """
+    lines = []
+    for setting, centre, level in (("1k", 1000.0, supplies[0]), ("8k", 8000.0, supplies[1])):
+        lines += [f"iout_rest_{setting}_na 20.1"]
+        flat = np.ones_like(PSRR_SWEEP)
+        records = {"supplies": level * flat, "vdd": 0.8 * level * flat,
+                   "isen": lossy_bandpass(PSRR_SWEEP, centre, 2.0, 0.0, 0.25),
+                   "iripple_bias": 3.0 * flat, "iripple_dc": -1.5j * flat}
+        for name, response in records.items():
+            if name == skip:
+                continue
+            write(folder, f"{name}-{setting}.txt", "".join(
+                f"{f:.10e} {r.real:.10e} {r.imag:.10e}\n" for f, r in zip(PSRR_SWEEP, response * (1 + 0j))))
+    write(folder, "op.txt", "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("supplies, worst", [((4e-9, 2e-9), 4.0), ((2e-9, 6e-9), 6.0)])
+def test_psrr_post_of_known_records(tmp_path, monkeypatch, capsys, supplies, worst):
+    write_psrr(tmp_path, supplies)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "psrr"]) == 0
+    lines = printed(capsys)
+    assert float(lines["na_per_v"]) == pytest.approx(worst, rel=1e-3)
+    assert float(lines["vdd_na_per_v_1k"]) == pytest.approx(0.8e9 * supplies[0], rel=1e-3)
+    assert float(lines["f0_8k_hz"]) == pytest.approx(8000.0, rel=0.02)
+    assert float(lines["iin_gain_1k"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(lines["ibias_gain_8k"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(lines["idc_gain_8k"]) == pytest.approx(1.5, rel=1e-3)
+
+
+def test_psrr_post_without_a_record_fails(tmp_path, monkeypatch):
+    write_psrr(tmp_path, skip="vdd")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "psrr"]) == 1
+
+
+def test_psrr_post_from_a_false_operating_point_fails(tmp_path, monkeypatch):
+    write_psrr(tmp_path)
+    write(tmp_path, "op.txt", "iout_rest_1k_na 0.4\niout_rest_8k_na 20.1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "psrr"]) == 1
+
+
+# NOISE
+
+def test_band_power_of_a_flat_density():
+    freq = np.logspace(1, 5, 401)
+    assert measure.band_power(freq, np.full_like(freq, 4.0), 1000.0, 2000.0) == pytest.approx(4000.0, rel=1e-9)
+
+
+def test_band_power_outside_the_sweep_fails():
+    freq = np.logspace(1, 3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.band_power(freq, np.ones_like(freq), 500.0, 2000.0)
+
+
+def write_noise(folder, density=(2e-12, 1e-12)):
+    """Records of the noise bench: the input-referred density flat, the output that through a Q = 2 bandpass."""
+    lines = []
+    for setting, centre, level in (("1k", 1000.0, density[0]), ("8k", 8000.0, density[1])):
+        lines.append(f"iout_rest_{setting}_na 20.1")
+        gain = np.abs(lossy_bandpass(PSRR_SWEEP, centre, 2.0, 0.0, 0.25))
+        write(folder, f"noise-{setting}.txt", "".join(
+            f"{f:.10e} {level * g:.10e} {level:.10e}\n" for f, g in zip(PSRR_SWEEP, gain)))
+    write(folder, "op.txt", "\n".join(lines) + "\n")
+
+
+def test_noise_post_of_known_records(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 0
+    lines = printed(capsys)
+    assert float(lines["input_pa_rthz_1k"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(lines["input_pa_rthz_8k"]) == pytest.approx(1.0, rel=1e-3)
+    # the octave at 8 kHz: the bandpass power over f0/sqrt(2) to sqrt(2) f0
+    freq = np.logspace(math.log10(8000 / math.sqrt(2)), math.log10(8000 * math.sqrt(2)), 2001)
+    power = measure.band_power(freq, (1e-12 * np.abs(lossy_bandpass(freq, 8000.0, 2.0, 0.0, 0.25))) ** 2, freq[0], freq[-1])
+    assert float(lines["octave_pa_8k"]) == pytest.approx(1e12 * math.sqrt(power), rel=0.01)
+    tone = 0.5 * 10e-9 / math.sqrt(2)
+    assert float(lines["dr_db_8k"]) == pytest.approx(20 * math.log10(tone / math.sqrt(power)), abs=0.1)
+
+
+def test_noise_post_with_a_garbled_record_fails(tmp_path, monkeypatch):
+    write_noise(tmp_path)
+    with open(os.path.join(tmp_path, "noise-8k.txt"), "a") as handle:
+        handle.write("1.0e+05 x 1.0e-12\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 1
