@@ -2,10 +2,10 @@
 
 .subckt flonda_open vdd vss iin itst ibias idc test iout ipad e1a e1c e2a e2c d6 g7 e3a e3c e4a e4c d9 g10
 xinsw vdd vss iin itst in test tb flonda_insw
-xbias vdd vss ibias idc b1 e2a d6 b2 e3a d9 in e1a vdc e4a vcas itm z1 z1 z2 gsink vco vwell flonda_bias
-xdamped vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc vdc e4a e4c vco vwell flonda_damped
+xbias vdd vss ibias idc b1 e2a d6 b2 e3a d9 in e1a vdc e4a vcas itm z1 z1 z2 gsink vwell flonda_bias
+xdamped vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc vdc e4a e4c vwell flonda_damped
 xlossless vdd vss vp b1 z2 b2 vdc d9 g10 e3a e3c z1 gsink vwell flonda_lossless
-xtmirror vdd vss itc ipad vtc vco itm test tb flonda_tmirror
+xtmirror vdd vss itc ipad vtc vcas itm test tb flonda_tmirror
 
 * WIRE LOADS
 * Estimated from a floorplan with the bias tree beside the two sections: about
@@ -24,7 +24,6 @@ cwe2 e2a vss 5f
 cwe3 e3a vss 5f
 cwe4 e4a vss 5f
 cwvcas vcas vss 20f
-cwvco vco vss 20f
 cwvwell vwell vss 30f
 cwitm itm vss 10f
 cwitc itc vss 10f

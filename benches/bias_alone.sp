@@ -4,11 +4,10 @@
 * OUTPUT LEVELS
 * Each output is held at its rest voltage in the closed channel at tt, read
 * from an operating point of the whole channel at each setting. The control
-* block sets the 1 kHz levels. idc_co is not wired into the sections yet and
-* is held at 1.0 V. vwell is not wired yet either, and ngate_sink drives only
-* a gate, so both stay unloaded.
+* block sets the 1 kHz levels. vwell drives only the deep n-wells, and
+* ngate_sink only a gate, so both stay unloaded.
 .param ib_l1_v=0.7750 ib_a2_v=1.2338 ib_6_v=0.8771 ib_l2_v=0.7347 ib_a3_v=1.1368 ib_9_v=0.8924
-.param idc_off_v=0.8420 idc_a1_v=1.2294 idc_p_v=0.7396 idc_a4_v=1.1202 idc_cas_v=1.2092 idc_co_v=1.0
+.param idc_off_v=0.8420 idc_a1_v=1.2294 idc_p_v=0.7396 idc_a4_v=1.1202 idc_cas_v=1.2092
 .param itm_v=0.7421 ia_1_v=0.4117 iq_1_v=0.4117 ia_2_v=0.3713
 
 * SUPPLY
@@ -27,7 +26,7 @@ rdc idc 0 1t
 cdc idc 0 1p
 
 xdut vdd 0 ibias idc ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas itm
-+ ia_1 iq_1 ia_2 ngate_sink idc_co vwell flonda_bias
++ ia_1 iq_1 ia_2 ngate_sink vwell flonda_bias
 
 * SOURCE OUTPUTS
 * Each ammeter reads positive for current out of the tree.
@@ -53,8 +52,6 @@ vhidc_a4 hidc_a4 0 {idc_a4_v}
 vmidc_a4 idc_a4 hidc_a4 0
 vhidc_cas hidc_cas 0 {idc_cas_v}
 vmidc_cas idc_cas hidc_cas 0
-vhidc_co hidc_co 0 {idc_co_v}
-vmidc_co idc_co hidc_co 0
 
 * SINK OUTPUTS
 * Each ammeter reads positive for current into the tree.
@@ -77,7 +74,7 @@ echo "ibias $&i(vmbias)" > currents_8k.txt
 echo "idc $&i(vmdc)" >> currents_8k.txt
 echo "vwell $&v(vwell)" >> currents_8k.txt
 echo "ngate_sink $&v(ngate_sink)" >> currents_8k.txt
-foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas idc_co itm ia_1 iq_1 ia_2
+foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas itm ia_1 iq_1 ia_2
   let current = i(vm$out)
   echo "$out $&current" >> currents_8k.txt
 end
@@ -99,7 +96,7 @@ echo "ibias $&i(vmbias)" > currents_1k.txt
 echo "idc $&i(vmdc)" >> currents_1k.txt
 echo "vwell $&v(vwell)" >> currents_1k.txt
 echo "ngate_sink $&v(ngate_sink)" >> currents_1k.txt
-foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas idc_co itm ia_1 iq_1 ia_2
+foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas itm ia_1 iq_1 ia_2
   let current = i(vm$out)
   echo "$out $&current" >> currents_1k.txt
 end

@@ -20,7 +20,7 @@ IB_MULTIPLES = {
 # A pfet unit on pgate_dc carries I_DC/4, and itm has two of the idc
 # input's four units.
 IDC_MULTIPLES = {
-    "idc_off": 18 / 4, "idc_a1": 3 / 4, "idc_p": 4 / 4, "idc_a4": 1 / 4, "idc_cas": 2 / 4, "idc_co": 2 / 4,
+    "idc_off": 18 / 4, "idc_a1": 3 / 4, "idc_p": 4 / 4, "idc_a4": 1 / 4, "idc_cas": 2 / 4,
     "itm": 2 / 4,
 }
 

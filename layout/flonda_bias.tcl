@@ -119,13 +119,13 @@ set pbias [named_array PB {
     {A3 MA3B 1 ib_a3_mid pgate_bias vdd} {S9 MS9B 5 ib_9_mid pgate_bias vdd}
 } 4 9 vdd 19.5 19.5 pfet_01v8]
 
-# 35 units and one inner dummy make two rows of 18.
+# 33 units and three inner dummies make two rows of 18.
 set pdc [named_array PD {
     {R MRD 4 dc_ref_mid pgate_dc vdd} {P MPD 4 idc_p_mid pgate_dc vdd}
     {O MOD 18 idc_off_mid pgate_dc vdd} {A1 MA1D 3 idc_a1_mid pgate_dc vdd}
     {A4 MA4D 1 idc_a4_mid pgate_dc vdd} {C MCD 2 idc_cas_mid pgate_dc vdd}
-    {K MKD 2 idc_co_mid pgate_dc vdd} {W MWD 1 well_mid pgate_dc vdd}
-    {X MXD 1 vdd vdd vdd}
+    {W MWD 1 well_mid pgate_dc vdd}
+    {X MXD 3 vdd vdd vdd}
 } 2 18 vdd 10 10 pfet_01v8]
 
 # 19 units and one inner dummy make two rows of 10.
@@ -190,7 +190,6 @@ set pcasd [concat \
     [copies 3 MCA1D pfet_01v8 8 1.5 idc_a1 vcp_dc idc_a1_mid] \
     [copies 1 MCA4D pfet_01v8 8 1.5 idc_a4 vcp_dc idc_a4_mid] \
     [copies 2 MCCD pfet_01v8 8 1.5 idc_cas vcp_dc idc_cas_mid] \
-    [copies 2 MCKD pfet_01v8 8 1.5 idc_co vcp_dc idc_co_mid] \
     [copies 1 MCWD pfet_01v8 8 1.5 vwell vcp_dc well_mid] \
     [list {MPBD pfet_01v8 1.5 20 vcp_dc_mid vcp_dc vdd} \
           {MPTD pfet_01v8 8 1.5 vcp_dc vcp_dc vcp_dc_mid} \
@@ -204,7 +203,7 @@ set pcasd [concat \
 # pgate_bias array). The well-bias capacitor lies over the pgate_bias array,
 # in metal3 to metal5 above the rows' wiring.
 set ports {vdd vss ibias idc ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas
-    itm ia_1 iq_1 ia_2 ngate_sink idc_co vwell}
+    itm ia_1 iq_1 ia_2 ngate_sink vwell}
 # Nets of the nfet rows, alone or shared, take the channel's left part and
 # nets of the pfet rows alone its right part, so the channel's right end is
 # free below the pfet rows for iq_1. iq_1 is one 58 um device as in the
@@ -215,9 +214,9 @@ set spinenets {
     vcn_bias_mid1 vcn_bias_mid2 vcn_dc_mid1 vcn_dc_mid2 well_diode
     ibias idc itm ia_1 iq_1 ia_2 vcn_bias vcn_dc vcp_bias vcp_dc pgate_bias pgate_dc ngate_sink vwell vss
     ib_ref_mid sink_feed_mid ib_l1_mid ib_a2_mid ib_6_mid ib_l2_mid ib_a3_mid ib_9_mid
-    dc_ref_mid idc_p_mid idc_off_mid idc_a1_mid idc_a4_mid idc_cas_mid idc_co_mid well_mid
+    dc_ref_mid idc_p_mid idc_off_mid idc_a1_mid idc_a4_mid idc_cas_mid well_mid
     vcp_bias_mid vcp_bias_replica vcp_dc_mid vcp_dc_replica
-    ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas idc_co vdd
+    ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas vdd
 }
 block_over flonda_bias $ports \
     [list [list vss [concat $nbias $ndc $nsink [list $ncas]]] \

@@ -31,17 +31,19 @@ source [file join [file dirname [info script]] lib.tcl]
 set WELL vwell
 
 # FLONDA_DAMPED
-# Pedestal, cascode bias and the regulation switch sit on the substrate. The
+# Pedestal, cascode bias, the pin and test copies' cascodes and the
+# regulation switch sit on the substrate. The
 # vp pocket holds one array of the input diode, the pin and test copies and
 # the DC reference diode, so that the pin's level is set by devices that
-# share a centroid, and below it the output copies' cascodes with their own
-# bias. The translinear input, the level shift and the subtraction cascode sit
+# share a centroid. The translinear input, the level shift and the subtraction cascode sit
 # in the z1 pocket, the subtraction pair in the n1 pocket.
 set sub {
     {MP1 nfet_01v8 20 1 vp vp vss}
     {MP2 nfet_01v8 20 1 vp vp vss}
     {MB2 nfet_01v8 5 1 vcas vcas cm}
     {MK1 nfet_01v8 5 1 vdd vcas c1}
+    {MK2 nfet_01v8 5 1 iout vcas pd}
+    {MK3 nfet_01v8 25 1 itc vtc td}
     {MZ1a nfet_01v8_lvt 8 1 r1 idc vss}
     {MZ1b nfet_01v8_lvt 8 1 r1 idc vss}
     {MR1 nfet_g5v0d10v5 1 4 n1 g7 r1}
@@ -52,14 +54,12 @@ lappend z1rows {*}[array_rows {{I MI 3 c1 in z1} {L ML 24 l1d b1 z1} {Q MQ 24 d6
 set vprows [array_rows {{D MD 6 d1d in vp} {O MO 6 pd b1 vp} {T MT 30 td b1 vp} {V MV 15 dcd vdc vp}} 3 19 vp 5 4]
 lappend vprows [list {MB1 nfet_01v8_lvt 10 1 cm cm vp} {MC1 nfet_01v8 5 1 in e1c d1d} \
         {MA1 nfet_01v8_lvt 10 1 e1a d1d vp} {MC3 nfet_01v8 5 1 vdc e4c dcd} {MA4 nfet_01v8_lvt 10 1 e4a dcd vp}]
-lappend vprows [list {MB3 nfet_01v8 2.5 1 vco vco cm2} {MB4 nfet_01v8 0.42 10 cm2 vco cb} \
-        {MB5 nfet_01v8 0.42 10 cb vco vp} {MK2 nfet_01v8 5 1 iout vco pd} {MK3 nfet_01v8 25 1 itc vtc td}]
 section flonda_damped \
-    {vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc vdc e4a e4c vco vwell} \
+    {vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc vdc e4a e4c vwell} \
     $sub [list [list n1 $n1rows] [list z1 $z1rows] [list vp $vprows]] \
     [list {one CC1 e1c vss 10 10} {one CC2 e2c vss 10 10} {one CC3 g7 vss 25 25} {one CC4 e4c vss 10 10} \
          [list array C z1 vp 20 20 [ring_keys 4 4 {}]]] \
-    {cm cm2 cb d1d dcd c1 l1d s6 n1 r1 pd td in b1 b2 d6 e1a e2a e4a vcas vco vtc vdc iout itc idc vdd vwell g7 e2c e1c e4c vss vp z1}
+    {cm d1d dcd c1 l1d s6 n1 r1 pd td in b1 b2 d6 e1a e2a e4a vcas vtc vdc iout itc idc vdd vwell g7 e2c e1c e4c vss vp z1}
 
 # FLONDA_LOSSLESS
 # The regulation switch on the substrate; the subtraction units in the n2
