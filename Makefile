@@ -87,11 +87,13 @@ layout-plots: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_insw.gds doc/img/layout_insw.png
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/flonda_tmirror.gds doc/img/layout_tmirror.png
 
-# The datasheet's response and mismatch plots, from the files of the last
-# signoff run of the channel.
+# The datasheet's response, mismatch and supply-rejection plots, from the
+# files of the last signoff run of the channel, and its noise plot from a
+# run of the noise bench, which no row reads, at the three corners.
 datasheet-plots:
 	$(PIP) numpy matplotlib
-	$(PYTHON) -m flonda_meas.datasheet_plots build/signoff/flonda doc/img
+	signoff sim signoff/flonda.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise
+	$(PYTHON) -m flonda_meas.datasheet_plots build/signoff/flonda doc/img build/noise
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -46,12 +46,14 @@ vtest testd 0 pwl(0 {test_start*vdd} {test_time} {test_start*vdd} {test_time+10n
 rtest testd test 1k
 
 * NEXT STAGE
-* Diode-connected pfet with 0.1 pF of wiring, on its own supply. The ammeter
-* sits at the pin, after the wiring, whose current belongs to the next stage.
+* Diode-connected pfet with 0.1 pF of wiring, on its own supply. The wiring
+* sits on the pin's side of the ammeter: with it on the other side, the
+* ammeter read the trapezoidal ringing of the pin's capacitance in long
+* transients. The psrr bench takes the wiring's current out itself.
 vload vload 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd}) ac {load_ac}
 vmout iload iout 0
 xload iload iload vload vload sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cload iload 0 0.1p
+cload iout 0 0.1p
 
 * TESTER AT THE PAD
 vmpad ipad padn 0

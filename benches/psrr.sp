@@ -14,6 +14,8 @@ iripple_dc 0 idc dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+* The pin's own current: the ammeter's less the next stage's wiring,
+* i(vmout) - j w C v(iout).
 foreach setting 1k 8k
   if $setting eq 8k
     alterparam ibias27 = 16.90n
@@ -29,13 +31,15 @@ foreach setting 1k 8k
   alter vdd acmag = 1
   alter vload acmag = 1
   ac dec 40 10 100k
-  let re = real(i(vmout))
-  let im = imag(i(vmout))
+  let w = 2*pi*real(frequency)*@cload[capacitance]
+  let re = real(i(vmout)) + w*imag(v(iout))
+  let im = imag(i(vmout)) - w*real(v(iout))
   wrdata supplies-{$setting}.txt re im
   alter vload acmag = 0
   ac dec 40 10 100k
-  let re = real(i(vmout))
-  let im = imag(i(vmout))
+  let w = 2*pi*real(frequency)*@cload[capacitance]
+  let re = real(i(vmout)) + w*imag(v(iout))
+  let im = imag(i(vmout)) - w*real(v(iout))
   wrdata vdd-{$setting}.txt re im
   alter vdd acmag = 0
 
@@ -43,8 +47,9 @@ foreach setting 1k 8k
   foreach source isen iripple_bias iripple_dc
     alter $source acmag = 1
     ac dec 40 10 100k
-    let re = real(i(vmout))
-    let im = imag(i(vmout))
+    let w = 2*pi*real(frequency)*@cload[capacitance]
+    let re = real(i(vmout)) + w*imag(v(iout))
+    let im = imag(i(vmout)) - w*real(v(iout))
     wrdata {$source}-{$setting}.txt re im
     alter $source acmag = 0
   end

@@ -7,10 +7,9 @@ as a current sunk from the next stage, resting at I_DC with a peak current
 gain of Q/4 (0.5 at Q = 2). The centre frequency follows the PTAT bias current
 at ``ibias`` as f0 = I_bias / (2 pi n U_T C) with n = 1.3 and C = 10 pF.
 
-The two log-domain sections are drawn (Layout below). Every figure of the
-transistors is from their C-extracted netlists together with the schematic
-netlists of the bias tree, input switch and test mirror, with the estimated
-wire loads of the top-level nets. Each table and plot names the run that made
+Every leaf is drawn (Layout below). Every figure of the transistors is from
+their C-extracted netlists, with the estimated wire loads of the nets
+between the leaves. Each table and plot names the run that made
 it, and every figure says whether it comes from the model, the schematic or
 the extracted layout.
 
@@ -55,6 +54,13 @@ carries 0.55% to 0.87% of I_b at rest and grows as exp((z2 - z1) / n U_T)
 when z2 climbs, so the channel has one stable state whatever the sign of the
 lossless section's net loss, and start-up, an absent bias input or a sensor
 overload cannot leave z2 stranded above z1.
+
+The p-well pockets sit in one deep n-well a section, held by a well bias of
+its own (``vwell``, 0.87 to 1.11 V) that the bias tree feeds from one
+cascoded idc unit of 5 nA into two stacked nfet diodes with a 1.9 pF MIM to
+vss. The wells no longer see vdd. The DC reference diode, which sets the
+pin's level against the pin copy, shares the damped section's vp array with
+the pin and test copies and the input diode.
 
 Ports
 -----
@@ -673,51 +679,71 @@ used at 250 Hz must be trimmed at settings around its own.
 Layout
 ------
 
-``layout/flonda_core.tcl`` draws flonda_damped and flonda_lossless in Magic
-from the kit's device generators (``make layout``), and
-``signoff run signoff/flonda_core.toml`` ends in SIGNOFF PASS: DRC in
-KLayout and in Magic's full rules, LVS, C extraction, the row
-q_8k_sections and a planted layout fault that LVS catches.
+Every leaf is drawn in Magic from the kit's device generators by a short
+script (``make layout``): ``layout/flonda_core.tcl`` draws flonda_damped and
+flonda_lossless, and ``layout/flonda_bias.tcl``, ``flonda_insw.tcl`` and
+``flonda_tmirror.tcl`` the other three, all on the procedures of
+``layout/lib.tcl``. ``signoff run signoff/flonda_core.toml`` and
+``signoff run signoff/flonda_blocks.toml`` end in SIGNOFF PASS: DRC in
+KLayout and in Magic's full rules, LVS, C extraction and a row on each
+block alone, and for the sections a planted layout fault that LVS catches.
 
 * Transistors sit in rows, all in one orientation. The units of each DC
   ratio form common-centroid arrays with a dummy at each row end: the input
-  diode with the pin and test copies (2 by 21), the translinear input with the
-  damped level shift and the subtraction cascode (3 by 17), the damped
-  subtraction pair (1 by 12), the lossless input with its level shift and
-  the replica cascode (3 by 11), the lossless subtraction pair (2 by 6) and
-  the DC reference diode (1 by 15).
-* Substrate devices (pedestal, cascodes, regulation devices and their lvt
-  switches) sit on vss. Everything else sits in one deep n-well a section,
-  tied to vdd, with a p-well pocket for each body net of the schematic: vp,
-  z1 and n1 in flonda_damped; vp, z2, n2 and a small z1 pocket for the
-  start-up clamp in flonda_lossless. The lossless input's cascode sits in the
-  z2 pocket.
+  diode with the pin and test copies and the DC reference diode (3 by 19),
+  the translinear input with the damped level shift and the subtraction
+  cascode (3 by 17), the damped subtraction pair (1 by 12), the lossless
+  input with its level shift and the replica cascode (3 by 11) and the
+  lossless subtraction pair (2 by 6). In the bias tree the pgate_bias pfet
+  units form one 4 by 9 array, the pgate_dc units one 2 by 18 array, the
+  sink units one 2 by 10 array, and the input units on ibias and on idc an
+  array each. The test mirror's 2 input and 40 output units, each drawn as
+  two fingers, form one 4 by 21 array with the input fingers about its
+  centre, and its cascodes a 2 by 21 array.
+* Substrate devices sit on vss. In each section everything else sits in one
+  deep n-well on the well bias (vwell), with a p-well pocket for each body
+  net of the schematic: vp, z1 and n1 in flonda_damped; z2, n2 and a small
+  z1 pocket for the start-up clamp in flonda_lossless. pfet rows sit in
+  their own n-wells, on vdd or, for the switch's parking diode, on its own
+  node.
 * C1 and C2 are arrays of unit MIMs with one dummy ring. Their bottom plates
-  are one metal3 sheet on vp, their top plates are strapped in metal5. Each
-  array sits on the right of its section, so a top level that places
-  flonda_lossless mirrored about the vertical axis next to flonda_damped puts
-  the two arrays side by side about that axis.
-* Every port is labelled on its metal2 spine in the channel between the rows
-  and the capacitors.
+  are one metal3 sheet on vp, their top plates are strapped in metal5. The
+  well-bias capacitor lies over the bias tree's pgate_bias array.
+* Every port is labelled on its metal2 spine in the channel beside the rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Section
+   * - Block
      - Size
      - Area
    * - flonda_damped
-     - 294 um by 204 um
-     - 60,027 um2
+     - 288 um by 237 um
+     - 68,129 um2
    * - flonda_lossless
-     - 283 um by 178 um
-     - 50,456 um2
+     - 261 um by 139 um
+     - 36,245 um2
+   * - flonda_bias
+     - 305 um by 309 um
+     - 94,286 um2
+   * - flonda_insw
+     - 19 um by 44 um
+     - 838 um2
+   * - flonda_tmirror
+     - 103 um by 159 um
+     - 16,443 um2
 
 .. image:: img/layout_damped.png
 
 .. image:: img/layout_lossless.png
 
-The two plots come from ``make layout-plots`` (``layout/plot_layout.py``,
+.. image:: img/layout_bias.png
+
+.. image:: img/layout_insw.png
+
+.. image:: img/layout_tmirror.png
+
+The plots come from ``make layout-plots`` (``layout/plot_layout.py``,
 KLayout's Python module).
 
 Known limits of this revision
@@ -733,9 +759,11 @@ Known limits of this revision
 * The pin rises by 2.9% from the 1 kHz to the 8 kHz setting, the price of
   a subtraction pair dense enough to keep its V_DS (design notes,
   "Subtraction density against the pin's drift").
-* The bias tree, input switch and test mirror are not drawn yet. They are
-  simulated from their schematics, and the top-level nets carry estimated
-  wire loads. The deep n-wells are tied to vdd, so supply ripple reaches the
-  log nodes through the pockets' junction capacitance.
+* Supply rejection misses its 5 nA/V at both settings (Supply rejection
+  above). The wells no longer carry ripple, but the extracted bias tree's
+  wiring on pgate_bias lets I_b follow it.
+* The pin copy's cascode still runs out of V_DS at 1.62 V and 0 C. A bias
+  that gave it headroom cost 2.2% of the pin level (design notes, "Pin copy
+  cascode headroom").
 * The model's Q at the 8 kHz setting is 8% to 10% below the transistors',
   and its far skirt up to 1.9 dB better.

@@ -720,3 +720,158 @@ Model after the low-side revision
   within 0.7 dB of the transistors' at 1 kHz and up to 1.9 dB better at
   8 kHz.
 
+
+Well bias
+---------
+
+The deep n-wells of both sections were tied to vdd, and the extraction gave
+the pockets of z1, z2 and vp 0.35, 0.40 and 0.76 pF to vdd. That capacitance
+carried supply ripple into the log nodes: 24 to 27 nA/V at the pin at 8 kHz
+with the ripple on vdd alone.
+
+The wells now sit on their own bias, vwell, in the schematics and the
+layout, so that LVS compares the same port. The bias tree feeds it from one
+cascoded unit of the idc tree (5 nA) into two stacked nfet diodes of
+W=1 L=4, with a 30 um MIM (1.9 pF) to vss. The stack puts vwell at
+1.008 V (tt), 1.113 V (ss_cold) and 0.866 V (ff_hot) in the bias tree's own
+bench, 0.5 to 0.65 V above the highest pocket (vp and z1, 0.35 to 0.46 V).
+
+The kit's junction cards carry almost no leakage, so no bench shows the
+wells' leakage, and we bound it by hand:
+
+* The deep n-well area is 17,745 um2 (damped) and 5,985 um2 (lossless),
+  23,730 um2 in all, read from the two GDS files.
+* At 2.6 fA/um2 at 70 C, the deep n-well to substrate junction and the
+  pocket to deep n-well junctions (each at most the deep n-well's area)
+  leak at most 2 x 23,730 x 2.6 fA = 0.12 nA.
+* The feed of 5 nA is 40 times that bound. The leakage takes 2.5% of the
+  diodes' current and lowers vwell by 2 n U_T ln(1 / 0.975), about 2 mV at
+  70 C.
+* With the feed gone (idc absent) the well holds on its capacitance, and at
+  the bound it sags by 0.12 nA / 1.9 pF, 63 mV per second, so a pocket is
+  not reached within the absent bench's windows.
+
+The startup bench prints the well's margin over the highest pocket at the
+end of its record and the time at which the well first stays above every
+pocket, and the absent bench prints the smallest margin over its record.
+
+Pin copy cascode headroom
+-------------------------
+
+At ss_cold (1.62 V) the next stage holds iout at 0.66 V while vp sits at
+0.46 V, so the pin copy and its cascode share 0.20 V. The pin copy's drain
+sat at 0.66 V, with the cascode in triode, and the drain followed the next
+stage's supply.
+
+We tried a cascode bias of its own for the pin and test copies: a diode of
+W=2.5 L=1 at I_DC/2 on a pair of W=0.42 L=10 devices in triode with the same
+gate, all in the vp pocket, which put the copies' drains 0.13 to 0.14 V
+above vp at every corner and left the cascode 0.07 V at ss_cold. Both
+devices then ran saturated, but the pin copy's V_DS fell from 0.24 V to
+0.13 V at tt, and its DIBL against the devices that set the core's DC ratio
+moved the pin by -2.2% at both settings (19.60 to 19.17 nA at the 1 kHz
+setting, tt, schematic and extracted alike). In the signoff run with this
+bias the worst quiescent seed reached -9.8% at ss_cold and one start-up seed
+ended at 17.98 nA, outside 10% of I_DC, so the startup_mismatch row failed.
+The same change bought 0.56 nA/V of supply rejection at 8 kHz (6.23 to 5.67
+nA/V at tt, psrr bench). The quiescent row is a row of the specification,
+so the copies' cascodes are back on vcas, and the pin copy's cascode stays
+in triode at 1.62 V.
+
+Supply rejection
+----------------
+
+The psrr bench ripples vdd and the next stage's supply together, then vdd
+alone, and reads the channel's own pin current after the next stage's
+wiring capacitance. The harness now puts that 0.1 pF on the next stage's
+side of the pin's ammeter in every bench, since its current belongs to the
+next stage. Figures below are from `signoff sim signoff/flonda.toml psrr`
+at tt with every leaf extracted, unless a line says otherwise.
+
+* Before the well bias: 27.9 nA/V at f0 of the 8 kHz setting and 29.0 nA/V
+  at 1 kHz, both supplies.
+* With the well bias: 6.2 nA/V at 8 kHz and 23.0 nA/V at 1 kHz. A copy of
+  the top level with a separate vdd for each leaf, rippled one at a time,
+  put 21.5 nA/V (1 kHz) and 5.2 nA/V (8 kHz) on the bias tree's vdd, and
+  0.7 nA/V or less on each other leaf (damped section 0.06 nA/V).
+* With the bias tree as a schematic (`--schematic`) the channel gives
+  4.1 nA/V at 1 kHz and 1.3 nA/V at 8 kHz, so the extracted tree's wiring
+  sets the figure. An ac run at tt showed pgate_bias following vdd only to
+  0.9918: its extracted wiring has 0.11 pF to vss and couples to the sink
+  nodes, against a diode conductance of 0.16 uS at the 1 kHz setting, so
+  I_b carries about 24% per volt of ripple. vcp_bias follows vdd to 0.94.
+* The output-copy cascode bias above (second attempt) gave 5.67 nA/V at
+  8 kHz and was taken back for the quiescent row.
+* Third attempt, on a schematic copy: four times the current in the
+  pgate_bias reference diode (kb and ib_ref units times four) to raise its
+  conductance. It made the figure worse, 5.0 nA/V at 1 kHz and 2.9 nA/V at
+  8 kHz against 4.1 and 1.3, and would have added 0.13 uA of supply at
+  8 kHz, so it was not taken.
+
+The rows psrr_1k and psrr_8k stay in `signoff/pending` with their best
+figures. The fix that the runs point to is in the bias tree's layout:
+pgate_bias and vcp_bias routed over n-well tied to vdd and away from the
+nfet rows' nets, so that their capacitance goes to vdd.
+
+DC reference diode in the damped section
+----------------------------------------
+
+The pin's DC level rests on the DC reference diode against the pin copy.
+They were in different cells, where 0.3 mV of threshold gradient or 0.3 K
+between the cells moves the pin by 1%, which random mismatch cannot show.
+The 15 units of the DC reference diode, with their regulated cascode and
+its compensation capacitor, now sit in the damped section, and its vp array
+holds the input diode, the pin and test copies and the DC reference in one
+3 by 19 common-centroid array. vdc goes to the lossless section as a port.
+The lossless section lost its vp pocket.
+
+Layout of the revised sections
+------------------------------
+
+* Magic crashed with a segmentation fault when a row held a single W=25
+  device (the test copy's cascode, in a first plan in the vp pocket). With
+  the device in a row with others it drew.
+* A row of devices taller than 10 um has a second tap strip on its body
+  track, above the devices, and the pocket ended below it: 2 tap.11 and
+  5 nwell.4 errors. The pocket of such a row now reaches over that strip.
+* Magic then still found 3 nwell.4 errors ("All nwells must contain
+  metal-connected N+ taps") in the n-well ring beside and above the tallest
+  pocket of the damped section, although the ring is one shape in the GDS.
+  A second n tap strip of the well bias now runs in the ring above the top
+  row's tracks, with the deep n-well grown up to it, and DRC is clean.
+* The damped section grew to 75,921 um2 and the lossless section shrank to
+  36,245 um2 with the DC reference moved.
+
+Layout of the bias tree, switch and mirror
+------------------------------------------
+
+* The kit's pfet cell holds its n-well, 0.18 um further out than the
+  diffusion in x, and puts its gate contacts at w/2 + 0.32 (0.275 on an
+  nfet). The library placed pfets as nfets, so their stubs missed the
+  contacts by 0.18 um and the upper gate contacts came 0.185 um from the tap
+  strip above a tall row (licon.14, 7,532 errors in the bias tree). `mos`
+  now places each pfet by its own offsets.
+* The library's rows put three 0.4 um stubs l/2 + 0.145 apart, which
+  overlap below L of about 0.8 um: the mirror's L=0.5 cascodes shorted ipad
+  to the cascode gate in LVS, and the switches (L=0.15 to 0.5) could not be
+  drawn. The switch and the mirror have rows of their own for short devices.
+* A first iq_1 of four 14.5 um fingers passed LVS but carried about 1% less
+  than the single 58 um device, since the kit's bin parameters scale with
+  1/W. iq_1 sets Q, so it is drawn as one device.
+* `array_rows` names its row-end dummies by row and body only, so two arrays
+  on one body gave duplicate instance names. The bias tree and mirror
+  scripts prefix them per array.
+* The sections' make rule emptied build/layout. Each block is now drawn in
+  a folder of its own and copied up, and the sections' rule removes only
+  its own files.
+
+Noise
+-----
+
+The noise bench runs .noise with the sensor as the input and the pin
+current read through a current-controlled source, so the next stage's own
+noise current, which circulates in its diode, stays out. It is an estimate.
+At tt (`signoff sim signoff/flonda.toml noise`) the pin carries 44.5 pA rms
+over the octave around f0 at the 1 kHz setting and 46.9 pA at 8 kHz, 38.3
+and 37.7 dB below the I_DC/2 tone, with 3.9 and 1.6 pA/rtHz input-referred
+at f0. The figures at every corner are in the datasheet.

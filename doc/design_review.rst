@@ -9,8 +9,7 @@ second reading of the plan added case S1. The revision after the first cut
 the same way, which gave cases V1 to V4, and its design added case S2. The
 channel with both sections drawn was read by one reviewer who ran three
 benches, which gave cases W1 to W7, and the repairs were read once more by
-hand, which gave cases X1 to X5. W3, W6, X1 and X5 (supply rejection and the
-pin's DC pair) belong to the next revision and are not in this table yet.
+hand, which gave cases X1 to X5.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +178,17 @@ pin's DC pair) belong to the next revision and are not in this table yet.
        inversion (``doc/design_notes.rst``, "f0 tracking"). The row is
        pending with its best figure.
      - tracking (row tracking) at three corners.
+   * - W3
+     - The pin's DC level rested on the DC reference diode in the lossless
+       cell against the pin copy in the damped cell: 0.3 mV of threshold
+       gradient or 0.3 K between the cells moves the pin by 1%, which random
+       mismatch cannot show.
+     - costs quiescent margin
+     - The DC reference diode, with its regulated cascode, sits in the damped
+       section's vp array with the pin and test copies, one 3 by 19 common
+       centroid.
+     - LVS of the redrawn sections (``signoff/flonda_core.toml``); rows
+       quiescent_1k and quiescent_8k at 30 seeds.
    * - W4
      - The single start-up state rested on a net loss of +4% at 3.6 sigma
        of its mismatch, so about one channel in 6,000 would start dead.
@@ -194,6 +204,16 @@ pin's DC pair) belong to the next revision and are not in this table yet.
        after settling.
      - func (rows function_typical and function), which prints both sides
        in both modes.
+   * - W6
+     - The deep n-wells, tied to vdd, gave the pockets of z1, z2 and vp
+       0.35, 0.40 and 0.76 pF to vdd: 24 to 27 nA/V at the pin at 8 kHz.
+     - costs a user's supply budget
+     - The wells sit on a well bias of their own (case X1). The well path
+       is gone (0.06 nA/V on the damped section's vdd), but the extracted
+       bias tree lets I_b follow the ripple (``doc/design_notes.rst``,
+       "Supply rejection"), and the rows are pending with their best
+       figures.
+     - psrr (rows psrr_1k and psrr_8k) at three corners.
    * - W7
      - ``.ci/run`` failed in a fresh Python, because the tests import
        matplotlib and only ``make demo`` installed it.
@@ -202,6 +222,17 @@ pin's DC pair) belong to the next revision and are not in this table yet.
        ``make check``.
      - ``.ci/run`` on a clean clone in a fresh virtual environment with an
        empty HOME.
+   * - X1
+     - A well bias through an off-state pfet passes far below a picoampere,
+       while the wells leak up to about 0.15 nA at 70 C, and the kit's
+       junction cards show none of it.
+     - would cost every row at ff_hot in silicon
+     - One cascoded unit of the idc tree (5 nA) into two stacked nfet diodes
+       with a 1.9 pF MIM to vss, 40 times the hand bound for the wells'
+       23,730 um2.
+     - Hand calculation in ``doc/design_notes.rst`` ("Well bias"); the
+       startup and absent benches print the well's margin over the highest
+       pocket.
    * - X2
      - A z2 to z1 diode clamp is not ratioed to I_b, and a start-up aid
        gated by the bias leaves the false state reachable after idc returns
@@ -232,4 +263,15 @@ pin's DC pair) belong to the next revision and are not in this table yet.
      - One cascode device in the z2 pocket with its gate on e3c, so its
        source follows the level shift's drain with no new current into z2.
      - lossless_a2; stab; the headroom of c2 in ``doc/design_notes.rst``.
-
+   * - X5
+     - The supply-rejection figure rippled the channel's vdd alone at one
+       setting, while in use the next stage shares vdd, and the pin copy's
+       cascode is in triode at 1.62 V.
+     - a row that could pass for the wrong reason
+     - The psrr bench ripples both supplies (vdd alone as a second figure)
+       at both settings and reads the channel's own pin current after the
+       next stage's wiring capacitance. A cascode bias that restored the
+       headroom cost 2.2% of the pin level and a start-up seed, so the
+       cascode stays in triode at 1.62 V (``doc/design_notes.rst``, "Pin
+       copy cascode headroom").
+     - psrr (rows psrr_1k and psrr_8k).

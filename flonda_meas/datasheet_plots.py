@@ -130,13 +130,13 @@ def spread_plot(values_csv, out):
     figure.savefig(out)
 
 
-def main(run="build/signoff/flonda", out="doc/img"):
+def main(run="build/signoff/flonda", out="doc/img", noise_run="build/noise"):
     os.makedirs(out, exist_ok=True)
     response_plot(os.path.join(run, "spec", "model"), os.path.join(out, "response_corners.png"))
     spread_plot(os.path.join(run, "spec", "values.csv"), os.path.join(out, "mismatch_spread.png"))
     psrr_plot(os.path.join(run, "spec", "psrr"), os.path.join(out, "supply_rejection.png"))
-    noise_plot(os.path.join(run, "spec", "noise"), os.path.join(out, "input_noise.png"))
-    print(f"wrote {out}/response_corners.png, mismatch_spread.png, supply_rejection.png and input_noise.png from {run}")
+    noise_plot(os.path.join(noise_run, "spec", "noise"), os.path.join(out, "input_noise.png"))
+    print(f"wrote {out}/response_corners.png, mismatch_spread.png and supply_rejection.png from {run}, input_noise.png from {noise_run}")
 
 
 if __name__ == "__main__":

@@ -60,9 +60,9 @@ proc lone_nfet {inst w l d g s x0 y0} {
     return [list [expr {$xl - 0.25}] [expr {$ytap - 0.25}] [expr {$xr + 0.25}] [expr {$yf + 0.5}]]
 }
 
-# A block as drawn by lib.tcl's block, with each capacitor placed over the
-# rows instead of in a column above them, and lone nfets at the foot of the
-# channel's right end, where only the spines of the upper rows' nets run.
+# A block without deep n-well: groups of rows, each capacitor placed over
+# the rows, and lone nfets at the foot of the channel's right end, where
+# only the spines of the upper rows' nets run.
 # caps: list of {name top bot w l group dx dy}, the capacitor's corner dx, dy
 # from the lower left of that group's rows (the first group is 0); lone:
 # list of {inst w l d g s}, placed right to left.

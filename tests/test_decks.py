@@ -50,7 +50,7 @@ SOURCE_MODEL = [
     r"^rsen iin 0 100g$", r"^csen iin 0 2p$",
     r"^rtst itst 0 100g$", r"^ctst itst 0 5p$",
     r"^rtest testd test 1k$",
-    r"^xload iload iload vload vload sky130_fd_pr__pfet_01v8 ", r"^cload iload 0 0\.1p$", r"^vmout iload iout 0$",
+    r"^xload iload iload vload vload sky130_fd_pr__pfet_01v8 ", r"^cload iout 0 0\.1p$", r"^vmout iload iout 0$",
     r"^rpad padn padv 1k$", r"^cpad padn 0 5p$",
     r"^bbias 0 ibiasm i=\{ibias27\}\*\(temper\+273\.15\)/300\.15\*\(1-\{ramp\}\+\{ramp\}\*min\(1, time/\{tramp\}\)\)"
     r"\*\(1-min\(1, max\(0, \(time-\{ibias_off\}\)/10u\)\)\+min\(1, max\(0, \(time-\{ibias_on\}\)/10u\)\)\)$",

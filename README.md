@@ -24,13 +24,12 @@ times the output.
 
 ## Results
 
-The two log-domain sections are drawn in Magic (`layout/flonda_core.tcl`).
-Every figure below is from their C-extracted netlists together with the
-schematic netlists of the bias tree, input switch and test mirror (junction
-areas, and estimated wire loads on the top-level nets in `flonda.spice`),
-simulated by one `signoff run signoff/flonda.toml` with the benches in
-`benches/`. signoff's own status for these rows reads "met on the schematic"
-because three leaves are still schematics. Corners are tt (1.8 V, 27 C),
+Every leaf is drawn in Magic (`layout/flonda_core.tcl` for the two
+log-domain sections, `layout/flonda_bias.tcl`, `flonda_insw.tcl` and
+`flonda_tmirror.tcl` for the others). Every figure below is from their
+C-extracted netlists, with estimated wire loads on the nets between the
+leaves in `flonda.spice`, simulated by one `signoff run signoff/flonda.toml`
+with the benches in `benches/`. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, capacitors high) and ff_hot (1.98 V, 70 C, capacitors
 low). Mismatch rows take 30 fixed seeds at each corner, and their sigma is
 read from the same run's values.
@@ -153,12 +152,12 @@ synthesis flow, slack and a logic fault) do not apply.
 
     make            # netlists into build/netlist, the layout into build/layout, the model into build/model
     make layout     # the two drawn sections, from layout/flonda_core.tcl, headless in Magic
-    make check      # what CI runs: netlists, layout, the Python tests and both signoff runs
+    make check      # what CI runs: netlists, layout, the Python tests and the three signoff runs
     make demo       # the pin response at tt, in build/demo/response.png
     make crossings  # the shortest benches where the corner ranges cross
     make startup-stress  # start-up, absent inputs and an overload with A2 four sigma low, on a copy
     make layout-plots  # doc/img/layout_damped.png and layout_lossless.png from the GDS
-    make datasheet-plots  # doc/img/response_corners.png and mismatch_spread.png from the last signoff run
+    make datasheet-plots  # doc/img response, mismatch, supply-rejection and noise plots from the last signoff run
     make records    # model records into build/records, and their plots in doc/img
     make model-seeds   # the model bench at every corner and 30 seeds, into build/model_seeds
     make trim-record   # the two-point bias trim on the model at every corner and seed
@@ -233,7 +232,7 @@ made the datasheet's plots every point converged (93 and 42).
 | KLayout and its Python module (`$PYTHON_EXE`) | DRC inside signoff, and the layout plots |
 | netgen | LVS inside signoff |
 | OpenVAF | compiles `model/flonda.va` for ngspice |
-| signoff | the project's sign-off, `signoff run signoff/flonda_core.toml` and `signoff run signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
+| signoff | the project's sign-off, `signoff run` on `signoff/flonda_core.toml`, `signoff/flonda_blocks.toml` and `signoff/flonda.toml`; only a last line of SIGNOFF PASS is signed off |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, xschem symbols, Magic's technology and device generators |
 | Python 3 with numpy and pytest | measurements in `flonda_meas/` and their tests in `tests/` |
 | matplotlib | the plots of `make demo`, `make datasheet-plots` and the records |
@@ -248,10 +247,10 @@ made the datasheet's plots every point converged (93 and 42).
 |---|---|
 | `xschem/` | one schematic a leaf cell: `flonda_damped`, `flonda_lossless`, `flonda_bias`, `flonda_insw`, `flonda_tmirror` |
 | `flonda.spice` | top level, wiring only, with estimated wire loads on its nets |
-| `layout/` | the Magic script that draws `flonda_damped` and `flonda_lossless`, and the KLayout plot script |
+| `layout/` | the Magic scripts that draw every leaf, their shared procedures (`lib.tcl`), and the KLayout plot script |
 | `benches/` | ngspice decks, one a bench, the shared source model `harness.sp`, and `crossings.toml` |
 | `model/` | the Verilog-A model of the channel |
 | `flonda_meas/` | measurements that the benches' post step runs, the model bench and the plot scripts |
-| `signoff/` | the channel's configuration (`flonda.toml`), the drawn sections' (`flonda_core.toml`), the locked limits and the pending list |
+| `signoff/` | the channel's configuration (`flonda.toml`), the drawn sections' (`flonda_core.toml`), the other drawn blocks' (`flonda_blocks.toml`), the locked limits and the pending list |
 | `tests/` | tests of the measurements and the decks, and the planted faults |
 | `doc/` | datasheet, design notes and the design review |
