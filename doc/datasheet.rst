@@ -135,7 +135,8 @@ Operating point
 Performance
 -----------
 
-Every row holds at every corner except the f0 tracking row of the project.
+Every row holds at every corner except the f0 tracking and supply-rejection
+rows of the project.
 The figures come from one
 ``signoff run signoff/flonda.toml`` of this revision (``make check``), except
 the Q of flonda_core, which is the row of ``signoff run
@@ -156,123 +157,117 @@ is held at tt alone.
      - Source
    * - f0 error, 1 kHz setting
      - within 20%
-     - +3.1%
-     - -5.8%
-     - +11.8%
+     - +2.2%
+     - -6.6%
+     - +10.8%
      - extracted
    * - f0 error, 8 kHz setting
      - within 20%
-     - -6.7%
-     - -14.2%
-     - +0.6%
+     - -7.3%
+     - -14.8%
+     - +0.0%
      - extracted
    * - f0 error, 250 Hz setting, 27 C (stretch)
      - within 20%
-     - +5.5%
-     - -4.0%
-     - +15.9%
+     - +4.4%
+     - -4.9%
+     - +14.7%
      - extracted
    * - Q, 1 kHz setting
      - 1.6 to 2.4
-     - 1.98
+     - 1.96
      - 1.94
-     - 2.01
+     - 2.00
      - extracted
    * - Q, 8 kHz setting
      - 1.6 to 2.4
      - 2.02
-     - 2.01
-     - 2.01
-     - extracted
-   * - Q, 8 kHz setting, flonda_core
-     - 1.6 to 2.4
-     - 2.02
-     - 2.01
+     - 2.00
      - 2.01
      - extracted
    * - Skirt at f0/10, 1 kHz setting, worst of 30 seeds
      - 20 dB min
-     - 25.3 dB
      - 25.1 dB
-     - 25.5 dB
+     - 24.9 dB
+     - 25.4 dB
      - extracted
    * - Skirt at f0/10, 8 kHz setting, worst of 30 seeds
      - 20 dB min
-     - 25.4 dB
-     - 25.3 dB
-     - 25.4 dB
+     - 25.1 dB
+     - 25.1 dB
+     - 25.1 dB
      - extracted
    * - Quiescent output, 1 kHz, 30 seeds
      - within 10%
-     - -5.5% to +5.2%
-     - -7.3% to +3.9%
-     - -5.4% to +4.1%
+     - -5.8% to +1.3%
+     - -7.6% to -0.1%
+     - -5.9% to +0.7%
      - extracted
    * - Quiescent output, 8 kHz, 30 seeds
      - within 10%
-     - -2.6% to +8.0%
-     - -4.5% to +6.8%
-     - -2.2% to +7.2%
+     - -3.1% to +4.3%
+     - -5.0% to +2.8%
+     - -2.7% to +3.9%
      - extracted
    * - THD, 8 kHz setting, tone I_DC/2 at the peak
      - 2% max
-     - 1.18%
-     - 1.01%
-     - 1.22%
+     - 1.19%
+     - 1.02%
+     - 1.26%
      - extracted
    * - THD, 1 kHz setting (project row)
      - 2% max
-     - 1.06%
-     - 0.89%
-     - 1.15%
+     - 1.02%
+     - 0.85%
+     - 1.13%
      - extracted
    * - Test-mode gain, 30 seeds
      - 94 to 106
-     - 96.7 to 103.5
-     - 97.8 to 105.2
-     - 96.9 to 103.1
+     - 97.7 to 101.4
+     - 98.7 to 102.8
+     - 98.0 to 101.4
      - extracted
    * - Supply current, 8 kHz setting
      - 1 uA max
-     - 0.676 uA
-     -
+     - 0.681 uA
+     - 
      - 
      - extracted
    * - Supply with ibias or idc absent (project row)
      - 1 uA max
-     - 0.179 uA
-     - 0.179 uA
-     - 0.180 uA
+     - 0.185 uA
+     - 0.184 uA
+     - 0.185 uA
      - extracted
    * - Recovery after ibias or idc returns (project row)
      - 20 ms max
      - 4.0 ms
-     - 4.3 ms
-     - 3.7 ms
+     - 4.4 ms
+     - 3.8 ms
      - extracted
    * - Whole channel, f0 over f0/10 and over 10 f0, both modes
      - 20 dB min
      - 25.7 dB
+     - 25.1 dB
      - 25.5 dB
-     - 25.6 dB
      - extracted
    * - Smallest loop phase margin
      - 45 deg min
-     - 59.3 deg
-     - 61.3 deg
-     - 57.7 deg
+     - 60.2 deg
+     - 62.1 deg
+     - 58.7 deg
      - extracted
    * - Start-up to within 10% of I_DC
      - 20 ms max
-     - 8.5 ms
-     - 10.1 ms
+     - 8.6 ms
+     - 10.3 ms
      - 6.8 ms
      - extracted
    * - Start-up, worst of 30 seeds (project row)
      - 20 ms max
-     - 9.4 ms
-     - 11.1 ms
-     - 7.6 ms
+     - 9.6 ms
+     - 11.4 ms
+     - 7.7 ms
      - extracted
    * - Far skirt at f0/100, 1 kHz setting (project row)
      - 38 dB min
@@ -283,19 +278,19 @@ is held at tt alone.
    * - Far skirt at f0/100, 8 kHz setting (project row)
      - 38 dB min
      - 43.3 dB
-     - 43.9 dB
-     - 44.2 dB
+     - 43.8 dB
+     - 44.1 dB
      - extracted
    * - Far skirt, 1 kHz setting, worst of 30 seeds (project row)
      - 34 dB min
-     - 39.3 dB
-     - 39.5 dB
-     - 40.7 dB
+     - 39.8 dB
+     - 39.8 dB
+     - 38.8 dB
      - extracted
    * - Far skirt, 8 kHz setting, worst of 30 seeds (project row)
      - 34 dB min
-     - 38.7 dB
-     - 39.0 dB
+     - 38.3 dB
+     - 38.4 dB
      - 39.6 dB
      - extracted
    * - Effective lossless loss, 1 kHz setting (project row)
@@ -307,43 +302,50 @@ is held at tt alone.
    * - Effective lossless loss, 8 kHz setting (project row)
      - within 2%
      - +0.93%
-     - +0.78%
-     - +0.70%
+     - +0.79%
+     - +0.71%
      - extracted
    * - Net DC loss A2, 30 seeds (project row)
      - within 3.3%
-     - -0.9% to +1.5%
-     - -1.0% to +1.6%
-     - -0.8% to +1.5%
+     - -1.2% to +1.5%
+     - -1.3% to +1.6%
+     - -1.1% to +1.4%
      - extracted
    * - Sigma of A2 over 30 seeds (project row)
      - 0.8% max
-     - 0.68%
-     - 0.72%
-     - 0.61%
+     - 0.70%
+     - 0.74%
+     - 0.64%
      - extracted
+   * - Supply rejection at f0, both supplies, 1 kHz setting (project row)
+     - 5 nA/V max
+     - 23.0 nA/V
+     - 20.1 nA/V
+     - 26.3 nA/V
+     - extracted, pending
+   * - Supply rejection at f0, both supplies, 8 kHz setting (project row)
+     - 5 nA/V max
+     - 6.2 nA/V
+     - 14.1 nA/V
+     - 9.1 nA/V
+     - extracted, pending
    * - f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row)
      - within 3%
-     - -9.5%
-     - -8.9%
-     - -10.0%
+     - -9.3%
+     - -8.8%
+     - -9.8%
      - extracted, pending
    * - Model peak frequency against the transistors
      - within 5%
-     - +1.6%
-     - +1.3%
-     - +1.9%
+     - +1.7%
+     - +1.4%
+     - +2.0%
      - model against extracted
 
-Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
-2.5% at both settings, and the test-mode gain 1.3% to 1.5%, with means of
-99.8 (tt), 101.1 (ss_cold) and 99.8 (ff_hot). The skirt has a sigma of
-0.3 dB, the far skirt 1.6 dB to 2.3 dB and the net loss A2 0.61% to 0.72%.
-The THD bench's smallest pin current during the tone is 15.0 nA at tt, and
-the whole-channel bench puts the pad's f0 0.31% below the pin's at tt. The
-whole-channel figure is the smaller side of both modes. At tt the low side
-(f0 over f0/10) is 25.9 dB in normal mode and 25.7 dB in test mode, and the
-high side (f0 over 10 f0) 29.9 dB and 38.8 dB.
+Over the 30 seeds of each corner the quiescent output has a sigma of 1.8% to
+2.1% at both settings, and the test-mode gain 0.75 to 0.87, with means of
+100.0 (tt), 101.3 (ss_cold) and 100.0 (ff_hot). The skirt has a sigma of
+0.3 dB, the far skirt 1.8 dB to 2.4 dB and the net loss A2 0.64% to 0.74%.
 
 The f0 tracking row is missed at every corner and stays pending after the
 attempts recorded in the design notes ("f0 tracking"). The kit's slope
@@ -351,6 +353,90 @@ factor and the effective state capacitances rise with the bias current, so
 f0 grows by about 7.24 times from the 1 kHz to the 8 kHz setting where the
 bias grows by 8. The two-point trim (below) takes the error out at both
 settings.
+
+Supply rejection
+----------------
+
+The psrr bench ripples vdd and the next stage's supply together, as in use,
+then vdd alone, and reads the channel's own pin current at f0, with the
+current of the next stage's 0.1 pF wiring taken out. It also applies ripple
+currents at iin, ibias and idc. The figures are from the ``signoff run`` of
+the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at f0
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Both supplies, 1 kHz setting
+     - 23.0 nA/V
+     - 20.1 nA/V
+     - 26.3 nA/V
+   * - vdd alone, 1 kHz setting
+     - 22.9 nA/V
+     - 20.5 nA/V
+     - 26.1 nA/V
+   * - Both supplies, 8 kHz setting
+     - 6.2 nA/V
+     - 14.1 nA/V
+     - 9.1 nA/V
+   * - vdd alone, 8 kHz setting
+     - 5.4 nA/V
+     - 4.8 nA/V
+     - 8.3 nA/V
+   * - Pin per ripple current at ibias, 1 kHz / 8 kHz
+     - 21.2 / 2.10
+     - 22.7 / 2.30
+     - 19.3 / 1.85
+   * - Pin per ripple current at idc, 1 kHz / 8 kHz
+     - 2.82 / 1.73
+     - 2.75 / 1.83
+     - 2.83 / 1.55
+   * - Pin per ripple current at iin, 1 kHz / 8 kHz
+     - 0.53 / 0.52
+     - 0.52 / 0.51
+     - 0.53 / 0.51
+
+The wells no longer carry ripple. The remaining path is the bias tree:
+its extracted pgate_bias node follows vdd only to 0.992 at 1 kHz, so I_b
+carries the ripple, and the pin is 20 times as sensitive to a ripple current
+at ibias as to one at iin. At ss_cold the pin copy's cascode is in triode,
+so the next stage's supply adds 9 nA/V at 8 kHz. Both rows stay pending
+(design notes, "Supply rejection").
+
+.. image:: img/supply_rejection.png
+
+Noise
+-----
+
+Estimates from .noise, with the sensor as the input and the pin current
+read through a current-controlled source (``signoff sim signoff/flonda.toml
+noise --corner tt,ss_cold,ff_hot``, run by ``make datasheet-plots``). The
+range is the I_DC/2 tone at f0 against the noise over the octave around f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Pin noise, octave around f0, 1 kHz / 8 kHz
+     - 45.7 / 48.5 pA rms
+     - 44.2 / 47.7 pA rms
+     - 46.2 / 47.1 pA rms
+   * - Input-referred at f0, 1 kHz / 8 kHz
+     - 3.9 / 1.6 pA/rtHz
+     - 4.0 / 1.6 pA/rtHz
+     - 3.8 / 1.5 pA/rtHz
+   * - Dynamic range, 1 kHz / 8 kHz
+     - 38.3 / 37.7 dB
+     - 38.4 / 37.6 dB
+     - 38.2 / 37.7 dB
+
+.. image:: img/input_noise.png
 
 Curves
 ------
@@ -592,12 +678,12 @@ its Q is 2% to 3% below the transistors' at 1 kHz and 8% to 10% below at
 The figures above are from the model bench's run folders of that
 ``signoff run``.
 
-A planted fault (``tests/faults/sink_unit_old_width.patch``) enters the fifth
-unit of the lossless section's I_b sink at W=8, the width the sink units had
-before they grew to 24 um. The row lossless_a2 fails at every seed (-14.5%
-to -18.1%). In a run of the model bench on the patched copy at tt, the
-model's leak moved from +0.19% to -16.1% and its far skirt at 1 kHz from
-44.9 dB to 24.8 dB, while model_f0 read 1.1%.
+A planted fault (``tests/faults/sink_unit_on_damped_drain.patch``) wires
+the drain of one of the five units of the lossless section's I_b sink to
+the damped section's sink in the bias tree's layout script. The row
+lossless_a2 fails. In a run of the loss and model benches on the patched
+copy at tt, A2 read -24.2%, and the model bench stopped at its check of the
+operating point (pin at 15.96 nA), so no model is fitted to that channel.
 
 Production trim
 ---------------

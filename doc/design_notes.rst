@@ -808,7 +808,10 @@ at tt with every leaf extracted, unless a line says otherwise.
   8 kHz against 4.1 and 1.3, and would have added 0.13 uA of supply at
   8 kHz, so it was not taken.
 
-The rows psrr_1k and psrr_8k stay in `signoff/pending` with their best
+In the CI run of this revision the rows read 20.1 to 26.3 nA/V at 1 kHz and
+6.2 to 14.1 nA/V at 8 kHz. At ss_cold, with the pin copy's cascode in
+triode, the next stage's supply adds 9 nA/V at 8 kHz (4.8 nA/V with vdd
+alone). The rows psrr_1k and psrr_8k stay in ``signoff/pending`` with these
 figures. The fix that the runs point to is in the bias tree's layout:
 pgate_bias and vcp_bias routed over n-well tied to vdd and away from the
 nfet rows' nets, so that their capacitance goes to vdd.
@@ -871,7 +874,34 @@ Noise
 The noise bench runs .noise with the sensor as the input and the pin
 current read through a current-controlled source, so the next stage's own
 noise current, which circulates in its diode, stays out. It is an estimate.
-At tt (`signoff sim signoff/flonda.toml noise`) the pin carries 44.5 pA rms
-over the octave around f0 at the 1 kHz setting and 46.9 pA at 8 kHz, 38.3
-and 37.7 dB below the I_DC/2 tone, with 3.9 and 1.6 pA/rtHz input-referred
-at f0. The figures at every corner are in the datasheet.
+No row reads it, so ``make datasheet-plots`` runs it at the three corners;
+the datasheet gives its figures (45 to 48 pA rms over the octave around f0,
+about 38 dB below the I_DC/2 tone).
+
+Pin ammeter and the wiring capacitance
+--------------------------------------
+
+For the psrr bench the harness first moved the next stage's 0.1 pF of
+wiring to the next stage's side of the pin's ammeter, so that every bench
+read the channel's own current. In the next CI run the start-up rows failed
+at 23 of 90 seeds: the ammeter's reading alternated by 3.6 nA from one
+10 us step to the next at the end of the 30 ms record, the trapezoidal
+ringing of the pin node's own capacitance, which the wiring's current had
+cancelled in the sum. The wiring is back on the pin's side of the ammeter,
+and the psrr bench subtracts its current, j w C v(iout), itself. The
+supply-rejection figures did not move (23.0 and 6.2 nA/V at tt).
+
+Planted fault in the bias tree
+------------------------------
+
+The bias tree's fault entered one sink unit at its former width in the
+schematic. With the tree drawn, every row simulates the extracted layout,
+so that fault no longer reached a figure, and signoff reported that no item
+of lossless_a2 went from pass to fail. The fault is now a slip in the
+layout script's sink array: one of the five ia_2 units has its drain on
+ia_1_mid. In the CI run of this revision that slip took the pin below 80%
+of I_DC at 20 of the 90 seeds, where the loss bench refuses the operating
+point, so signoff counted lossless_a2 as an error and not as a catch (A2
+read -24.2% at tt in a separate run). The fault stays, listed in
+``signoff/pending``: the former slip, a seventh of a unit, has no
+whole-unit form in the layout script's array.

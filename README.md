@@ -36,68 +36,77 @@ read from the same run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, 1 kHz setting | within 20% | +3.1% | -5.8% | +11.8% | met, extracted sections |
-| f0 error, 8 kHz setting | within 20% | -6.7% | -14.2% | +0.6% | met, extracted sections |
-| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +5.5% | -4.0% | +15.9% | met, extracted sections |
-| Q, 1 kHz setting | 1.6 to 2.4 | 1.98 | 1.94 | 2.01 | met, extracted sections |
-| Q, 8 kHz setting | 1.6 to 2.4 | 2.02 | 2.01 | 2.01 | met, extracted sections |
-| Skirt at f0/10, 1 kHz setting, worst of 30 seeds | 20 dB min | 25.3 dB | 25.1 dB | 25.5 dB | met, extracted sections |
-| Skirt at f0/10, 8 kHz setting, worst of 30 seeds | 20 dB min | 25.4 dB | 25.3 dB | 25.4 dB | met, extracted sections |
-| Quiescent output, 1 kHz, 30 seeds | within 10% | -5.5% to +5.2% | -7.3% to +3.9% | -5.4% to +4.1% | met, extracted sections |
-| Quiescent output, 8 kHz, 30 seeds | within 10% | -2.6% to +8.0% | -4.5% to +6.8% | -2.2% to +7.2% | met, extracted sections |
-| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.18% | 1.01% | 1.22% | met, extracted sections |
-| THD, 1 kHz setting (project row) | 2% max | 1.06% | 0.89% | 1.15% | met, extracted sections |
-| Test-mode gain, 30 seeds | 94 to 106 | 96.7 to 103.5 | 97.8 to 105.2 | 96.9 to 103.1 | met, extracted sections |
-| Supply current, 8 kHz setting | 1 uA max | 0.676 uA | | | met, extracted sections |
-| Supply with ibias or idc absent (project row) | 1 uA max | 0.179 uA | 0.179 uA | 0.180 uA | met, extracted sections |
-| Recovery after ibias or idc returns (project row) | 20 ms max | 4.0 ms | 4.3 ms | 3.7 ms | met, extracted sections |
-| Whole channel, f0 over f0/10 and over 10 f0, both modes | 20 dB min | 25.7 dB | 25.5 dB | 25.6 dB | met, extracted sections |
-| Smallest loop phase margin | 45 deg min | 59.3 deg | 61.3 deg | 57.7 deg | met, extracted sections |
-| Start-up to within 10% of I_DC | 20 ms max | 8.5 ms | 10.1 ms | 6.8 ms | met, extracted sections |
-| Start-up, worst of 30 seeds (project row) | 20 ms max | 9.4 ms | 11.1 ms | 7.6 ms | met, extracted sections |
-| Far skirt at f0/100, 1 kHz setting (project row) | 38 dB min | 45.0 dB | 45.2 dB | 44.7 dB | met, extracted sections |
-| Far skirt at f0/100, 8 kHz setting (project row) | 38 dB min | 43.3 dB | 43.9 dB | 44.2 dB | met, extracted sections |
-| Far skirt, 1 kHz setting, worst of 30 seeds (project row) | 34 dB min | 39.3 dB | 39.5 dB | 40.7 dB | met, extracted sections |
-| Far skirt, 8 kHz setting, worst of 30 seeds (project row) | 34 dB min | 38.7 dB | 39.0 dB | 39.6 dB | met, extracted sections |
-| Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.47% | +0.37% | -0.60% | met, extracted sections |
-| Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.93% | +0.78% | +0.70% | met, extracted sections |
-| Net DC loss A2, 30 seeds (project row) | within 3.3% | -0.9% to +1.5% | -1.0% to +1.6% | -0.8% to +1.5% | met, extracted sections |
-| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.68% | 0.72% | 0.61% | met, extracted sections |
-| f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.5% | -8.9% | -10.0% | pending, missed after three recorded attempts |
-| Model peak frequency against the transistors | within 5% | +1.6% | +1.3% | +1.9% | met, model against extracted sections |
+| f0 error, 1 kHz setting | within 20% | +2.2% | -6.6% | +10.8% | met, extracted |
+| f0 error, 8 kHz setting | within 20% | -7.3% | -14.8% | +0.0% | met, extracted |
+| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.4% | -4.9% | +14.7% | met, extracted |
+| Q, 1 kHz setting | 1.6 to 2.4 | 1.96 | 1.94 | 2.00 | met, extracted |
+| Q, 8 kHz setting | 1.6 to 2.4 | 2.02 | 2.00 | 2.01 | met, extracted |
+| Skirt at f0/10, 1 kHz setting, worst of 30 seeds | 20 dB min | 25.1 dB | 24.9 dB | 25.4 dB | met, extracted |
+| Skirt at f0/10, 8 kHz setting, worst of 30 seeds | 20 dB min | 25.1 dB | 25.1 dB | 25.1 dB | met, extracted |
+| Quiescent output, 1 kHz, 30 seeds | within 10% | -5.8% to +1.3% | -7.6% to -0.1% | -5.9% to +0.7% | met, extracted |
+| Quiescent output, 8 kHz, 30 seeds | within 10% | -3.1% to +4.3% | -5.0% to +2.8% | -2.7% to +3.9% | met, extracted |
+| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.19% | 1.02% | 1.26% | met, extracted |
+| THD, 1 kHz setting (project row) | 2% max | 1.02% | 0.85% | 1.13% | met, extracted |
+| Test-mode gain, 30 seeds | 94 to 106 | 97.7 to 101.4 | 98.7 to 102.8 | 98.0 to 101.4 | met, extracted |
+| Supply current, 8 kHz setting | 1 uA max | 0.681 uA |  |  | met, extracted |
+| Supply with ibias or idc absent (project row) | 1 uA max | 0.185 uA | 0.184 uA | 0.185 uA | met, extracted |
+| Recovery after ibias or idc returns (project row) | 20 ms max | 4.0 ms | 4.4 ms | 3.8 ms | met, extracted |
+| Whole channel, f0 over f0/10 and over 10 f0, both modes | 20 dB min | 25.7 dB | 25.1 dB | 25.5 dB | met, extracted |
+| Smallest loop phase margin | 45 deg min | 60.2 deg | 62.1 deg | 58.7 deg | met, extracted |
+| Start-up to within 10% of I_DC | 20 ms max | 8.6 ms | 10.3 ms | 6.8 ms | met, extracted |
+| Start-up, worst of 30 seeds (project row) | 20 ms max | 9.6 ms | 11.4 ms | 7.7 ms | met, extracted |
+| Far skirt at f0/100, 1 kHz setting (project row) | 38 dB min | 45.0 dB | 45.2 dB | 44.7 dB | met, extracted |
+| Far skirt at f0/100, 8 kHz setting (project row) | 38 dB min | 43.3 dB | 43.8 dB | 44.1 dB | met, extracted |
+| Far skirt, 1 kHz setting, worst of 30 seeds (project row) | 34 dB min | 39.8 dB | 39.8 dB | 38.8 dB | met, extracted |
+| Far skirt, 8 kHz setting, worst of 30 seeds (project row) | 34 dB min | 38.3 dB | 38.4 dB | 39.6 dB | met, extracted |
+| Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.47% | +0.37% | -0.60% | met, extracted |
+| Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.93% | +0.79% | +0.71% | met, extracted |
+| Net DC loss A2, 30 seeds (project row) | within 3.3% | -1.2% to +1.5% | -1.3% to +1.6% | -1.1% to +1.4% | met, extracted |
+| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.70% | 0.74% | 0.64% | met, extracted |
+| Supply rejection at f0, both supplies, 1 kHz setting (project row) | 5 nA/V max | 23.0 nA/V | 20.1 nA/V | 26.3 nA/V | pending, missed after three recorded attempts |
+| Supply rejection at f0, both supplies, 8 kHz setting (project row) | 5 nA/V max | 6.2 nA/V | 14.1 nA/V | 9.1 nA/V | pending, missed after three recorded attempts |
+| f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.3% | -8.8% | -9.8% | pending, missed after three recorded attempts |
+| Model peak frequency against the transistors | within 5% | +1.7% | +1.4% | +2.0% | met, model against extracted |
 
-Over the 30 seeds of each corner the quiescent output has a sigma of 2.1% to
-2.5% at both settings, the test-mode gain 1.3% to 1.5%, and A2 0.61% to
-0.72%. The test-mode gain averages 99.8 at tt and ff_hot and 101.1 at
+Over the 30 seeds of each corner the quiescent output has a sigma of 1.8% to
+2.1% at both settings, the test-mode gain 0.75 to 0.87, and A2 0.64% to
+0.74%. The test-mode gain averages 100.0 at tt and ff_hot and 101.3 at
 ss_cold, where both copy cascodes run out of V_DS (`doc/design_notes.rst`,
-"Test-mode mirror"). The THD bench also prints the smallest pin current
-during the tone (15.0 nA at tt). The whole-channel bench prints the pad
-against pin f0 in test mode (-0.31% at tt) and both sides of each mode: at
-tt the low side is 25.9 dB in normal mode and 25.7 dB in test mode, and the
-high side 29.9 dB and 38.8 dB. The far-skirt and loss figures come from the
-small-signal benches swept from 1 Hz. The f0 tracking row misses by 9 to 10
-points and stays in `signoff/pending` (`doc/design_notes.rst`,
-"f0 tracking"), so `signoff run signoff/flonda.toml` ends in SIGNOFF OPEN
-and is not signed off. The datasheet (`doc/datasheet.rst`) gives the same
-table with the model's parameters, the long records and the trim.
+"Test-mode mirror" and "Pin copy cascode headroom"). The far-skirt and loss
+figures come from the small-signal benches swept from 1 Hz. The f0 tracking
+row misses by 9 to 10 points, and supply rejection misses its 5 nA/V at both
+settings (`doc/design_notes.rst`, "f0 tracking" and "Supply rejection").
+Both stay in `signoff/pending`, so `signoff run signoff/flonda.toml` ends in
+SIGNOFF OPEN and is not signed off. With the ripple on vdd alone the pin
+carries 20.5 to 26.1 nA/V at 1 kHz and 4.8 to 8.3 nA/V at 8 kHz. The
+noise bench (`signoff sim signoff/flonda.toml noise`, an estimate from
+.noise) is run by `make datasheet-plots`, and the datasheet gives its
+figures. The datasheet (`doc/datasheet.rst`) gives the same table with the
+model's parameters, the long records and the trim.
 
 ### The drawn sections
 
-`signoff run signoff/flonda_core.toml` ends in SIGNOFF PASS: DRC in KLayout
-(one thread) and in Magic's full rules, LVS, C extraction, its own row and a
-planted layout fault. Its row is Q at the 8 kHz setting with both sections
-extracted and the other leaves as schematics, fed by the harness's sources:
-2.02 (tt), 2.01 (ss_cold) and 2.01 (ff_hot), within 1.6 to 2.4. The fault
+`signoff run signoff/flonda_core.toml` and `signoff run
+signoff/flonda_blocks.toml` end in SIGNOFF PASS: DRC in KLayout (one thread)
+and in Magic's full rules, LVS, C extraction and their own rows. The
+sections' row is Q at the 8 kHz setting with both sections extracted, fed by
+the harness's sources, and a planted layout fault
 (`tests/faults/pin_unit_on_test_drain.patch`) wires one unit of the pin copy
-to the test copy's drain in the layout script, and LVS finds the pin copy at
-W=25 against 30 and the test copy at W=155 against 150.
+to the test copy's drain, which LVS finds. The blocks' rows are each block
+alone: the worst error of the bias tree's I_b outputs against their unit
+counts (within 2%), the tester current that reaches the core input in normal
+mode (at most 20 pA), and the test mirror's ratio over 30 seeds (19.2 to
+20.8).
 
-| Section | Size | Area | Extracted capacitance (wiring_fF) |
-|---|---|---|---|
-| flonda_damped | 294 um by 204 um | 60,027 um2 | 5.12 pF |
-| flonda_lossless | 283 um by 178 um | 50,456 um2 | 4.03 pF |
+| Block | Size | Area |
+|---|---|---|
+| flonda_damped | 288 um by 237 um | 68,129 um2 |
+| flonda_lossless | 261 um by 139 um | 36,245 um2 |
+| flonda_bias | 305 um by 309 um | 94,286 um2 |
+| flonda_insw | 19 um by 44 um | 838 um2 |
+| flonda_tmirror | 103 um by 159 um | 16,443 um2 |
 
-The datasheet shows both layouts and describes their plan.
+The datasheet shows the five layouts and describes their plan.
 
 The absent bench removes ibias for 10 ms and then idc, each followed by
 25 ms of recovery, at the 1 kHz setting. The supply figure is the larger of
@@ -136,12 +145,13 @@ compiles the model in its run folder, and compares the peak frequencies at
 the 1 kHz and 8 kHz settings. It also prints the model's far skirt against
 the transistors'. The datasheet lists the parameters and the comparison.
 
-A planted fault in the bias tree (`tests/faults/sink_unit_old_width.patch`)
-enters the fifth unit of the lossless I_b sink at the sink units' former
-width. The row lossless_a2 catches it (-14.5% to -18.1% over the 90 seeds of
-the signoff run), and in one model bench run at tt on the patched copy the
-model's fitted net loss moved from +0.19% to -16.1% and its far skirt at
-1 kHz from 44.9 dB to 24.8 dB.
+A planted fault in the bias tree (`tests/faults/sink_unit_on_damped_drain.patch`)
+wires the drain of one of the five units of the lossless I_b sink to the
+damped section's sink in the bias tree's layout script. The row
+lossless_a2 catches it. In a run of the loss and model benches at tt on the
+patched copy, the net DC loss A2 read -24.2%, and the model bench stopped at
+its check of the operating point, with the pin at 15.96 nA, outside 20% of
+I_DC, so it fits no model to that channel.
 
 The channel has no clocked logic. Test mode is one static pin, decoded by
 transistor-level inverters in `flonda_insw` and `flonda_tmirror`, so the
