@@ -249,7 +249,8 @@ made the datasheet's plots every point converged (93 and 42).
 
 `.ci/run` installs the Python packages, prints `signoff/pending`, calls
 `make check`, then `make demo`, `make layout-plots` and
-`make datasheet-plots`. Both configurations end in SIGNOFF PASS.
+`make datasheet-plots`. The configurations of the drawn leaves end in SIGNOFF
+PASS, and the channel's in SIGNOFF OPEN on its pending rows.
 
 ## Layout of the repository
 
