@@ -72,6 +72,16 @@ def complex_record(path):
     return freq, abs(real + 1j * imag)
 
 
+def finish_settings_plot(figure, axis, ylabel, title, out):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def psrr_plot(runs, out):
     """Pin current per volt of ripple, both supplies (solid) and vdd alone (dashed), at the three corners."""
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
@@ -84,13 +94,8 @@ def psrr_plot(runs, out):
             freq, mag = complex_record(os.path.join(folder, f"vdd-{setting}.txt"))
             axis.loglog(freq, 1e9 * mag, color=COLOURS[corner], linewidth=width, linestyle="--")
     axis.axhline(5, color="black", linewidth=0.6)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("pin current per volt (nA/V)")
-    axis.set_title("Supply rejection at the 1 kHz (thin) and 8 kHz (thick) settings, every leaf extracted", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish_settings_plot(figure, axis, "pin current per volt (nA/V)",
+                         "Supply rejection at the 1 kHz (thin) and 8 kHz (thick) settings, every leaf extracted", out)
 
 
 def noise_plot(runs, out):
@@ -100,13 +105,8 @@ def noise_plot(runs, out):
         for setting, width in (("1k", 0.8), ("8k", 1.4)):
             freq, _, referred = measure.read_columns(os.path.join(runs, corner, f"noise-{setting}.txt"), 3)
             axis.loglog(freq, 1e12 * referred, color=COLOURS[corner], linewidth=width, label=f"{corner}, {setting}")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input-referred noise (pA/rtHz)")
-    axis.set_title("Input-referred noise at the 1 kHz (thin) and 8 kHz (thick) settings, estimate from .noise", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish_settings_plot(figure, axis, "input-referred noise (pA/rtHz)",
+                         "Input-referred noise at the 1 kHz (thin) and 8 kHz (thick) settings, estimate from .noise", out)
 
 
 def spread_plot(values_csv, out):

@@ -296,7 +296,7 @@ def psrr(folder):
     second one, in nA/V. The ripple currents at iin, ibias and idc are read as
     A/A.
     """
-    values = operating_point_of(folder, ("1k", "8k"))
+    operating_point_of(folder, ("1k", "8k"))
     worst = []
     for setting in ("1k", "8k"):
         responses = {}

@@ -20,10 +20,10 @@
 #
 # Wells: substrate devices (body vss) sit in the p substrate with a vss tap
 # strip under their row. Everything else sits in one deep n-well, tied to
-# the well bias (vwell) through an n tap in its n-well ring, split by n-well
-# strips into one p-well pocket for each body net of the schematic (vp, z1, n1 in the damped
-# section; z2, n2, z1 in the lossless one). Each pocket is tapped to its
-# net under every row, which names it.
+# the well bias (vwell) through n taps in its n-well ring, split by n-well
+# strips into one p-well pocket for each body net of the schematic (vp, z1
+# and n1 in the damped section; z2, n2 and z1 in the lossless one). Each
+# pocket is tapped to its net under every row, which names it.
 
 set snapsave [snap]
 snap internal
@@ -32,11 +32,11 @@ set WELL vwell
 
 # FLONDA_DAMPED
 # Pedestal, cascode bias, the pin and test copies' cascodes and the
-# regulation switch sit on the substrate. The
-# vp pocket holds one array of the input diode, the pin and test copies and
-# the DC reference diode, so that the pin's level is set by devices that
-# share a centroid. The translinear input, the level shift and the subtraction cascode sit
-# in the z1 pocket, the subtraction pair in the n1 pocket.
+# regulation switch sit on the substrate. The vp pocket holds one array of
+# the input diode, the pin and test copies and the DC reference diode, so
+# that the devices that set the pin's level share a centroid. The
+# translinear input, the level shift and the subtraction cascode sit in the
+# z1 pocket, the subtraction pair in the n1 pocket.
 set sub {
     {MP1 nfet_01v8 20 1 vp vp vss}
     {MP2 nfet_01v8 20 1 vp vp vss}
