@@ -43,6 +43,15 @@ foreach setting 1k 8k
   wrdata vdd-{$setting}.txt re im
   alter vdd acmag = 0
 
+  * the next stage's supply alone
+  alter vload acmag = 1
+  ac dec 40 10 100k
+  let w = 2*pi*real(frequency)*@cload[capacitance]
+  let re = real(i(vmout)) + w*imag(v(iout))
+  let im = imag(i(vmout)) - w*real(v(iout))
+  wrdata load-{$setting}.txt re im
+  alter vload acmag = 0
+
   * ripple currents at each input, A per A
   foreach source isen iripple_bias iripple_dc
     alter $source acmag = 1

@@ -292,21 +292,22 @@ def psrr(folder):
     """The pin's own current per volt of supply ripple at f0, and its sensitivity to ripple currents.
 
     f0 is the peak of the response to the sensor at each setting. The ripple
-    on both supplies together is the row's figure, the channel's vdd alone a
-    second one, in nA/V. The ripple currents at iin, ibias and idc are read as
+    on both supplies together is the row's figure, the channel's vdd alone and
+    the next stage's supply alone two more, in nA/V. The ripple currents at iin, ibias and idc are read as
     A/A.
     """
     operating_point_of(folder, ("1k", "8k"))
     worst = []
     for setting in ("1k", "8k"):
         responses = {}
-        for name in ("supplies", "vdd", "isen", "iripple_bias", "iripple_dc"):
+        for name in ("supplies", "vdd", "load", "isen", "iripple_bias", "iripple_dc"):
             freq, real, imag = measure.read_columns(os.path.join(folder, f"{name}-{setting}.txt"), 3)
             responses[name] = (freq, real + 1j * imag)
         freq, sensor = responses["isen"]
         centre, gain = measure.peak(freq, np.abs(sensor))
         emit(f"f0_{setting}_hz", centre)
         for name, figure, scale in (("supplies", "na_per_v", 1e9), ("vdd", "vdd_na_per_v", 1e9),
+                                    ("load", "load_na_per_v", 1e9),
                                     ("isen", "iin_gain", 1.0), ("iripple_bias", "ibias_gain", 1.0),
                                     ("iripple_dc", "idc_gain", 1.0)):
             sweep, response = responses[name]

@@ -816,13 +816,14 @@ def write_psrr(folder, supplies=(4e-9, 2e-9), skip=None):
     """Records of the psrr bench: flat responses of known size, the sensor's a Q = 2 bandpass.
 
     supplies is the pin current per volt with both supplies rippled, at the
-    1 kHz and 8 kHz settings; vdd alone gives 80% of it.
+    1 kHz and 8 kHz settings; vdd alone gives 80% of it and the next stage's
+    supply alone 30%.
     """
     lines = []
     for setting, centre, level in (("1k", 1000.0, supplies[0]), ("8k", 8000.0, supplies[1])):
         lines += [f"iout_rest_{setting}_na 20.1"]
         flat = np.ones_like(PSRR_SWEEP)
-        records = {"supplies": level * flat, "vdd": 0.8 * level * flat,
+        records = {"supplies": level * flat, "vdd": 0.8 * level * flat, "load": -0.3j * level * flat,
                    "isen": lossy_bandpass(PSRR_SWEEP, centre, 2.0, 0.0, 0.25),
                    "iripple_bias": 3.0 * flat, "iripple_dc": -1.5j * flat}
         for name, response in records.items():
@@ -841,14 +842,16 @@ def test_psrr_post_of_known_records(tmp_path, monkeypatch, capsys, supplies, wor
     lines = printed(capsys)
     assert float(lines["na_per_v"]) == pytest.approx(worst, rel=1e-3)
     assert float(lines["vdd_na_per_v_1k"]) == pytest.approx(0.8e9 * supplies[0], rel=1e-3)
+    assert float(lines["load_na_per_v_8k"]) == pytest.approx(0.3e9 * supplies[1], rel=1e-3)
     assert float(lines["f0_8k_hz"]) == pytest.approx(8000.0, rel=0.02)
     assert float(lines["iin_gain_1k"]) == pytest.approx(0.5, rel=1e-3)
     assert float(lines["ibias_gain_8k"]) == pytest.approx(3.0, rel=1e-3)
     assert float(lines["idc_gain_8k"]) == pytest.approx(1.5, rel=1e-3)
 
 
-def test_psrr_post_without_a_record_fails(tmp_path, monkeypatch):
-    write_psrr(tmp_path, skip="vdd")
+@pytest.mark.parametrize("skip", ["vdd", "load"])
+def test_psrr_post_without_a_record_fails(tmp_path, monkeypatch, skip):
+    write_psrr(tmp_path, skip=skip)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "psrr"]) == 1
 
