@@ -9,15 +9,14 @@ xdut vdd 0 iin itst ibias idc test iout ipad flonda
 .control
 set num_threads=1
 set wr_singlescale
-op
-let rest = 1e9*i(vmout)
+* Each record starts at the operating point, whose pin current op.txt keeps.
+tran 20u 1m
+let rest = 1e9*i(vmout)[0]
 echo "iout_rest_na $&rest" > op.txt
-tran 20u 4m
 wrdata rest_1k.txt i(vmout)
 alterparam ibias27=16.90n
 reset
-op
-tran 5u 2m
+tran 5u 0.25m
 wrdata rest_8k.txt i(vmout)
 .endc
 .end

@@ -6,14 +6,16 @@
 .include $ROOT/flonda.spice
 xdut vdd 0 iin itst ibias idc test iout ipad flonda
 
+* Each record ends 2 ms past the row's 20 ms limit. A start that has not
+* settled by then reads as the record's end, so it still fails as a number.
 .control
 set num_threads=1
 set wr_singlescale
-tran 10u 30m 0 10u uic
+tran 10u 22m 0 20u uic
 wrdata power_1k.txt i(vmout) v(xdut.xchannel.vwell) v(xdut.xchannel.vp) v(xdut.xchannel.z1) v(xdut.xchannel.z2) v(xdut.xchannel.xdamped.n1) v(xdut.xchannel.xlossless.n2)
 alterparam ibias27=16.90n
 reset
-tran 10u 30m 0 10u uic
+tran 10u 22m 0 20u uic
 wrdata power_8k.txt i(vmout) v(xdut.xchannel.vwell) v(xdut.xchannel.vp) v(xdut.xchannel.z1) v(xdut.xchannel.z2) v(xdut.xchannel.xdamped.n1) v(xdut.xchannel.xlossless.n2)
 .endc
 .end

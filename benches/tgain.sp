@@ -8,12 +8,12 @@ xdut vdd 0 iin itst ibias idc test iout ipad flonda
 
 .control
 set num_threads=1
-op
-let rest = 1e9*i(vmout)
+* The record starts at the operating point, whose pin current op.txt keeps.
+tran 5u 0.2m
+let rest = 1e9*i(vmout)[0]
 echo "iout_rest_na $&rest" > op.txt
-tran 5u 1m
-meas tran pad avg i(vmpad) from=0.8m to=1m
-meas tran pin avg i(vmout) from=0.8m to=1m
+meas tran pad avg i(vmpad) from=0.1m to=0.2m
+meas tran pin avg i(vmout) from=0.1m to=0.2m
 echo "ipad $&pad" >> op.txt
 echo "iout $&pin" >> op.txt
 .endc

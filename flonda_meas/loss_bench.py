@@ -1,15 +1,20 @@
-"""Loss bench: the lossless section's net DC loss from the operating points of the model bench's block runs."""
+"""Loss bench: the lossless section's net DC loss from the operating point of the model bench's block run at the fit setting."""
 
 import sys
 
-from flonda_meas import measure, model_bench
+from flonda_meas import bias, measure, model_bench
 from flonda_meas.model_bench import BenchError
 from flonda_meas.post import emit
+
+# The fit setting runs alone, with no other setting to compare its feed's
+# share of I_bias with, so the share is held to the tree's unit count. A
+# collapsed level-shift cascode leaves its feed about a tenth of it.
+STALL = {"share": bias.KB * bias.IB_MULTIPLES["ib_l2"], "tolerance": 0.1}
 
 
 def figures(ops):
     """A2 in percent and the currents that make it, in nA, from the operating points by setting."""
-    model_bench.checked_shares(ops)
+    model_bench.checked_shares(ops, **STALL)
     flow = model_bench.currents(ops["fit"], "fit")
     if not flow["ib2"] > 0:
         raise BenchError(f"the lossless section's I_b is {flow['ib2']:.4g} A")
@@ -19,7 +24,7 @@ def figures(ops):
 
 def main():
     folder, root, header, netlist, probe = model_bench.bench_inputs()
-    ops = model_bench.block_runs(folder, root, header, netlist, probe, sweep=False)
+    ops = model_bench.block_runs(folder, root, header, netlist, probe, sweep=False, settings=("fit",), **STALL)
     for name, value in figures(ops).items():
         emit(name, value)
 

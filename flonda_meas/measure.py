@@ -208,17 +208,21 @@ def tone_amplitudes(time, signal, frequencies, span, points=64):
     return [2 * abs(spectrum[count]) / samples.size for count in bins]
 
 
-def settle_time(time, signal, target, tolerance=0.1):
+def settle_time(time, signal, target, tolerance=0.1, or_end=False):
     """Time after which the signal stays within the tolerance of the target.
 
     The record must end inside the band, so a channel that settles in a
-    wrong state fails instead of passing.
+    wrong state fails instead of passing. With or_end, such a record gives
+    its own end instead, a bound that fails every limit shorter than the
+    record.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if target == 0:
         raise MeasureError("target must not be zero")
     outside = np.abs(signal - target) > tolerance * abs(target)
+    if outside[-1] and or_end:
+        return float(time[-1])
     if outside[-1]:
         raise MeasureError(f"record ends at {signal[-1]:.4g}, outside {tolerance:.0%} of {target:.4g}")
     if not outside.any():

@@ -20,8 +20,9 @@ SETTINGS = ("1k", "8k", "fit")
 PIN_SHARE = 0.25
 SENSOR_R, SENSOR_C = 100e9, 2e-12
 PARAMETERS = ("n", "n_rise", "bias_ref", "c1", "c2", "c1_rise", "c2_rise", "c_b1", "c_b2", "c_in", "ib_ratio1", "ib_ratio2", "il_ratio1",
-              "il_ratio2", "ia_ratio1", "leak", "leak_ss", "clamp_fwd", "clamp_rev", "idc_ratio", "ioff_ratio", "v_in", "v_bias",
-              "v_dc", "idd_bias", "idd_dc")
+              "il_ratio2", "ia_ratio1", "leak", "leak_ss", "leak_ss_rise", "clamp_fwd", "clamp_rev", "idc_ratio", "ioff_ratio", "v_in",
+              "v_bias", "v_dc", "idd_bias", "idd_dc")
+COMPARED = ("1k", "8k")
 
 # The probe's ammeters sit between the bias tree and the nets it feeds, and
 # in the supply of each section.
@@ -126,15 +127,18 @@ def transistor_deck(root, header, netlist, probe, tag, ramp_ms=0, sweep=True):
     if sweep:
         centre = measure.nominal_f0(bias, 27)
         control += [f"ac dec 20 {centre / 2:.6g} {2 * centre:.6g}", f"wrdata fit_{tag}.txt {AC_VECTORS}"]
-    if sweep and tag == "fit":
-        control += ["ac dec 60 1 1meg", "let re = real(i(vmout))", "let im = imag(i(vmout))",
-                    "wrdata response_fit.txt re im"]
-    elif sweep:
-        control += ["ac dec 60 1 1meg", "let mag = abs(i(vmout))", f"wrdata response_{tag}.txt mag"]
+    if sweep and tag != "fit":
+        control += ["ac dec 60 1 1meg", *response_lines(tag)]
     return "\n".join([
         f"* Flonda blocks at the {tag} setting",
         f".include {header}", f".include {netlist}", stimulus(bias),
         f".include {root}/benches/harness.sp", *probe, "", ".control", *control, ".endc", ".end", ""])
+
+
+def response_lines(tag, prefix=""):
+    """Control lines that write the pin's response, as magnitude and as real and imaginary parts."""
+    return ["let mag = abs(i(vmout))", "let re = real(i(vmout))", "let im = imag(i(vmout))",
+            f"wrdata {prefix}response_{tag}.txt mag", f"wrdata {prefix}response_complex_{tag}.txt re im"]
 
 
 def model_lines(values):
@@ -158,13 +162,12 @@ def read_parameters(path):
     return values
 
 
-def model_deck(root, header, osdi, values):
+def model_deck(root, header, osdi, values, prefix="model_"):
     control = [f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale"]
-    for tag in ("1k", "8k"):
-        if tag != "1k":
+    for tag in COMPARED:
+        if tag != COMPARED[0]:
             control += [f"alterparam ibias27={BIAS[tag]:.6g}", "reset"]
-        control += ["op", f"print i(vmout) > model_op_{tag}.txt",
-                    "ac dec 60 1 1meg", "let mag = abs(i(vmout))", f"wrdata model_response_{tag}.txt mag"]
+        control += ["op", f"print i(vmout) > {prefix}op_{tag}.txt", "ac dec 60 1 1meg", *response_lines(tag, prefix)]
     return "\n".join([
         "* Flonda model at both settings", f".include {header}", stimulus(BIAS["1k"]),
         f".include {root}/benches/harness.sp", *model_lines(values),
@@ -215,20 +218,20 @@ def checked_rest(op, tag):
     return rest
 
 
-def stalled_settings(ops, tolerance=0.03):
-    """Settings whose bias feeds do not take the same share of I_bias as the others.
+def stalled_settings(ops, tolerance=0.03, share=None):
+    """Settings whose bias feeds do not take their share of I_bias, the median of the settings' or the one given.
 
     With the lossless level shift's regulated cascode collapsed, its pfet
     feed runs out of headroom and carries a fraction of its share, while the
     pin still rests near I_DC.
     """
     shares = {tag: abs(op["i(vm_ib_l2)"] / op["i(vmbias)"]) for tag, op in ops.items()}
-    middle = sorted(shares.values())[len(shares) // 2]
-    return [tag for tag, share in shares.items() if abs(share / middle - 1) > tolerance]
+    middle = sorted(shares.values())[len(shares) // 2] if share is None else share
+    return [tag for tag, found in shares.items() if abs(found / middle - 1) > tolerance]
 
 
-def checked_shares(ops):
-    stalled = stalled_settings(ops)
+def checked_shares(ops, **limits):
+    stalled = stalled_settings(ops, **limits)
     if stalled:
         raise BenchError("the bias feeds stop short of their share of I_bias at " + ", ".join(stalled))
 
@@ -348,15 +351,12 @@ def parameters(folder):
         if not found["1k"][name] > 0 < found["8k"][name]:
             raise BenchError(f"{name} is not positive at both settings")
         caps[f"{name}_rise"] = math.log(found["8k"][name] / found["1k"][name]) / span
-    loss_freq, real, imag = measure.read_columns(os.path.join(folder, "response_fit.txt"), 3)
-    leak = lossless_loss(fit)
-    leak_ss = measure.loss_pct(loss_freq, real + 1j * imag) / 100 - leak
     idd_bias = (high["idd"] - low["idd"]) / (high["bias"] - low["bias"])
     return {
         "n": n, "n_rise": n_rise, "bias_ref": fit["bias"], **caps,
         "ib_ratio1": fit["ib1"] / fit["bias"], "ib_ratio2": fit["ib2"] / fit["bias"],
         "il_ratio1": fit["l1"] / fit["ib1"], "il_ratio2": fit["l2"] / fit["ib2"],
-        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": leak, "leak_ss": leak_ss,
+        "ia_ratio1": 1 + fit["net1"] / fit["ib1"], "leak": lossless_loss(fit), "leak_ss": 0.0, "leak_ss_rise": 0.0,
         **clamp_terms(fit["clamp"] / fit["ib2"], ops["fit"]["v(z2)"] - ops["fit"]["v(z1)"], thermal(ops["fit"])),
         "idc_ratio": fit["sub2"] * fit["x"] / fit["ib2"] / I_DC,
         "ioff_ratio": fit["off"] / I_DC,
@@ -364,6 +364,29 @@ def parameters(folder):
         "v_bias": ops["fit"]["v(ibias)"], "v_dc": ops["fit"]["v(idc)"],
         "idd_bias": idd_bias, "idd_dc": (low["idd"] - idd_bias * low["bias"]) / I_DC,
     }
+
+
+def effective_loss(folder, name):
+    """The effective lossless loss, signed, from a complex response at 1 Hz against the peak."""
+    freq, real, imag = measure.read_columns(os.path.join(folder, name), 3)
+    return measure.loss_pct(freq, real + 1j * imag) / 100
+
+
+def small_signal_loss(transistors, bare, bias, bias_ref):
+    """leak_ss at bias_ref and its rise per e-fold of I_bias, from the effective loss at two settings.
+
+    The small-signal part is what the transistors' effective loss holds
+    beyond the model's own without it, whose net DC loss and clamp already
+    count every current that the operating point shows. The model's loss
+    moves one for one with leak_ss.
+    """
+    low, high = sorted(transistors, key=lambda tag: bias[tag])
+    span = math.log(bias[high] / bias[low])
+    if not span > 0.1:
+        raise BenchError("the two settings of the small-signal loss are too close")
+    remainder = {tag: transistors[tag] - bare[tag] for tag in (low, high)}
+    rise = (remainder[high] - remainder[low]) / span
+    return remainder[low] + rise * math.log(bias_ref / bias[low]), rise
 
 
 def larger_difference(diffs):
@@ -387,18 +410,18 @@ def bench_inputs():
     return folder, root, header, netlist, probe
 
 
-def block_runs(folder, root, header, netlist, probe, sweep=True):
-    """Every setting of the blocks, each in its own ngspice run, and their operating points.
+def block_runs(folder, root, header, netlist, probe, sweep=True, settings=SETTINGS, **limits):
+    """The settings of the blocks, each in its own ngspice run, and their operating points.
 
     The transient operating point, with every source switched on at once,
     can leave the lossless level shift's regulated cascode collapsed, a
     state that the pin check passes. Such a setting runs once more with its
     sources ramped over 5 ms, as at power-up.
     """
-    for tag in SETTINGS:
+    for tag in settings:
         simulate(folder, f"blocks_{tag}", transistor_deck(root, header, netlist, probe, tag, sweep=sweep))
-    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in SETTINGS}
-    stalled = stalled_settings(ops)
+    ops = {tag: read_op(os.path.join(folder, f"op_{tag}.txt")) for tag in settings}
+    stalled = stalled_settings(ops, **limits)
     for tag in stalled:
         simulate(folder, f"blocks_{tag}_again", transistor_deck(root, header, netlist, probe, tag, 5, sweep))
         ops[tag] = read_op(os.path.join(folder, f"op_{tag}.txt"))
@@ -409,29 +432,49 @@ def main():
     folder, root, header, netlist, probe = bench_inputs()
     block_runs(folder, root, header, netlist, probe)
     values = parameters(folder)
-    for name in PARAMETERS:
-        emit(name, values[name])
-    emit("leak_pct", 100 * values["leak"])
 
     osdi = os.path.join(folder, "flonda.osdi")
     built = subprocess.run(["openvaf", os.path.join(root, "model", "flonda.va"), "-o", osdi],
                            capture_output=True, text=True)
     if built.returncode != 0 or not os.path.exists(osdi):
         raise BenchError("openvaf failed: " + built.stderr.strip()[-400:])
+
+    # SMALL-SIGNAL LOSS
+    # The model runs once without it, and takes the rest of the transistors'
+    # effective loss at each setting.
+    simulate(folder, "model_bare", model_deck(root, header, osdi, values, "bare_"))
+    transistors, bare, bias = {}, {}, {}
+    for tag in COMPARED:
+        checked_rest(read_op(os.path.join(folder, f"bare_op_{tag}.txt")), f"model without leak_ss, {tag}")
+        transistors[tag] = effective_loss(folder, f"response_complex_{tag}.txt")
+        bare[tag] = effective_loss(folder, f"bare_response_complex_{tag}.txt")
+        bias[tag] = abs(read_op(os.path.join(folder, f"op_{tag}.txt"))["i(vmbias)"])
+    values["leak_ss"], values["leak_ss_rise"] = small_signal_loss(transistors, bare, bias, values["bias_ref"])
+    for name in PARAMETERS:
+        emit(name, values[name])
+    emit("leak_pct", 100 * values["leak"])
     simulate(folder, "model", model_deck(root, header, osdi, values))
 
-    diffs = []
-    for tag in ("1k", "8k"):
+    # COMPARISON
+    diffs, skirts, skirt_diffs = [], [], []
+    for tag in COMPARED:
         checked_rest(read_op(os.path.join(folder, f"model_op_{tag}.txt")), f"model {tag}")
         transistors = measure.read_columns(os.path.join(folder, f"response_{tag}.txt"), 2)
         model = measure.read_columns(os.path.join(folder, f"model_response_{tag}.txt"), 2)
         peaks = measure.peak(*transistors)[0], measure.peak(*model)[0]
         emit(f"f0_transistors_{tag}_hz", peaks[0])
         emit(f"f0_model_{tag}_hz", peaks[1])
-        emit(f"far_skirt_transistors_{tag}_db", measure.skirt_db(*transistors, 100))
-        emit(f"far_skirt_model_{tag}_db", measure.skirt_db(*model, 100))
+        far = measure.skirt_db(*transistors, 100), measure.skirt_db(*model, 100)
+        emit(f"far_skirt_transistors_{tag}_db", far[0])
+        emit(f"far_skirt_model_{tag}_db", far[1])
+        emit(f"loss_transistors_{tag}_pct", 100 * effective_loss(folder, f"response_complex_{tag}.txt"))
+        emit(f"loss_model_{tag}_pct", 100 * effective_loss(folder, f"model_response_complex_{tag}.txt"))
         diffs.append(measure.error_pct(peaks[1], peaks[0]))
+        skirts.append(far[1])
+        skirt_diffs.append(far[1] - far[0])
     emit("f0_diff_pct", larger_difference(diffs))
+    emit("far_skirt_db", min(skirts))
+    emit("far_skirt_diff_db", larger_difference(skirt_diffs))
 
 
 if __name__ == "__main__":

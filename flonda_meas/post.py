@@ -218,7 +218,7 @@ def startup(folder):
     worst = []
     for setting in ("1k", "8k"):
         time, current, *wells = measure.read_columns(os.path.join(folder, f"power_{setting}.txt"), 8)
-        settle = 1e3 * measure.settle_time(time, current, I_DC, 0.1)
+        settle = 1e3 * measure.settle_time(time, current, I_DC, 0.1, or_end=True)
         emit(f"settle_{setting}_ms", settle)
         worst.append(settle)
         margin = well_margin(wells)

@@ -32,7 +32,8 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real il_ratio2 = 1.01 from (0:inf);   // level shift / I_b, lossless
     parameter real ia_ratio1 = 1.60 from (1:inf);   // I_a / I_b, damped
     parameter real leak = 0.0019 from (-1:1);       // lossless I_a / I_b less one
-    parameter real leak_ss = 0.0033 from (-1:1);    // lossless loss in small signal only
+    parameter real leak_ss = 0.0033 from (-1:1);    // lossless loss in small signal only, at bias_ref
+    parameter real leak_ss_rise = 0 from (-1:1);    // leak_ss per e-fold of I_bias
     parameter real clamp_fwd = 0.0024 from [0:1);   // z2 to z1 clamp, forward term at rest, over I_b
     parameter real clamp_rev = 0.0093 from [0:1);   // its reverse term at rest
     parameter real idc_ratio = 3.98 from (0:inf);   // I_DC' / I_DC
@@ -49,7 +50,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
     parameter real v_sat = 50m from (0:inf);        // copy cascodes leave saturation
     parameter real sub_max = 30 from (1:inf);       // lossless subtraction's largest current, over I_b
 
-    real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2, clamp;
+    real slope, bias, reference, ib1, ib2, il1, il2, cap1, cap2, clamp, loss_ss;
     real v_pin, v_tst, v_crit;
     real sel, diode_in, diode_tst, core_in, core_rest, out, pin, out_rest, x_rest, leak_rest, damping_rest;
     real subtraction;
@@ -65,6 +66,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
         slope = (n + n_rise * ln(bias / bias_ref)) * $vt;
         cap1 = c1 * exp(c1_rise * ln(bias / bias_ref));
         cap2 = c2 * exp(c2_rise * ln(bias / bias_ref));
+        loss_ss = leak_ss + leak_ss_rise * ln(bias / bias_ref);
         ib1 = ib_ratio1 * bias;
         ib2 = ib_ratio2 * bias;
         il1 = il_ratio1 * ib1;
@@ -121,8 +123,9 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
 
         // LOSSLESS SECTION
         // The loss leak is a DC current, so it also sets the rest. The loss
-        // leak_ss acts on I_x less its rest value: the cancelling currents at
-        // z2 that differ in slope but not at rest.
+        // loss_ss acts on I_x less its rest value: the cancelling currents at
+        // z2 that differ in slope but not at rest. Their slopes part further
+        // as the units grow denser, so it follows the log of I_bias.
         // The subtraction's regulation device and its switch sink a few
         // tens of I_b at most. Without that limit the model has a state with
         // I_x near zero, where the input and the subtraction both grow
@@ -134,7 +137,7 @@ module flonda_channel(vdd, vss, iin, itst, ibias, idc, test, iout, ipad);
             - ib2 * out_rest / x_rest * limexp(V(b1, z2) / slope)
             - il2 * limexp(V(b2, z2) / slope) + il2
             + leak * ib2
-            + leak_ss * ib2 * (1 - limexp(-V(b2, vss) / slope))
+            + loss_ss * ib2 * (1 - limexp(-V(b2, vss) / slope))
             + clamp
             + subtraction) * 1n / ib2;
 

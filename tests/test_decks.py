@@ -102,11 +102,14 @@ def test_deck_sets_absent_windows_after_the_defaults(deck):
 def test_deck_from_an_operating_point_records_the_rest_current(deck):
     commands = control(expanded(os.path.join(ROOT, deck)))
     analyses = [index for index, line in enumerate(commands) if line.split()[0] in ANALYSES]
-    if commands[analyses[0]] != "op":
+    first = commands[analyses[0]]
+    if first != "op" and not (first.startswith("tran ") and "uic" not in first and POSTS[deck].split()[-1] in REST_CHECKED):
         return
     following = analyses[1] if len(analyses) > 1 else len(commands)
     between = commands[analyses[0] + 1:following]
-    assert "let rest = 1e9*i(vmout)" in between, deck
+    # a transient without uic starts at the operating point, its first sample
+    rest = "let rest = 1e9*i(vmout)" if first == "op" else "let rest = 1e9*i(vmout)[0]"
+    assert rest in between, deck
     assert 'echo "iout_rest_na $&rest" > op.txt' in between, deck
     assert POSTS[deck].split()[-1] in REST_CHECKED, deck
 

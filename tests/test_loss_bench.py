@@ -102,6 +102,23 @@ def test_block_runs_retry_a_stalled_setting_with_ramped_sources(tmp_path, monkey
     assert loss_bench.figures(ops)["a2_pct"] == pytest.approx(4.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("stalled", [None, "fit"])
+def test_loss_bench_runs_the_fit_setting_alone(tmp_path, monkeypatch, stalled):
+    decks = fake_runs(monkeypatch, stalled)
+    ops = model_bench.block_runs(str(tmp_path), ROOT, "header.spice", "cells.spice", [], sweep=False,
+                                 settings=("fit",), **loss_bench.STALL)
+    assert sorted(decks) == ["blocks_fit"] + (["blocks_fit_again"] if stalled else [])
+    assert loss_bench.figures(ops)["a2_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_fit_setting_alone_is_held_to_the_design_share():
+    ops = {"fit": block_op(5.976e-9, 0.04, share=2.5)}
+    assert model_bench.stalled_settings(ops, **loss_bench.STALL) == []
+    for share in (2.2, 2.8, 0.25):
+        ops = {"fit": block_op(5.976e-9, 0.04, share=share)}
+        assert model_bench.stalled_settings(ops, **loss_bench.STALL) == ["fit"]
+
+
 def test_block_runs_without_a_stall_run_each_setting_once(tmp_path, monkeypatch):
     decks = fake_runs(monkeypatch, None)
     model_bench.block_runs(str(tmp_path), ROOT, "header.spice", "cells.spice", [])

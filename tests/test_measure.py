@@ -162,6 +162,12 @@ def test_settle_time_of_a_step_response():
     assert measure.settle_time(time, signal, 20e-9, 0.1) == pytest.approx(1e-3 * math.log(10), rel=0.01)
 
 
+def test_settle_in_a_wrong_state_can_read_the_record_end():
+    time = np.linspace(0, 22e-3, 2201)
+    signal = 60e-9 * (1 - np.exp(-time / 1e-3))
+    assert measure.settle_time(time, signal, 20e-9, 0.1, or_end=True) == pytest.approx(22e-3)
+
+
 def test_settle_in_a_wrong_state_fails():
     # The channel resting at three times I_DC is a wrong state, not a settled one.
     time = np.linspace(0, 20e-3, 2001)
@@ -339,14 +345,18 @@ def write_power(folder, name, time, current, well=1.0):
     write(folder, name, "".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
 
 
-def test_startup_post_fails_in_a_wrong_state(tmp_path, monkeypatch):
-    time = np.linspace(0, 30e-3, 301)
+@pytest.mark.parametrize("wrong_setting", ["1k", "8k"])
+def test_startup_post_in_a_wrong_state_reads_the_record_end(tmp_path, monkeypatch, capsys, wrong_setting):
+    time = np.linspace(0, 22e-3, 221)
     good = 20e-9 * (1 - np.exp(-time / 2e-3))
     wrong = 60e-9 * (1 - np.exp(-time / 2e-3))
-    write_power(tmp_path, "power_1k.txt", time, good)
-    write_power(tmp_path, "power_8k.txt", time, wrong)
+    for setting in ("1k", "8k"):
+        write_power(tmp_path, f"power_{setting}.txt", time, wrong if setting == wrong_setting else good)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "startup"]) == 1
+    assert post.main(["post", "startup"]) == 0
+    lines = printed(capsys)
+    assert float(lines["settle_ms"]) == pytest.approx(22.0)
+    assert float(lines[f"settle_{wrong_setting}_ms"]) == pytest.approx(22.0)
 
 
 def test_unknown_bench_is_refused():

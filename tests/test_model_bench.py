@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from flonda_meas import model_bench
+from flonda_meas import measure, model_bench
 from flonda_meas.model_bench import BenchError
 
 CHANNEL = """* test channel
@@ -184,3 +184,33 @@ def test_clamp_current_moves_from_the_lossless_subtraction_to_the_damped_one():
     assert clamped["clamp"] == pytest.approx(0.03e-9)
     assert clamped["sub1"] - still["sub1"] == pytest.approx(0.03e-9)
     assert clamped["sub2"] - still["sub2"] == pytest.approx(-0.03e-9)
+
+
+# SMALL-SIGNAL LOSS
+
+def test_small_signal_loss_known_answer_in_both_orders():
+    bias = {"1k": 2e-9, "8k": 16e-9}
+    middle = math.sqrt(bias["1k"] * bias["8k"])
+    transistors, bare = {"1k": 0.005, "8k": 0.009}, {"1k": -0.002, "8k": -0.001}
+    found = model_bench.small_signal_loss(transistors, bare, bias, middle)
+    assert found[0] == pytest.approx(0.0085, rel=1e-9)
+    assert found[1] == pytest.approx(0.003 / math.log(8), rel=1e-9)
+    swapped = model_bench.small_signal_loss(dict(reversed(transistors.items())), dict(reversed(bare.items())),
+                                            dict(reversed(bias.items())), middle)
+    assert swapped == pytest.approx(found, rel=1e-12)
+    at_low = model_bench.small_signal_loss(transistors, bare, bias, bias["1k"])
+    assert at_low[0] == pytest.approx(0.007, rel=1e-9)
+
+
+def test_small_signal_loss_needs_two_apart_settings():
+    with pytest.raises(BenchError):
+        model_bench.small_signal_loss({"1k": 0.005, "8k": 0.009}, {"1k": 0.0, "8k": 0.0},
+                                      {"1k": 2e-9, "8k": 2.1e-9}, 2e-9)
+
+
+def test_effective_loss_of_a_missing_or_garbled_response_fails(tmp_path):
+    with pytest.raises(OSError):
+        model_bench.effective_loss(str(tmp_path), "response_complex_1k.txt")
+    (tmp_path / "response_complex_1k.txt").write_text("1 0.1 0.0\n2 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.effective_loss(str(tmp_path), "response_complex_1k.txt")
