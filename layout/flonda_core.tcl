@@ -31,19 +31,22 @@ source [file join [file dirname [info script]] lib.tcl]
 set WELL vwell
 
 # FLONDA_DAMPED
-# Pedestal, cascode bias, the pin and test copies' cascodes and the
-# regulation switch sit on the substrate. The vp pocket holds one array of
-# the input diode, the pin and test copies and the DC reference diode, so
-# that the devices that set the pin's level share a centroid. The
-# translinear input, the level shift and the subtraction cascode sit in the
-# z1 pocket, the subtraction pair in the n1 pocket.
+# Pedestal, the input cascode's bias and the regulation switch sit on the
+# substrate. The vp pocket holds one array of the input diode, the pin and
+# test copies and the DC reference diode, so that the devices that set the
+# pin's level share a centroid, and above it the copies' cascodes with their
+# bias. The translinear input, the level shift and the subtraction cascode
+# sit in the z1 pocket, the subtraction pair in the n1 pocket.
+#
+# MK2 closes the longest row, against the channel, with iout on its right
+# terminal and the first spine, so that the iout track is a few um long.
+# Every femtofarad from iout to a net other than pd adds 0.05 nA/V of the
+# next stage's ripple at 8 kHz.
 set sub {
     {MP1 nfet_01v8 20 1 vp vp vss}
     {MP2 nfet_01v8 20 1 vp vp vss}
-    {MB2 nfet_01v8 5 1 vcas vcas cm}
-    {MK1 nfet_01v8 5 1 vdd vcas c1}
-    {MK2 nfet_01v8 5 1 iout vcas pd}
-    {MK3 nfet_01v8 25 1 itc vtc td}
+    {MB2 nfet_01v8 2.5 1 e4a e4c cm}
+    {MK1 nfet_01v8 5 1 vdd e4c c1}
     {MZ1a nfet_01v8_lvt 8 1 r1 idc vss}
     {MZ1b nfet_01v8_lvt 8 1 r1 idc vss}
     {MR1 nfet_g5v0d10v5 1 4 n1 g7 r1}
@@ -52,14 +55,18 @@ set n1rows [array_rows {{A MSA 6 s6 b1 n1} {B MSB 6 z1 b2 n1}} 1 12 n1 5 4]
 set z1rows [list [list {MC2 nfet_01v8 5 1 b1 e2c l1d} {MA2 nfet_01v8_lvt 10 1 e2a l1d z1}]]
 lappend z1rows {*}[array_rows {{I MI 3 c1 in z1} {L ML 24 l1d b1 z1} {Q MQ 24 d6 b1 s6}} 3 17 z1 5 4]
 set vprows [array_rows {{D MD 6 d1d in vp} {O MO 6 pd b1 vp} {T MT 30 td b1 vp} {V MV 15 dcd vdc vp}} 3 19 vp 5 4]
-lappend vprows [list {MB1 nfet_01v8_lvt 10 1 cm cm vp} {MC1 nfet_01v8 5 1 in e1c d1d} \
-        {MA1 nfet_01v8_lvt 10 1 e1a d1d vp} {MC3 nfet_01v8 5 1 vdc e4c dcd} {MA4 nfet_01v8_lvt 10 1 e4a dcd vp}]
+lset vprows end [linsert [lindex $vprows end] end {MK2 nfet_01v8 5 1 pd vcas iout}]
+lappend vprows [list {MB1 nfet_01v8_lvt 5 1 cm cm vp} {MC1 nfet_01v8 5 1 in e1c d1d} \
+        {MA1 nfet_01v8_lvt 10 1 e1a d1d vp} {MC3 nfet_01v8 5 1 vdc vcas dcd}]
+lappend vprows [list {MB4 nfet_01v8 0.42 15 cm2 vcas vp} {MB3 nfet_01v8 5 1 vcas vcas cm2} \
+        {MK3a nfet_01v8 5 1 itc vtc td} {MK3b nfet_01v8 5 1 itc vtc td} {MK3c nfet_01v8 5 1 itc vtc td} \
+        {MK3d nfet_01v8 5 1 itc vtc td} {MK3e nfet_01v8 5 1 itc vtc td}]
 section flonda_damped \
     {vdd vss vp in z1 b1 b2 d6 g7 e1a e1c e2a e2c vcas vtc iout itc idc vdc e4a e4c vwell} \
     $sub [list [list n1 $n1rows] [list z1 $z1rows] [list vp $vprows]] \
     [list {one CC1 e1c vss 10 10} {one CC2 e2c vss 10 10} {one CC3 g7 vss 25 25} {one CC4 e4c vss 10 10} \
          [list array C z1 vp 20 20 [ring_keys 4 4 {}]]] \
-    {cm d1d dcd c1 l1d s6 n1 r1 pd td in b1 b2 d6 e1a e2a e4a vcas vtc vdc iout itc idc vdd vwell g7 e2c e1c e4c vss vp z1}
+    {iout pd cm cm2 d1d dcd c1 l1d s6 n1 r1 td in b1 b2 d6 e1a e2a e4a vcas vtc vdc itc idc vdd vwell g7 e2c e1c e4c vss vp z1}
 
 # FLONDA_LOSSLESS
 # The regulation switch on the substrate; the subtraction units in the n2
