@@ -1,5 +1,5 @@
 * Flonda test mirror alone, ratio in test mode and pad current in normal mode
-.param itc_test=100n itm_sink=10n vcas_level=1.05
+.param itc_test=100n itm_sink=10n vcas_level=0.97
 
 vdd vdd 0 {vdd}
 xdut vdd 0 itc ipad vtc vcas itm test tb flonda_tmirror
@@ -20,8 +20,8 @@ citc itc 0 1p
 
 * BIAS TREE
 * The itm sink is two I_DC units of the bias tree, I_DC/2 with I_DC = 20 nA.
-* The cascode bias for the output copies is taken at 1.05 V, the middle of its
-* new 1.0 to 1.1 V range, at every corner.
+* The cascode bias for the output copies is taken at 0.97 V, its level at tt
+* in the closed channel (0.86 V at ff_hot, 1.06 V at ss_cold), at every corner.
 iitm itmm 0 dc {itm_sink}
 vmitm itm itmm 0
 ritm itm 0 1t
@@ -29,7 +29,7 @@ citm itm 0 1p
 vvcas vcas 0 {vcas_level}
 
 * TEST COPY CASCODE GATE
-* The 25/1 gate of the test copy's cascode with its wire.
+* The gates of the test copy's cascode, five 5/1 units, with their wire.
 cvtc vtc 0 0.2p
 
 * TESTER AT THE PAD
