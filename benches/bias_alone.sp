@@ -1,4 +1,4 @@
-* Flonda bias tree alone, output currents at the 8 kHz and 1 kHz settings
+* Flonda bias tree alone, output currents and their supply ripple at the 8 kHz and 1 kHz settings
 .param ibias27=16.90n idc=20n
 
 * OUTPUT LEVELS
@@ -11,7 +11,7 @@
 .param itm_v=0.7421 ia_1_v=0.4117 iq_1_v=0.4117 ia_2_v=0.3713
 
 * SUPPLY
-vdd vdd 0 {vdd}
+vdd vdd 0 {vdd} ac 0
 
 * BIAS SOURCES
 * The harness's cascoded sources: 1 TOhm with 1 pF, and the PTAT bias
@@ -79,6 +79,17 @@ foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_ca
   echo "$out $&current" >> currents_8k.txt
 end
 
+* ripple on vdd at f0, 7.4 kHz
+alter vdd acmag = 1
+ac lin 1 7.4k 7.4k
+echo "frequency $&frequency" > ripple_8k.txt
+foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas itm ia_1 iq_1 ia_2
+  let re = real(i(vm$out))
+  let im = imag(i(vm$out))
+  echo "$out $&re $&im" >> ripple_8k.txt
+end
+alter vdd acmag = 0
+
 * 1 KHZ SETTING
 alterparam ibias27 = 2.113n
 alterparam ib_l1_v = 0.7738
@@ -100,5 +111,16 @@ foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_ca
   let current = i(vm$out)
   echo "$out $&current" >> currents_1k.txt
 end
+
+* ripple on vdd at f0, 1.0 kHz
+alter vdd acmag = 1
+ac lin 1 1k 1k
+echo "frequency $&frequency" > ripple_1k.txt
+foreach out ib_l1 ib_a2 ib_6 ib_l2 ib_a3 ib_9 idc_off idc_a1 idc_p idc_a4 idc_cas itm ia_1 iq_1 ia_2
+  let re = real(i(vm$out))
+  let im = imag(i(vm$out))
+  echo "$out $&re $&im" >> ripple_1k.txt
+end
+alter vdd acmag = 0
 .endc
 .end
