@@ -66,8 +66,14 @@ proc mos {inst dev w l x y} {
 # on y. Tracks above the row carry its nets, the body's first. Below the row
 # runs a tap strip of the body net. Returns the row's box, up to the top of
 # its last track.
+# track_order(INST), keyed by the row's first instance, lists the nets above
+# the body's track from the bottom up, with "-" for an empty track, and must
+# name each net of the row once. Each row leaves its tracks' heights and its
+# x extent in row_tracks(INST).
+array set track_order {}
+array set row_tracks {}
 proc row {name body y x0 slots} {
-    global TRACK
+    global TRACK track_order row_tracks
     # the tallest device, and each device's centre
     set wmax 0
     set x $x0
@@ -89,11 +95,23 @@ proc row {name body y x0 slots} {
             if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
         }
     }
+    set first [lindex $slots 0 0]
+    if {[info exists track_order($first)]} {
+        set order [concat [list $body] $track_order($first)]
+        set named [lsearch -all -inline -not -exact $order -]
+        if {[lsort $named] ne [lsort -unique $named] || [lsort $named] ne [lsort $nets]} {
+            error "row $name: track order $order does not hold the nets $nets once each"
+        }
+    } else {
+        set order $nets
+    }
     set ytrack0 [expr {$y + $wmax/2.0 + 0.9}]
     set i 0
-    foreach n $nets {
-        set yt($n) [expr {$ytrack0 + $i * $TRACK}]
-        set xfirst($n) 1e9
+    foreach n $order {
+        if {$n ne "-"} {
+            set yt($n) [expr {$ytrack0 + $i * $TRACK}]
+            set xfirst($n) 1e9
+        }
         incr i
     }
     # devices and their stubs
@@ -140,7 +158,8 @@ proc row {name body y x0 slots} {
     if {$ptype} {
         rect nwell [expr {$x0 - 0.6}] [expr {$ytap - 0.65}] [expr {$xend + 0.6}] [expr {$ywell + 0.4}]
     }
-    set top [expr {$ytrack0 + ([llength $nets] - 1) * $TRACK + 0.15}]
+    set top [expr {$ytrack0 + ([llength $order] - 1) * $TRACK + 0.15}]
+    set row_tracks($first) [list [array get yt] $x0 $xend]
     return [list $x0 [expr {$ytap - 0.3}] $xend $top]
 }
 
