@@ -71,7 +71,10 @@ proc decap_array {name top bot w l x0 y0 cols rows {yfeed ""}} {
     set py [expr {$fh + 2.4}]
     set x1 [expr {$x0 + ($cols - 1) * $px + $fw}]
     set y1 [expr {$y0 + ($rows - 1) * $py + $fh}]
-    rect metal3 $x0 $y0 $x1 $y1
+    # The bottom plates' sheet reaches 2 um past the plates, under the top
+    # strap and past the bar, so that the fringe field of the top plates,
+    # straps and bar ends on the rail and not on the substrate.
+    rect metal3 [expr {$x0 - 2.0}] [expr {$y0 - 2.0}] [expr {$x1 + 5.0}] [expr {$y1 + 3.5}]
     set ys {}
     for {set r 0} {$r < $rows} {incr r} {
         set yl [expr {$y0 + $r * $py}]
@@ -134,7 +137,8 @@ proc track_y {inst net} {
 # lone nfets at the foot of the channel's right end, where only the spines
 # of the upper rows' nets run.
 # decaps: list of {name top bot w l group row dx dy cols rows feed}, the
-# array's corner dx, dy from the lower left of that row of the group, feed
+# array's corner dx, dy from the lower left of that row of the group (from
+# the group's left edge and top for row "top"), feed
 # the height of its metal5 feed over the corner ("" for its straps); caps:
 # list of {name top bot w l group dx dy} from the lower left of that
 # group's rows; lone: list of {inst w l d g s}, placed right to left; wells:
@@ -165,7 +169,11 @@ proc block_over {cell ports groups decaps caps lone spinenets wells} {
     paint_taps
     foreach d $decaps {
         lassign $d name top bot w l group row dx dy cols rows feed
-        lassign [lindex $rowbox(g$group) $row] x1 y1
+        if {$row eq "top"} {
+            lassign [bbox $rowbox(g$group)] x1 - - y1
+        } else {
+            lassign [lindex $rowbox(g$group) $row] x1 y1
+        }
         set yfeed [expr {$feed eq "" ? "" : $y1 + $dy + $feed}]
         decap_array $name $top $bot $w $l [expr {$x1 + $dx}] [expr {$y1 + $dy}] $cols $rows $yfeed
     }
@@ -326,7 +334,9 @@ set spinenets {
 
 # The wells run under the pfet rows' lower tracks and the ncas row's gate
 # lines, and strips under the spines of vdd to vcp_dc_replica join them
-# everywhere but beside the cascode rows' output tracks.
+# everywhere but beside the cascode rows' output tracks. Above the cascode
+# rows, where every track and feed follows vdd, the well covers the whole
+# width up to the decoupling rows' feeds.
 set wells {
     set xlo [expr {[spine_x vdd] - 0.4}]
     set xhi [expr {[spine_x vcp_dc_replica] + 0.6}]
@@ -334,25 +344,32 @@ set wells {
         {PBDL1vdd top} {PBDL2vdd top} {PBDL3vdd top} {PBDL4vdd top}}
     set spans [list \
         [list [expr {[track_y MCIB1 pgate_dc] - 0.35}] [expr {[track_y MCRB1 ib_9_mid] + 0.35}]] \
-        [list [expr {[track_y MCRB1 top] + 0.25}] [expr {[track_y MCRD1 idc_p_mid] + 0.35}]] \
-        [list [expr {[track_y MCRD1 top] + 0.25}] [expr {[track_y PBDL4vdd top] + 0.35}]]]
+        [list [expr {[track_y MCRB1 top] + 0.25}] [expr {[track_y MCRD1 idc_p_mid] + 0.35}]]]
     vdd_wells $bands {MCIB1 pgate_dc pgate_bias} $xlo $xhi $spans
+
+    # the two decoupling rows reach 73 um over the top row
+    set ytop [lindex [bbox $rowbox(g1)] 3]
+    rect nwell -0.6 [expr {[track_y MCRD1 top] + 0.25}] $xhi [expr {$ytop + 78.0}]
 }
 
 # DECOUPLING
-# pgate_bias over the pgate_bias array, pgate_dc, vcp_bias and vcp_dc over
-# the pgate_dc array, the nfet gate lines over the sink array. Arrays side
-# by side feed lower the further left they are, under the bars on their
-# right. The sink array's feeds stay below those of iq_1, which leave it
-# from 60 um up.
+# pgate_bias over the pgate_bias array and in a row of its own above it,
+# pgate_dc over the pgate_dc array and in a second row above, the nfet gate
+# lines over the sink array. None lies over the cascode rows, where a plate
+# on vdd would couple straight into the output tracks. Arrays side by side
+# feed lower the further left they are, under the bars on their right. The
+# sink array's feeds stay below those of iq_1, which leave it from 60 um up.
+# The cascode gate lines vcp_bias and vcp_dc have none: in the channel their
+# small lag behind vdd offsets part of the cascodes' drain junction current
+# at the pin.
 set decaps {
     {CPB pgate_bias vdd 30 30 1 4 3.0 0.5 6 3 ""}
-    {CVB vcp_bias vdd 30 26 1 2 1.0 0.9 2 1 6.0}
-    {CVD vcp_dc vdd 30 26 1 2 71.5 0.9 1 1 14.0}
-    {CPD pgate_dc vdd 30 26 1 2 107.8 0.9 4 1 ""}
+    {CPT pgate_bias vdd 30 30 1 top 1.0 6.0 7 1 ""}
+    {CPD pgate_dc vdd 30 26 1 2 1.0 0.9 7 1 ""}
+    {CPE pgate_dc vdd 30 30 1 top 1.0 38.8 7 1 ""}
     {CNS ngate_sink vss 30 26 0 3 1.0 0.4 3 2 3.0}
-    {CVN vcn_bias vss 30 26 0 3 105.8 0.4 2 2 8.0}
-    {CVC vcn_dc vss 30 26 0 3 176.3 0.4 2 2 13.0}
+    {CVN vcn_bias vss 30 26 0 3 104.5 0.4 2 2 8.0}
+    {CVC vcn_dc vss 30 26 0 3 173.8 0.4 2 2 13.0}
 }
 block_over flonda_bias $ports \
     [list [list vss [concat $nbias $ndc $nsink [list $ncas]]] \
