@@ -905,3 +905,100 @@ point, so signoff counted lossless_a2 as an error and not as a catch (A2
 read -24.2% at tt in a separate run). The fault stays, listed in
 ``signoff/pending``: the former slip, a seventh of a unit, has no
 whole-unit form in the layout script's array.
+
+Model far skirt
+---------------
+
+The model's far skirt at 8 kHz read about 2 dB better than the transistors'
+(45.3 against 43.3 dB at tt), and its effective loss 0.4 to 0.6 points
+below theirs. The bench took leak_ss as the transistors' effective loss at
+1 Hz less the net DC loss, a response that already holds the z2 clamp, and
+the model then added its own clamp term again. The clamp's rest current
+flows from z1 into z2, so in the model it lowers the effective loss by
+2 clamp_fwd - clamp_rev, about 0.45 points at tt (model runs at the fit
+setting with and without the clamp: +0.18% and -0.27%).
+
+Fix: the bench runs the model once with no small-signal loss, at the 1 kHz
+and 8 kHz settings, and takes leak_ss as what the transistors' effective
+loss holds beyond the model's own at each setting. The model's loss moves
+one for one with leak_ss (0.33 points in gave 0.325 points out), so one run
+is enough. The part differs between the settings (0.75% at 1 kHz and 1.2% at
+8 kHz at tt), because the cancelling currents at z2 part in slope as they
+grow denser, so the model takes it at bias_ref with a rise per e-fold of
+I_bias. In model bench runs at tt, ss_cold and ff_hot the model's effective
+loss is then within 0.05 points of the transistors' at both settings, and
+its far skirt within 0.2 dB at 1 kHz.
+
+At 8 kHz the model's far skirt stays 0.57 to 0.74 dB below the
+transistors'. Its Q there is 10% low (1.82 against 2.02 at tt), and the
+transistors' Q is lifted by the pedestal: on a copy of the extracted ac8k
+deck at tt with vp held by 10 nF, Q falls to 1.87, f0 rises from 7413 Hz to
+7534 Hz (the model gives 7558 Hz), and the far skirt falls to 42.86 dB,
+0.22 dB from the model's. A pedestal node in the model, with the
+conductance (4.8 uS) and capacitance that its current balance in the block
+run gives, changed nothing, since every state and translinear current is
+referenced to vp there, and vp only acts through the capacitance of the
+log nodes to ground, which one balance cannot split from their capacitance
+to vp. The row model_far_skirt_agreement stays in ``signoff/pending`` until
+the pedestal is held by design.
+
+Planted fault that moves the model
+----------------------------------
+
+The slip must take a current out of z2 that scales with I_b, since a
+current that follows I_x (a clamp, a unit against another state) changes
+the loss twice over in small signal and by a different amount at each
+setting, and every bench must still see the pin within 20% of I_DC. Slips
+tried on patched copies, with the model, loss, ac1k and ac8k benches at tt:
+
+* One of the twelve lossless level-shift units with its source on vp: the
+  effective loss read +9.3% at 8 kHz, but z2 sits 37 mV above vp at 1 kHz
+  and 43 mV below it at 8 kHz, so at 1 kHz the pin rested at 27.95 nA and
+  the benches refused the point.
+* One level-shift unit with its drain on vdd: a uniform gain, -8.4% at
+  8 kHz, but the pin fell to 15.8 nA at 1 kHz.
+* Two level-shift units with their sources on z1: +20% to +23% at both
+  settings with the pin at 18.2 nA, but the current reached z1 through the
+  lossless cell's z1 port, where the model bench reads the clamp, and the
+  bench stopped on a clamp current of the wrong sign.
+* One of the five cascodes of the lossless sink (ia_2) with its source on
+  the damped sink's node (ia_1_mid): +18% and +19%, with the pin at 23.6
+  and 23.9 nA, too near the bench limit of 24 nA.
+* The same cascode with its source on the kb mirror's node (kb_mid): it
+  takes part of the kb current out of z2, and every pgate_bias output falls
+  to about 10/11. This is the fault kept
+  (``tests/faults/sink_cascode_on_kb_node.patch``).
+
+With the kept slip, the model, loss, ac1k and ac8k benches on the nominal
+seed gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A2
+     - loss_1k
+     - loss_8k
+     - Pin
+     - Model far skirt
+   * - tt
+     - +7.9%
+     - +7.3%
+     - +7.5%
+     - 20.7 to 21.2 nA
+     - 26.7 dB
+   * - ss_cold
+     - +8.1%
+     - +7.4%
+     - +7.6%
+     - 20.4 to 20.9 nA
+     - 26.5 dB
+   * - ff_hot
+     - +7.6%
+     - +5.9%
+     - +7.0%
+     - 20.6 to 21.2 nA
+     - 27.3 dB
+
+The row model_far_skirt (38 dB at least, the smaller of both settings)
+catches it at every corner, and the row lossless_a2 would too.

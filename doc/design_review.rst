@@ -9,7 +9,10 @@ second reading of the plan added case S1. The revision after the first cut
 the same way, which gave cases V1 to V4, and its design added case S2. The
 channel with both sections drawn was read by one reviewer who ran three
 benches, which gave cases W1 to W7, and the repairs were read once more by
-hand, which gave cases X1 to X5.
+hand, which gave cases X1 to X5. The channel with every leaf drawn was read
+by one reviewer with an operating-point dump of every device, a unit sweep
+and variants of the extracted decks, and its repairs were read by hand.
+Cases Y2 to Y4, Z1 and Z2 below come from those two readings.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +278,40 @@ hand, which gave cases X1 to X5.
        cascode stays in triode at 1.62 V (``doc/design_notes.rst``, "Pin
        copy cascode headroom").
      - psrr (rows psrr_1k and psrr_8k).
+   * - Y3
+     - The planted slip in the bias tree's layout takes a fifth of the
+       lossless sink, and at 20 of 90 seeds the loss bench refuses the
+       operating point (pin at 15.7 nA), so the fault is an error and not a
+       catch. No caught circuit fault moves a figure of the model.
+     - the planted faults fall short of the specification's set
+     - A second slip: one cascode of the lossless sink with its source on
+       the kb mirror's node, which takes a current that scales with I_b
+       out of z2 (A2 +7.6% to +8.1%, effective loss +5.9% to +7.6%, pin
+       within 20.4 to 21.2 nA). The first slip stays as a listed miss.
+     - ``[[fault]]`` sink_cascode_on_kb_node on the row model_far_skirt,
+       whose figure falls to 26.5 to 27.3 dB at the three corners.
+   * - Y4
+     - CI on a clean clone took 30 min 47 s, with 93 start-up runs of 41 s
+       and 90 quiescent runs that each found four operating points.
+     - over the 30-minute aim, with no room for the next blocks
+     - Start-up records end 2 ms past the row's 20 ms (a start that has
+       not settled reads as the record's end), at a 20 us step; quiescent
+       and test gain read the operating point that their transient starts
+       from; the loss bench runs its fit setting alone; the longest benches
+       start first.
+     - The time of ``.ci/run`` on a clean clone, in ``doc/design_notes.rst``
+       ("CI time").
+   * - Z1
+     - A stronger z2 to z1 clamp lowers the loss, since the clamp's net
+       rest current flows from z1 into z2, so it would not be caught; and
+       the model counted the clamp twice, so its far skirt read 2 dB better
+       than the transistors' at 8 kHz.
+     - a fault that would not be caught, and a model figure of the wrong
+       sign
+     - The model's small-signal loss is what the transistors' effective
+       loss holds beyond the model's own without it, at both settings, so
+       the clamp counts once. The planted slip takes current out of z2
+       (case Y3).
+     - The model bench prints both effective losses and far skirts; rows
+       model_far_skirt (met) and model_far_skirt_agreement (0.5 dB, pending
+       at 8 kHz, where the pedestal lifts the transistors' Q).
