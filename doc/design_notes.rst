@@ -9,7 +9,9 @@ a wrong state" belong to the first cut, the notes from "Distortion" to
 "Layout" to "Model" to the drawn sections, whose figures are from the
 extracted netlists, and those from "Low-side floor" on to the revision that
 holds the low side down. Where that revision names a schematic run, it says
-so; its other figures are from the extracted sections.
+so; its other figures are from the extracted sections. The notes from "Model
+far skirt" on belong to the revision after every leaf was drawn, and their
+figures are from extracted netlists of every leaf.
 
 Core ground
 -----------
@@ -775,8 +777,9 @@ bias the worst quiescent seed reached -9.8% at ss_cold and one start-up seed
 ended at 17.98 nA, outside 10% of I_DC, so the startup_mismatch row failed.
 The same change bought 0.56 nA/V of supply rejection at 8 kHz (6.23 to 5.67
 nA/V at tt, psrr bench). The quiescent row is a row of the specification,
-so the copies' cascodes are back on vcas, and the pin copy's cascode stays
-in triode at 1.62 V.
+so the copies' cascodes went back on vcas, with the pin copy's cascode in
+triode at 1.62 V, until the bias of "Copy cascode bias" below put the
+devices of the pin's DC ratio at the copies' V_DS.
 
 Supply rejection
 ----------------
@@ -814,7 +817,9 @@ triode, the next stage's supply adds 9 nA/V at 8 kHz (4.8 nA/V with vdd
 alone). The rows psrr_1k and psrr_8k stay in ``signoff/pending`` with these
 figures. The fix that the runs point to is in the bias tree's layout:
 pgate_bias and vcp_bias routed over n-well tied to vdd and away from the
-nfet rows' nets, so that their capacitance goes to vdd.
+nfet rows' nets, so that their capacitance goes to vdd. "Supply rejection of
+the bias tree" and "Copy cascode bias" below give the repair that met both
+rows.
 
 DC reference diode in the damped section
 ----------------------------------------
@@ -969,36 +974,221 @@ tried on patched copies, with the model, loss, ac1k and ac8k benches at tt:
   to about 10/11. This is the fault kept
   (``tests/faults/sink_cascode_on_kb_node.patch``).
 
-With the kept slip, the model, loss, ac1k and ac8k benches on the nominal
-seed gave:
+The kept slip was sized with the bias tree as it was then, its ten kb
+cascodes at W=4 like the slipped one, and gave +7.4% to +7.6% of effective
+loss at 8 kHz. The supply-rejection revision below narrowed the kb cascodes
+to W=2, so the slipped cascode now takes about 4/24 of kb. In runs of the
+model, ac1k and ac8k benches on a patched copy of the revised channel on the
+nominal seed:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - A2
+     - Model's net loss
      - loss_1k
      - loss_8k
      - Pin
      - Model far skirt
    * - tt
-     - +7.9%
-     - +7.3%
-     - +7.5%
-     - 20.7 to 21.2 nA
-     - 26.7 dB
+     - +19.0%
+     - +16.5%
+     - +15.6%
+     - 22.2 to 22.4 nA
+     - 18.8 dB
    * - ss_cold
-     - +8.1%
-     - +7.4%
-     - +7.6%
-     - 20.4 to 20.9 nA
-     - 26.5 dB
+     - +20.6%
+     - +17.7%
+     - +16.7%
+     - 22.4 to 22.6 nA
+     - 17.9 dB
    * - ff_hot
-     - +7.6%
-     - +5.9%
-     - +7.0%
-     - 20.6 to 21.2 nA
-     - 27.3 dB
+     - +17.9%
+     - +14.2%
+     - +14.4%
+     - 22.1 to 22.3 nA
+     - 19.8 dB
 
 The row model_far_skirt (38 dB at least, the smaller of both settings)
-catches it at every corner, and the row lossless_a2 would too.
+catches it at every corner. The loss bench refuses the patched copy, because
+the lossless level shift's feed is then 17% short of its design share of
+I_bias.
+
+Supply rejection of the bias tree
+---------------------------------
+
+The tree's mirrors ran at a V_DS of about 2.5 U_T at the 1 kHz setting (65
+mV on the pfets, 63 to 94 mV on the nfets), where a weak-inversion current
+still changes by about 3 /V of V_DS, so any ripple on the cascode sources
+reached every output. vcp_bias followed vdd to 0.94 and vcn_bias rippled
+0.06 V/V. The pgate_bias diode could not correct this at f0, because its
+pole (96 nS against 32 pF) lies near 480 Hz at the 1 kHz setting. The idc
+tree is the part that does not scale with I_b: idc_off and idc_p rippled
+0.30 /V at 7.4 kHz and cancelled part of the I_b path at 8 kHz.
+
+The bench of the tree alone (``signoff sim signoff/flonda_blocks.toml
+bias_alone``) now prints each output's relative ripple per volt of vdd at
+f0 of both settings. It read 0.32 /V on the I_b outputs at 1 kHz and 0.26 /V
+at 8 kHz, and the channel read the same within 1%, so holding the outputs
+hides little. The outputs' pin weights differ (ib_l1 12.6 A/A, ib_l2
+15.7 A/A, ia_1 6.9 A/A at 1 kHz), so a coupling into one output costs about
+three times a ripple common to all.
+
+Attempts, tree extracted, at tt unless a line says otherwise (worst I_b
+ripple at 1 kHz / 8 kHz, then the pin in the psrr bench with both supplies):
+
+1. Narrow cascodes (every pfet cascode and the nfet cascodes on pgate_bias
+   and pgate_dc at W=2, since a pfet cascode's drain junction on the vdd
+   n-well gave 0.018 /V alone at W=8), chain sinks twice a unit's width and
+   chain bottoms 0.5/20, which puts the mirrors at 4 to 7 U_T, MIM
+   decoupling on every gate line, and the vdd-following tracks over n-well
+   on vdd: 0.029 / 0.025 /V, 3.51 / 3.96 nA/V (ss_cold 6.91 / 13.46, with
+   the next stage's supply, ff_hot 3.75 / 3.86). Kept.
+2. A decoupling row over the cascode rows for pgate_bias: its vdd plate
+   coupled into the output tracks (ib_l1 to vdd from 4.4 to 22.4 fF), 0.042
+   / 0.038 /V, 4.33 / 4.06 nA/V. Not kept.
+3. No capacitor on vcp_bias and vcp_dc, whose small lag behind vdd offsets
+   part of the cascode junction current at the pin (about -0.5 nA/V), and
+   two decoupling rows above the arrays for pgate_bias (13 pF) and pgate_dc
+   (11 pF over its array and 13 pF above), with n-well under the rows:
+   0.026 / 0.023 /V, 2.80 / 2.64 nA/V. Kept.
+4. A second pgate_bias row (10,000 um2 more): 2.74 / 2.59 nA/V, not worth
+   its area.
+5. Attempt 3 failed the start-up rows in the first whole run: 21.1 ms at
+   ss_cold on the nominal seed and 22 ms (not settled within the record) at
+   30 seeds, against 10.3 ms before. At power-up the decoupling lifts
+   pgate_bias with vdd, and only the kb current (about 5 nA at the 1 kHz
+   setting) discharges the 46 pF added to the units' 32 pF of gate. On
+   copies of that run's extracted ss_cold decks with part of the pgate_bias
+   capacitors removed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pgate_bias units kept
+        - Start-up, ss_cold
+        - Pin, both supplies, worst of tt, ss_cold, ff_hot
+      * - 0
+        - 11.6 ms
+        - 6.1 nA/V (tt and ss_cold only)
+      * - 7
+        - 14.1 ms
+        - 4.83 nA/V
+      * - 10
+        - 15.3 ms
+        - 4.47 nA/V
+      * - 12
+        - 16.0 ms
+        - 4.26 nA/V
+      * - 18
+        - 18.5 ms
+        - 3.76 nA/V (tt and ss_cold only)
+      * - 25
+        - 21.1 ms
+        - 3.33 nA/V
+
+   The start-up row is the specification's, so pgate_bias keeps 12 units
+   (22 pF, two rows over its array) and the row above it is gone. Drawn and
+   extracted, the start-up bench reads 15.8 ms at ss_cold and the psrr
+   bench at most 3.59 nA/V at 1 kHz and 3.88 nA/V at 8 kHz over the three
+   corners. Kept.
+
+With attempt 3 the worst I_b ripple was 0.026 to 0.028 /V at 1 kHz and
+0.020 to 0.028 /V at 8 kHz over the three corners, against the budget of
+0.055, and the tree's own vdd gave 2.5 to 2.7 nA/V at the pin at 1 kHz and
+2.0 to 2.35 nA/V at 8 kHz. The I_b outputs' worst ratio error fell from
+1.57% to 0.96% at tt, and the supply at the 8 kHz setting rose by 0.03 uA.
+Attempt 5 trades part of that rejection for start-up time.
+
+Copy cascode bias
+-----------------
+
+At ss_cold the next stage holds iout at 0.66 V while vp sits at 0.46 V, so
+the pin copy and its cascode share 0.20 V. The pin copy, the test copy and
+the DC reference diode MV now run at one V_DS of about 0.11 V, which leaves
+the pin cascode MK2 0.09 V (3.8 U_T) and keeps it saturated.
+
+The copies' cascodes take their gates from vcas, which the tree feeds with
+10 nA. The current flows through MB3 (W=5 L=1, a replica of the copy
+cascodes at half their density) into MB4 (W=0.42 L=15), which has its gate
+on vcas and runs in triode from vp. In weak inversion the pair holds the
+cascodes' sources U_T ln(S3 / 2 S4) above vp, where S is W/L, so the level
+follows U_T. MK2, the test cascode and MC3, the cascode of MV, share that
+gate, body and density, and pd, td and dcd sit within 6 mV of each other at
+every corner. The test cascode is five W=5 units, because a W=25 device
+falls in another model bin.
+
+MV lost its regulated cascode, since an amplifier referred to vp cannot hold
+a node below its own V_GS (0.16 to 0.29 V over the corners). The input
+cascode MK1 keeps its former bias from MB1 and MB2 at half width, which
+carry the 5 nA that fed the amplifier MA4. MB2 is a diode closed through e4a
+and e4c, so the stab bench's e4 probe now opens that diode (92 degrees).
+
+In the layout MK2 closes the longest row of the vp pocket, against the
+channel, with iout on the first spine. In a first drawing it sat in a row of
+its own at the top of the pocket, and iout picked up 6.9 fF to the well
+bias's tap strip. Every femtofarad from iout to a net other than pd adds
+about 0.05 nA/V at 8 kHz.
+
+=========== ============================ ====================
+Device      Role                         V_DS at ss_cold
+=========== ============================ ====================
+MO          pin copy                     0.111 V
+MK2         pin cascode                  0.089 V
+MV          DC reference diode           0.112 V
+MC3         its cascode                  0.269 V
+MT, MK3a-e  test copy and cascode        0.112 V, 0.151 V
+MB4         triode reference             0.133 V
+=========== ============================ ====================
+
+Attempts, with the next stage's supply alone rippled (nA/V at 1 kHz / 8 kHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - before
+     - copies' cascodes on vcas, MK2 in triode
+     - 0.146 / 0.937
+     - 4.42 / 9.70
+     - 0.155 / 0.980
+   * - 1
+     - the cascode bias above, MK2 in a row of its own
+     - 0.114 / 0.686
+     - 0.289 / 0.936
+     - 0.111 / 0.694
+   * - 2
+     - MK2 at the end of the longest vp row
+     - 0.090 / 0.385
+     - 0.283 / 0.667
+     - 0.078 / 0.368
+
+The pin's rest level moved by +1.4 points at ss_cold and by less than 0.2
+points elsewhere, and the test-mode gain at ss_cold averages 100.1 over 30
+seeds (101.2 before). Because MV's V_DS fell by 0.12 V, vdc rose by about
+1 mV and the core's DC by about 5%. The pin stays at I_DC because the pin
+copy lost the same V_DS, so it now carries about 4% less than its share of
+the core, and the peak gain fell by 1.4 to 3.9%. Q fell by up to 1.4% and f0
+at the 8 kHz setting by 0.4 to 0.6 points. Keeping both the pin level and
+the gain would need the core output device at the copies' V_DS as well,
+which belongs with the translinear groups.
+
+With both changes the psrr bench (``signoff sim signoff/flonda.toml psrr
+--corner tt,ss_cold,ff_hot``) reads, in nA/V at 1 kHz / 8 kHz:
+
+========= =============== =============== ================
+Corner    Both supplies   vdd alone       Next stage alone
+========= =============== =============== ================
+tt        2.75 / 2.51     2.69 / 2.13     0.09 / 0.39
+ss_cold   2.97 / 3.33     2.85 / 2.67     0.28 / 0.67
+ff_hot    3.01 / 2.49     2.94 / 2.16     0.08 / 0.37
+========= =============== =============== ================
+
+Against the budget, the tree gives 2.0 to 2.7 nA/V (at or just over its
+2.5 nA/V at 1 kHz), the pin copy's drain 0.08 to 0.67 nA/V (1.5 allowed) and
+the other leaves the rest, and the rows psrr_1k and psrr_8k are met. In the
+same run the supply at the 8 kHz setting read 0.671 uA at tt.

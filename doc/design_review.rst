@@ -278,6 +278,19 @@ Cases Y2 to Y4, Z1 and Z2 below come from those two readings.
        cascode stays in triode at 1.62 V (``doc/design_notes.rst``, "Pin
        copy cascode headroom").
      - psrr (rows psrr_1k and psrr_8k).
+   * - Y2
+     - Supply rejection read 20.1 to 26.3 nA/V at 1 kHz, 21.5 of 23 nA/V at
+       tt coming from the bias tree's vdd, and part of it neither scaling
+       with I_b nor being a plain capacitance.
+     - rows of the project missed
+     - The tree's mirrors at 4 to 7 U_T of V_DS behind narrow cascodes,
+       MIM decoupling from pgate_bias and pgate_dc to vdd and from the
+       nfet gate lines to vss, the vdd-following tracks over n-well on vdd,
+       and no capacitor on the pfet cascode gates. The idc tree was the part
+       that did not scale with I_b.
+     - bias_alone prints each output's relative ripple per volt at f0 of
+       both settings (0.020 to 0.028 /V, budget 0.055); rows psrr_1k and
+       psrr_8k.
    * - Y3
      - The planted slip in the bias tree's layout takes a fifth of the
        lossless sink, and at 20 of 90 seeds the loss bench refuses the
@@ -315,3 +328,17 @@ Cases Y2 to Y4, Z1 and Z2 below come from those two readings.
      - The model bench prints both effective losses and far skirts; rows
        model_far_skirt (met) and model_far_skirt_agreement (0.5 dB, pending
        at 8 kHz, where the pedestal lifts the transistors' Q).
+   * - Z2
+     - 0.1 /V of relative I_b ripple is already 4.4 to 4.7 nA/V at the pin,
+       while the next stage's supply reaches the pin by 9.3 nA/V at
+       ss_cold, 8 kHz, through the pin copy's cascode in triode, a path the
+       tree cannot touch.
+     - the supply rows could not be met as planned
+     - A budget path by path (tree 2.5, pin copy's drain 1.5, other leaves
+       1 nA/V). The pin copy, the test copy and the DC reference diode run
+       at one V_DS of about 0.11 V from a triode-referenced cascode bias,
+       which leaves the pin cascode 0.09 V at ss_cold, and DIBL cancels in
+       the pin's DC ratio.
+     - The psrr bench's three figures (both supplies, vdd alone, the next
+       stage's supply alone) at both settings; rows psrr_1k and psrr_8k;
+       quiescent and test_gain at 30 seeds.

@@ -353,8 +353,8 @@ set wells {
 }
 
 # DECOUPLING
-# pgate_bias over the pgate_bias array and in a row of its own above it,
-# pgate_dc over the pgate_dc array and in a second row above, the nfet gate
+# pgate_bias over the pgate_bias array, pgate_dc over the pgate_dc array and
+# in a row above, the nfet gate
 # lines over the sink array. None lies over the cascode rows, where a plate
 # on vdd would couple straight into the output tracks. Arrays side by side
 # feed lower the further left they are, under the bars on their right. The
@@ -363,8 +363,7 @@ set wells {
 # small lag behind vdd offsets part of the cascodes' drain junction current
 # at the pin.
 set decaps {
-    {CPB pgate_bias vdd 30 30 1 4 3.0 0.5 6 3 ""}
-    {CPT pgate_bias vdd 30 30 1 top 1.0 6.0 7 1 ""}
+    {CPB pgate_bias vdd 30 30 1 4 3.0 0.5 6 2 ""}
     {CPD pgate_dc vdd 30 26 1 2 1.0 0.9 7 1 ""}
     {CPE pgate_dc vdd 30 30 1 top 1.0 38.8 7 1 ""}
     {CNS ngate_sink vss 30 26 0 3 1.0 0.4 3 2 3.0}
