@@ -130,13 +130,13 @@ Operating point
    * - Peak current gain, iin to iout
      - Q/4
    * - Supply current, 8 kHz, tt (idd bench)
-     - 0.68 uA
+     - 0.72 uA
 
 Performance
 -----------
 
-Every row holds at every corner except the f0 tracking and supply-rejection
-rows of the project.
+Every row holds at every corner except the f0 tracking row and the model's
+far-skirt agreement, rows of the project.
 The figures come from one
 ``signoff run signoff/flonda.toml`` of this revision (``make check``), except
 the Q of flonda_core, which is the row of ``signoff run
@@ -157,33 +157,33 @@ is held at tt alone.
      - Source
    * - f0 error, 1 kHz setting
      - within 20%
-     - +2.2%
-     - -6.6%
-     - +10.8%
+     - +2.6%
+     - -6.2%
+     - +11.2%
      - extracted
    * - f0 error, 8 kHz setting
      - within 20%
-     - -7.3%
-     - -14.8%
-     - +0.0%
+     - -7.0%
+     - -14.5%
+     - +0.6%
      - extracted
    * - f0 error, 250 Hz setting, 27 C (stretch)
      - within 20%
-     - +4.4%
-     - -4.9%
-     - +14.7%
+     - +4.6%
+     - -4.8%
+     - +14.8%
      - extracted
    * - Q, 1 kHz setting
      - 1.6 to 2.4
-     - 1.96
-     - 1.94
      - 2.00
+     - 1.96
+     - 2.04
      - extracted
    * - Q, 8 kHz setting
      - 1.6 to 2.4
-     - 2.02
      - 2.00
-     - 2.01
+     - 1.97
+     - 2.00
      - extracted
    * - Skirt at f0/10, 1 kHz setting, worst of 30 seeds
      - 20 dB min
@@ -193,159 +193,171 @@ is held at tt alone.
      - extracted
    * - Skirt at f0/10, 8 kHz setting, worst of 30 seeds
      - 20 dB min
-     - 25.1 dB
-     - 25.1 dB
-     - 25.1 dB
+     - 24.9 dB
+     - 24.7 dB
+     - 25.0 dB
      - extracted
    * - Quiescent output, 1 kHz, 30 seeds
      - within 10%
-     - -5.8% to +1.3%
-     - -7.6% to -0.1%
-     - -5.9% to +0.7%
+     - -7.9% to +1.4%
+     - -8.5% to +1.5%
+     - -7.9% to +0.8%
      - extracted
    * - Quiescent output, 8 kHz, 30 seeds
      - within 10%
-     - -3.1% to +4.3%
-     - -5.0% to +2.8%
-     - -2.7% to +3.9%
+     - -4.9% to +4.2%
+     - -5.5% to +4.4%
+     - -4.4% to +3.9%
      - extracted
    * - THD, 8 kHz setting, tone I_DC/2 at the peak
      - 2% max
-     - 1.19%
-     - 1.02%
+     - 1.16%
+     - 1.04%
      - 1.26%
      - extracted
    * - THD, 1 kHz setting (project row)
      - 2% max
-     - 1.02%
-     - 0.85%
-     - 1.13%
+     - 0.97%
+     - 0.83%
+     - 1.15%
      - extracted
    * - Test-mode gain, 30 seeds
      - 94 to 106
-     - 97.7 to 101.4
-     - 98.7 to 102.8
-     - 98.0 to 101.4
+     - 97.1 to 102.7
+     - 97.0 to 102.9
+     - 97.4 to 102.5
      - extracted
    * - Supply current, 8 kHz setting
      - 1 uA max
-     - 0.681 uA
-     - 
-     - 
+     - 0.717 uA
+     - not held
+     - not held
      - extracted
    * - Supply with ibias or idc absent (project row)
      - 1 uA max
-     - 0.185 uA
-     - 0.184 uA
-     - 0.185 uA
+     - 0.205 uA
+     - 0.205 uA
+     - 0.203 uA
      - extracted
    * - Recovery after ibias or idc returns (project row)
      - 20 ms max
-     - 4.0 ms
-     - 4.4 ms
-     - 3.8 ms
+     - 4.8 ms
+     - 5.1 ms
+     - 4.5 ms
      - extracted
    * - Whole channel, f0 over f0/10 and over 10 f0, both modes
      - 20 dB min
-     - 25.7 dB
-     - 25.1 dB
+     - 25.6 dB
+     - 25.5 dB
      - 25.5 dB
      - extracted
    * - Smallest loop phase margin
      - 45 deg min
-     - 60.2 deg
-     - 62.1 deg
-     - 58.7 deg
+     - 59.7 deg
+     - 61.4 deg
+     - 58.3 deg
      - extracted
    * - Start-up to within 10% of I_DC
      - 20 ms max
-     - 8.6 ms
-     - 10.3 ms
-     - 6.8 ms
+     - 13.0 ms
+     - 15.8 ms
+     - 9.9 ms
      - extracted
    * - Start-up, worst of 30 seeds (project row)
      - 20 ms max
-     - 9.6 ms
-     - 11.4 ms
-     - 7.7 ms
+     - 13.7 ms
+     - 16.9 ms
+     - 10.5 ms
      - extracted
    * - Far skirt at f0/100, 1 kHz setting (project row)
      - 38 dB min
-     - 45.0 dB
-     - 45.2 dB
-     - 44.7 dB
+     - 45.9 dB
+     - 45.6 dB
+     - 43.0 dB
      - extracted
    * - Far skirt at f0/100, 8 kHz setting (project row)
      - 38 dB min
-     - 43.3 dB
-     - 43.8 dB
-     - 44.1 dB
+     - 43.4 dB
+     - 42.7 dB
+     - 44.5 dB
      - extracted
    * - Far skirt, 1 kHz setting, worst of 30 seeds (project row)
      - 34 dB min
-     - 39.8 dB
-     - 39.8 dB
-     - 38.8 dB
+     - 41.9 dB
+     - 40.8 dB
+     - 39.0 dB
      - extracted
    * - Far skirt, 8 kHz setting, worst of 30 seeds (project row)
      - 34 dB min
-     - 38.3 dB
-     - 38.4 dB
-     - 39.6 dB
+     - 38.8 dB
+     - 37.7 dB
+     - 40.5 dB
      - extracted
    * - Effective lossless loss, 1 kHz setting (project row)
      - within 2%
-     - +0.47%
-     - +0.37%
-     - -0.60%
+     - +0.08%
+     - +0.22%
+     - -1.05%
      - extracted
    * - Effective lossless loss, 8 kHz setting (project row)
      - within 2%
-     - +0.93%
-     - +0.79%
-     - +0.71%
+     - +0.88%
+     - +1.02%
+     - +0.60%
      - extracted
    * - Net DC loss A2, 30 seeds (project row)
      - within 3.3%
-     - -1.2% to +1.5%
-     - -1.3% to +1.6%
-     - -1.1% to +1.4%
+     - -1.3% to +1.1%
+     - -1.5% to +1.2%
+     - -1.3% to +1.0%
      - extracted
    * - Sigma of A2 over 30 seeds (project row)
      - 0.8% max
-     - 0.70%
-     - 0.74%
-     - 0.64%
+     - 0.55%
+     - 0.61%
+     - 0.51%
      - extracted
    * - Supply rejection at f0, both supplies, 1 kHz setting (project row)
      - 5 nA/V max
-     - 23.0 nA/V
-     - 20.1 nA/V
-     - 26.3 nA/V
-     - extracted, pending
+     - 3.33 nA/V
+     - 3.59 nA/V
+     - 3.52 nA/V
+     - extracted
    * - Supply rejection at f0, both supplies, 8 kHz setting (project row)
      - 5 nA/V max
-     - 6.2 nA/V
-     - 14.1 nA/V
-     - 9.1 nA/V
-     - extracted, pending
+     - 2.94 nA/V
+     - 3.88 nA/V
+     - 2.83 nA/V
+     - extracted
    * - f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row)
      - within 3%
      - -9.3%
-     - -8.8%
-     - -9.8%
+     - -8.9%
+     - -9.6%
      - extracted, pending
    * - Model peak frequency against the transistors
      - within 5%
-     - +1.7%
-     - +1.4%
-     - +2.0%
+     - +1.9%
+     - +1.6%
+     - +2.3%
      - model against extracted
+   * - Model far skirt, smaller of both settings (project row)
+     - 38 dB min
+     - 42.7 dB
+     - 42.0 dB
+     - 42.8 dB
+     - model
+   * - Model far skirt against the transistors' (project row)
+     - within 0.5 dB
+     - -0.66 dB
+     - -0.71 dB
+     - -0.55 dB
+     - model, pending
 
-Over the 30 seeds of each corner the quiescent output has a sigma of 1.8% to
-2.1% at both settings, and the test-mode gain 0.75 to 0.87, with means of
-100.0 (tt), 101.3 (ss_cold) and 100.0 (ff_hot). The skirt has a sigma of
-0.3 dB, the far skirt 1.8 dB to 2.4 dB and the net loss A2 0.64% to 0.74%.
+Over the 30 seeds of each corner the quiescent output has a sigma of 2.0% to
+2.4% at both settings, and the test-mode gain 1.1 to 1.2, with means of
+100.1 (tt, ff_hot) and 100.2 (ss_cold). The net loss A2 has a sigma of
+0.51% to 0.61%.
 
 The f0 tracking row is missed at every corner and stays pending after the
 attempts recorded in the design notes ("f0 tracking"). The kit's slope
@@ -358,10 +370,10 @@ Supply rejection
 ----------------
 
 The psrr bench ripples vdd and the next stage's supply together, as in use,
-then vdd alone, and reads the channel's own pin current at f0, with the
-current of the next stage's 0.1 pF wiring taken out. It also applies ripple
-currents at iin, ibias and idc. The figures are from the ``signoff run`` of
-the table above.
+then vdd alone, then the next stage's supply alone, and reads the channel's
+own pin current at f0, with the current of the next stage's 0.1 pF wiring
+taken out. It also applies ripple currents at iin, ibias and idc. The
+figures are from the ``signoff run`` of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -371,40 +383,51 @@ the table above.
      - ss_cold
      - ff_hot
    * - Both supplies, 1 kHz setting
-     - 23.0 nA/V
-     - 20.1 nA/V
-     - 26.3 nA/V
+     - 3.33 nA/V
+     - 3.59 nA/V
+     - 3.52 nA/V
    * - vdd alone, 1 kHz setting
-     - 22.9 nA/V
-     - 20.5 nA/V
-     - 26.1 nA/V
+     - 3.26 nA/V
+     - 3.46 nA/V
+     - 3.45 nA/V
+   * - Next stage's supply alone, 1 kHz setting
+     - 0.09 nA/V
+     - 0.28 nA/V
+     - 0.08 nA/V
    * - Both supplies, 8 kHz setting
-     - 6.2 nA/V
-     - 14.1 nA/V
-     - 9.1 nA/V
+     - 2.94 nA/V
+     - 3.88 nA/V
+     - 2.83 nA/V
    * - vdd alone, 8 kHz setting
-     - 5.4 nA/V
-     - 4.8 nA/V
-     - 8.3 nA/V
+     - 2.56 nA/V
+     - 3.22 nA/V
+     - 2.49 nA/V
+   * - Next stage's supply alone, 8 kHz setting
+     - 0.39 nA/V
+     - 0.67 nA/V
+     - 0.37 nA/V
    * - Pin per ripple current at ibias, 1 kHz / 8 kHz
-     - 21.2 / 2.10
-     - 22.7 / 2.30
-     - 19.3 / 1.85
+     - 12.5 / 1.35
+     - 13.1 / 1.47
+     - 12.1 / 1.22
    * - Pin per ripple current at idc, 1 kHz / 8 kHz
-     - 2.82 / 1.73
-     - 2.75 / 1.83
-     - 2.83 / 1.55
+     - 2.38 / 0.51
+     - 2.38 / 0.55
+     - 2.43 / 0.48
    * - Pin per ripple current at iin, 1 kHz / 8 kHz
-     - 0.53 / 0.52
      - 0.52 / 0.51
+     - 0.52 / 0.50
      - 0.53 / 0.51
 
-The wells no longer carry ripple. The remaining path is the bias tree:
-its extracted pgate_bias node follows vdd only to 0.992 at 1 kHz, so I_b
-carries the ripple, and the pin is 20 times as sensitive to a ripple current
-at ibias as to one at iin. At ss_cold the pin copy's cascode is in triode,
-so the next stage's supply adds 9 nA/V at 8 kHz. Both rows stay pending
-(design notes, "Supply rejection").
+The bias tree's gate lines are decoupled to vdd (pgate_bias 22 pF,
+pgate_dc 24 pF) and its nfet lines to vss, and its mirrors run at 4 to
+7 U_T of V_DS behind narrow cascodes, so each I_b output carries at most
+0.028 of relative ripple per volt at f0 on the tree alone. The pin copy, the
+test copy and the DC reference diode share one V_DS of about 0.11 V, which
+keeps the pin's cascode saturated at 1.62 V, so the next stage's supply
+reaches the pin by less than 0.7 nA/V. More decoupling on pgate_bias would
+slow start-up, since only the kb current discharges it at power-up (design
+notes, "Supply rejection of the bias tree").
 
 .. image:: img/supply_rejection.png
 
@@ -462,7 +485,10 @@ The long records use the model, fitted by its bench at each corner on the
 nominal seed (``make records``, which runs ``make model-fit`` first, and
 writes ``build/records/``). All 93 points of the f0 record and all 42 points
 of the THD record converged in the run that made the plots, none of them
-needing the second run with 200 gmin steps.
+needing the second run with 200 gmin steps. These records, and the trim record
+below, were made with the model and channel of the previous revision, before
+the supply-rejection repair and the model's fit of its small-signal loss at
+two settings, and were not run again for this revision.
 
 f0 against its nominal value from 100 Hz to 16 kHz, in quarter octaves at the
 corner's own temperature. The error falls by about 3% an octave (at tt,
@@ -511,8 +537,8 @@ switch sink, which removes a false state with I_x near zero.
 The term in leak is the net DC loss at z2, which sets the rest as well. The
 term in leak_ss is a loss on I_x less its rest value: the small-signal part
 of the effective loss, from currents that cancel at z2 at rest but not in
-slope. The slope factor n and both capacitances rise with I_bias, as the
-transistors' do. The gates on each level-shift node (b1 and b2) are a state
+slope, taken at bias_ref with a rise per e-fold of I_bias. The slope factor
+n and both capacitances rise with I_bias, as the transistors' do. The gates on each level-shift node (b1 and b2) are a state
 of their own that lags its capacitor node, because their charge comes out of
 the level-shift current. This lag lifts Q and is the main source of the
 second harmonic. The core input is a diode carrying I_in + I_off, with its
@@ -527,7 +553,8 @@ runs of the transistor blocks at the corner and seed it is given. It wires
 the cells of ``flonda.spice`` at the top level with ammeters between the bias
 tree and the sections and in each section's supply. It then runs an
 operating point and a small-signal sweep around f0 at the 1 kHz, 8 kHz and
-2.83 kHz settings, and the pin's response from 1 Hz at 2.83 kHz.
+2.83 kHz settings, and the pin's response from 1 Hz at the 1 kHz and 8 kHz
+settings.
 
 .. list-table::
    :header-rows: 1
@@ -550,50 +577,50 @@ operating point and a small-signal sweep around f0 at the 1 kHz, 8 kHz and
      - 0.028
    * - C1, C2
      - current balance of z1 and z2 at 1.4 kHz to 5.7 kHz
-     - 16.8, 21.0 pF
-     - 18.7, 23.1 pF
-     - 15.1, 19.3 pF
+     - 16.6, 21.2 pF
+     - 18.5, 23.4 pF
+     - 14.9, 19.4 pF
    * - rise of C1, C2 (per e-fold)
      - the same balance at the 1 kHz and 8 kHz settings
-     - 0.017, 0.054
-     - 0.017, 0.050
-     - 0.017, 0.056
+     - 0.012, 0.056
+     - 0.013, 0.053
+     - 0.012, 0.056
    * - C on b1, b2
      - lag of each level-shift node behind its capacitor node
-     - 3.80, 0.59 pF
-     - 3.88, 0.59 pF
-     - 3.75, 0.60 pF
+     - 3.83, 0.59 pF
+     - 3.90, 0.58 pF
+     - 3.77, 0.59 pF
    * - I_b / I_bias, damped and lossless
      - supply current of each translinear input, with the pin and input currents
-     - 2.58, 2.46
-     - 2.55, 2.48
-     - 2.54, 2.49
+     - 2.50, 2.52
+     - 2.49, 2.53
+     - 2.51, 2.51
    * - I_a / I_b, damped
      - bias feeds into z1
-     - 1.598
-     - 1.606
+     - 1.609
+     - 1.615
      - 1.605
    * - leak, lossless
      - bias feeds into z2 (the net DC loss A2)
-     - +0.19%
-     - +0.22%
-     - +0.21%
-   * - leak_ss, lossless
-     - effective loss from the response at 1 Hz, less leak
-     - +0.33%
-     - +0.19%
-     - -0.16%
+     - +0.05%
+     - +0.08%
+     - +0.04%
+   * - leak_ss, lossless, at bias_ref and per e-fold
+     - effective loss from the response at 1 Hz at the 1 kHz and 8 kHz settings, less the model's own without it
+     - +0.91%, +0.37%
+     - +0.96%, +0.37%
+     - +0.30%, +0.78%
    * - clamp, forward and reverse terms
      - the clamp's current (an ammeter at the lossless cell's z1 port) and
        z2 - z1 at rest
-     - 0.24%, 0.93%
-     - 0.20%, 0.78%
-     - 0.27%, 1.10%
+     - 0.22%, 0.92%
+     - 0.19%, 0.78%
+     - 0.27%, 1.09%
    * - I_DC' / I_DC, I_off / I_DC
      - lossless balance, idc_off feed
-     - 3.98, 4.51
-     - 3.91, 4.50
-     - 3.98, 4.51
+     - 3.97, 4.50
+     - 3.96, 4.50
+     - 3.97, 4.51
 
 The bench then compiles the model in its run folder, runs it in the same
 harness at the 1 kHz and 8 kHz settings, and prints the larger difference of
@@ -614,76 +641,79 @@ far skirt of both. The same run gives:
      - far skirt, extracted
      - far skirt, model
    * - tt, 1 kHz
-     - 1031 Hz
-     - 1045 Hz
-     - 1.98
+     - 1026 Hz
+     - 1041 Hz
+     - 1.99
      - 1.94
-     - 25.8 dB
+     - 25.9 dB
      - 25.7 dB
-     - 45.0 dB
+     - 45.9 dB
      - 45.7 dB
    * - tt, 8 kHz
-     - 7460 Hz
-     - 7577 Hz
-     - 2.02
-     - 1.83
-     - 26.0 dB
-     - 25.2 dB
-     - 43.3 dB
-     - 45.2 dB
+     - 7442 Hz
+     - 7583 Hz
+     - 2.00
+     - 1.80
+     - 25.8 dB
+     - 25.0 dB
+     - 43.4 dB
+     - 42.7 dB
    * - ss_cold, 1 kHz
-     - 942 Hz
-     - 954 Hz
-     - 1.94
-     - 1.90
+     - 938 Hz
+     - 952 Hz
+     - 1.96
+     - 1.89
      - 25.7 dB
      - 25.5 dB
-     - 45.2 dB
      - 45.6 dB
+     - 45.3 dB
    * - ss_cold, 8 kHz
-     - 6859 Hz
-     - 6942 Hz
-     - 2.01
-     - 1.81
-     - 25.9 dB
-     - 25.1 dB
-     - 43.9 dB
-     - 45.1 dB
+     - 6837 Hz
+     - 6948 Hz
+     - 1.97
+     - 1.76
+     - 25.7 dB
+     - 24.8 dB
+     - 42.7 dB
+     - 42.0 dB
    * - ff_hot, 1 kHz
-     - 1118 Hz
-     - 1139 Hz
-     - 2.01
-     - 1.96
+     - 1113 Hz
+     - 1135 Hz
+     - 2.04
+     - 2.00
      - 26.0 dB
-     - 25.8 dB
-     - 44.7 dB
-     - 44.9 dB
-   * - ff_hot, 8 kHz
-     - 8050 Hz
-     - 8198 Hz
-     - 2.01
-     - 1.85
      - 25.9 dB
-     - 25.2 dB
-     - 44.2 dB
-     - 44.4 dB
+     - 43.0 dB
+     - 42.8 dB
+   * - ff_hot, 8 kHz
+     - 8045 Hz
+     - 8232 Hz
+     - 2.00
+     - 1.83
+     - 25.8 dB
+     - 25.1 dB
+     - 44.5 dB
+     - 44.0 dB
 
-The transistors' f0 rises by 7.24 times from the 1 kHz to the 8 kHz setting,
-not 8, because the kit's slope factor and the effective state capacitances
-rise with the current. The model follows this with its slope and capacitance
-rise, and its remaining difference is within 1.9% at every corner (row
-model_f0). Its far skirt is up to 1.9 dB better than the transistors', and
-its Q is 2% to 3% below the transistors' at 1 kHz and 8% to 10% below at
-8 kHz.
-The figures above are from the model bench's run folders of that
-``signoff run``.
+The transistors' f0 rises by 7.23 to 7.29 times from the 1 kHz to the 8 kHz
+setting, not 8. The model follows this with its slope and capacitance rise,
+and its remaining difference is within 2.4% at every corner (row model_f0).
+Its effective loss follows the transistors' within 0.05 points at both
+settings, and its far skirt theirs within 0.30 dB at 1 kHz. At 8 kHz its Q
+is about 10% below the transistors', which the pedestal lifts, and its far
+skirt 0.55 to 0.71 dB below (row model_far_skirt_agreement, pending). The
+figures above are from the model bench's run folders of that ``signoff
+run``.
 
-A planted fault (``tests/faults/sink_unit_on_damped_drain.patch``) wires
-the drain of one of the five units of the lossless section's I_b sink to
-the damped section's sink in the bias tree's layout script. The row
-lossless_a2 fails. In a run of the loss and model benches on the patched
-copy at tt, A2 read -24.2%, and the model bench stopped at its check of the
-operating point (pin at 15.96 nA), so no model is fitted to that channel.
+Two planted faults in the bias tree's layout script test the low side. In
+``tests/faults/sink_cascode_on_kb_node.patch`` one cascode of the lossless
+I_b sink has its source on the kb mirror's node, which takes a current that
+scales with I_b out of z2. The model's fitted net loss then reads +18% to
++21% and its far skirt 18 to 20 dB, and the row model_far_skirt fails at
+every corner. In ``tests/faults/sink_unit_on_damped_drain.patch`` one of the
+five units of the lossless sink has its drain on the damped section's sink.
+At some seeds the pin then rests below 80% of I_DC, the loss bench refuses
+the operating point, and the fault is a listed miss.
 
 Production trim
 ---------------
@@ -804,14 +834,14 @@ block alone, and for the sections a planted layout fault that LVS catches.
      - Size
      - Area
    * - flonda_damped
-     - 288 um by 237 um
-     - 68,129 um2
+     - 291 um by 241 um
+     - 70,058 um2
    * - flonda_lossless
      - 261 um by 139 um
      - 36,245 um2
    * - flonda_bias
-     - 305 um by 309 um
-     - 94,286 um2
+     - 305 um by 380 um
+     - 116,057 um2
    * - flonda_insw
      - 19 um by 44 um
      - 838 um2
@@ -835,21 +865,16 @@ KLayout's Python module).
 Known limits of this revision
 -----------------------------
 
-* f0 rises by 7.20 to 7.28 times from the 1 kHz to the 8 kHz setting, 9% to
+* f0 rises by 7.23 to 7.29 times from the 1 kHz to the 8 kHz setting, 9% to
   10% short of the bias ratio, and the tracking row is pending. The
   two-point trim takes the error out at its two settings.
-* At 1.62 V and 0 C the next stage holds iout near 0.67 V and the first-cut
-  test mirror holds itc near 0.70 V, so both copy cascodes run out of V_DS.
-  The test-mode gain row holds, but its mean over the seeds is 1.1% high
-  there and its worst seed is 105.2.
 * The pin rises by 2.9% from the 1 kHz to the 8 kHz setting, the price of
   a subtraction pair dense enough to keep its V_DS (design notes,
   "Subtraction density against the pin's drift").
-* Supply rejection misses its 5 nA/V at both settings (Supply rejection
-  above). The wells no longer carry ripple, but the extracted bias tree's
-  wiring on pgate_bias lets I_b follow it.
-* The pin copy's cascode still runs out of V_DS at 1.62 V and 0 C. A bias
-  that gave it headroom cost 2.2% of the pin level (design notes, "Pin copy
-  cascode headroom").
-* The model's Q at the 8 kHz setting is 8% to 10% below the transistors',
-  and its far skirt up to 1.9 dB better.
+* The pin copy carries about 4% less than its share of the core, since the
+  copies run at a lower V_DS than the core output device, so the peak gain
+  is 0.5% to 5.8% below Q/4 (design notes, "Copy cascode bias").
+* Start-up at the 1 kHz setting takes up to 16.9 ms at ss_cold, because the
+  pgate_bias decoupling discharges through the kb current alone.
+* The model's Q at the 8 kHz setting is about 10% below the transistors',
+  which the pedestal lifts, and its far skirt there 0.55 to 0.71 dB worse.

@@ -928,14 +928,14 @@ and 8 kHz settings, and takes leak_ss as what the transistors' effective
 loss holds beyond the model's own at each setting. The model's loss moves
 one for one with leak_ss (0.33 points in gave 0.325 points out), so one run
 is enough. The part differs between the settings (0.75% at 1 kHz and 1.2% at
-8 kHz at tt), because the cancelling currents at z2 part in slope as they
+8 kHz at tt, in a model bench run before the supply-rejection revision), because the cancelling currents at z2 part in slope as they
 grow denser, so the model takes it at bias_ref with a rise per e-fold of
-I_bias. In model bench runs at tt, ss_cold and ff_hot the model's effective
-loss is then within 0.05 points of the transistors' at both settings, and
-its far skirt within 0.2 dB at 1 kHz.
+I_bias. In the model bench runs of the whole run of this revision, at tt,
+ss_cold and ff_hot, the model's effective loss is within 0.05 points of the
+transistors' at both settings, and its far skirt within 0.30 dB at 1 kHz.
 
-At 8 kHz the model's far skirt stays 0.57 to 0.74 dB below the
-transistors'. Its Q there is 10% low (1.82 against 2.02 at tt), and the
+At 8 kHz the model's far skirt stays 0.55 to 0.71 dB below the
+transistors' in that run. Its Q there is 10% low (1.82 against 2.02 at tt), and the
 transistors' Q is lifted by the pedestal: on a copy of the extracted ac8k
 deck at tt with vp held by 10 nF, Q falls to 1.87, f0 rises from 7413 Hz to
 7534 Hz (the model gives 7558 Hz), and the far skirt falls to 42.86 dB,
@@ -1098,7 +1098,9 @@ With attempt 3 the worst I_b ripple was 0.026 to 0.028 /V at 1 kHz and
 0.055, and the tree's own vdd gave 2.5 to 2.7 nA/V at the pin at 1 kHz and
 2.0 to 2.35 nA/V at 8 kHz. The I_b outputs' worst ratio error fell from
 1.57% to 0.96% at tt, and the supply at the 8 kHz setting rose by 0.03 uA.
-Attempt 5 trades part of that rejection for start-up time.
+Attempt 5 trades part of that rejection for start-up time. The block is
+116,057 um2 (94,286 um2 before), almost all of the growth in the decoupling
+row above the pgate_dc array, which sets the block's height.
 
 Copy cascode bias
 -----------------
@@ -1192,3 +1194,48 @@ Against the budget, the tree gives 2.0 to 2.7 nA/V (at or just over its
 2.5 nA/V at 1 kHz), the pin copy's drain 0.08 to 0.67 nA/V (1.5 allowed) and
 the other leaves the rest, and the rows psrr_1k and psrr_8k are met. In the
 same run the supply at the 8 kHz setting read 0.671 uA at tt.
+
+CI time
+-------
+
+A clean clone's ``.ci/run`` took 30 min 47 s, of which the channel's rows
+took 1,332 s and its faults 326 s. Most of the CPU went to 93 start-up runs
+of 41 s, each two 30 ms records at a 10 us step, and to 90 quiescent runs,
+each of which found four operating points (an ``op`` and a transient from
+its own operating point, at each setting). Changes, none of which drops a
+row, corner or seed:
+
+* The start-up records end at 22 ms, 2 ms past the row's 20 ms, with a
+  20 us step. A start that has not settled by then reads as the record's
+  end, so it still fails as a number. On the nominal seed at tt the settle
+  times stayed at 8.62 ms and 1.36 ms (1 kHz and 8 kHz) against the 30 ms,
+  10 us records.
+* The quiescent and test-gain benches start their transient at the
+  operating point and read the pin's rest from its first sample, with 1 ms
+  and 0.25 ms of record for the quiescent reading and 0.2 ms for the test
+  gain. Over 90 seeds at the three corners (``signoff sim
+  signoff/flonda.toml quiescent tgain loss --samples 30``, before the
+  supply-rejection revision) every figure equalled the previous run's
+  within 1e-4 points.
+* The loss bench runs its fit setting alone, and checks the lossless level
+  shift's feed against its design share of I_bias (within 10%), since there
+  is no other setting to compare it with.
+* The longest benches are listed first in ``signoff/flonda.toml``, so that
+  no long run is left to finish alone.
+
+The clean-clone ``.ci/run`` of this revision, in a fresh virtual
+environment with an empty HOME on 8 cores, took 15 min 47 s: the channel's
+rows 597 s and its faults 179 s. Start-up runs now take 14 s each.
+
+Pin level after the supply-rejection revision
+---------------------------------------------
+
+In the whole run of this revision the quiescent output's sigma over 30
+seeds is 2.0% to 2.4% at both settings, against 1.8% to 2.1% before, and its
+worst seed at the 1 kHz setting is -8.5% at ss_cold (-7.6% before). The
+copy cascode bias alone moved the ss_cold spread from -7.62% to +1.31% to
+-7.44% to +1.81% (30 seeds, 1 kHz), so the rest came with the bias tree's
+revision, which we did not split further. The test-mode gain's sigma
+rose from 0.75 to 0.89 to 1.1 to 1.2, with its mean now centred (100.1 to
+100.2). Both rows keep a margin (1.5 points of the 10% and 3.0 of the 6),
+and we keep the supply-rejection repair for the channel as a whole.

@@ -36,49 +36,56 @@ read from the same run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, 1 kHz setting | within 20% | +2.2% | -6.6% | +10.8% | met, extracted |
-| f0 error, 8 kHz setting | within 20% | -7.3% | -14.8% | +0.0% | met, extracted |
-| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.4% | -4.9% | +14.7% | met, extracted |
-| Q, 1 kHz setting | 1.6 to 2.4 | 1.96 | 1.94 | 2.00 | met, extracted |
-| Q, 8 kHz setting | 1.6 to 2.4 | 2.02 | 2.00 | 2.01 | met, extracted |
+| f0 error, 1 kHz setting | within 20% | +2.6% | -6.2% | +11.2% | met, extracted |
+| f0 error, 8 kHz setting | within 20% | -7.0% | -14.5% | +0.6% | met, extracted |
+| f0 error, 250 Hz setting, 27 C (stretch) | within 20% | +4.6% | -4.8% | +14.8% | met, extracted |
+| Q, 1 kHz setting | 1.6 to 2.4 | 2.00 | 1.96 | 2.04 | met, extracted |
+| Q, 8 kHz setting | 1.6 to 2.4 | 2.00 | 1.97 | 2.00 | met, extracted |
 | Skirt at f0/10, 1 kHz setting, worst of 30 seeds | 20 dB min | 25.1 dB | 24.9 dB | 25.4 dB | met, extracted |
-| Skirt at f0/10, 8 kHz setting, worst of 30 seeds | 20 dB min | 25.1 dB | 25.1 dB | 25.1 dB | met, extracted |
-| Quiescent output, 1 kHz, 30 seeds | within 10% | -5.8% to +1.3% | -7.6% to -0.1% | -5.9% to +0.7% | met, extracted |
-| Quiescent output, 8 kHz, 30 seeds | within 10% | -3.1% to +4.3% | -5.0% to +2.8% | -2.7% to +3.9% | met, extracted |
-| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.19% | 1.02% | 1.26% | met, extracted |
-| THD, 1 kHz setting (project row) | 2% max | 1.02% | 0.85% | 1.13% | met, extracted |
-| Test-mode gain, 30 seeds | 94 to 106 | 97.7 to 101.4 | 98.7 to 102.8 | 98.0 to 101.4 | met, extracted |
-| Supply current, 8 kHz setting | 1 uA max | 0.681 uA |  |  | met, extracted |
-| Supply with ibias or idc absent (project row) | 1 uA max | 0.185 uA | 0.184 uA | 0.185 uA | met, extracted |
-| Recovery after ibias or idc returns (project row) | 20 ms max | 4.0 ms | 4.4 ms | 3.8 ms | met, extracted |
-| Whole channel, f0 over f0/10 and over 10 f0, both modes | 20 dB min | 25.7 dB | 25.1 dB | 25.5 dB | met, extracted |
-| Smallest loop phase margin | 45 deg min | 60.2 deg | 62.1 deg | 58.7 deg | met, extracted |
-| Start-up to within 10% of I_DC | 20 ms max | 8.6 ms | 10.3 ms | 6.8 ms | met, extracted |
-| Start-up, worst of 30 seeds (project row) | 20 ms max | 9.6 ms | 11.4 ms | 7.7 ms | met, extracted |
-| Far skirt at f0/100, 1 kHz setting (project row) | 38 dB min | 45.0 dB | 45.2 dB | 44.7 dB | met, extracted |
-| Far skirt at f0/100, 8 kHz setting (project row) | 38 dB min | 43.3 dB | 43.8 dB | 44.1 dB | met, extracted |
-| Far skirt, 1 kHz setting, worst of 30 seeds (project row) | 34 dB min | 39.8 dB | 39.8 dB | 38.8 dB | met, extracted |
-| Far skirt, 8 kHz setting, worst of 30 seeds (project row) | 34 dB min | 38.3 dB | 38.4 dB | 39.6 dB | met, extracted |
-| Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.47% | +0.37% | -0.60% | met, extracted |
-| Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.93% | +0.79% | +0.71% | met, extracted |
-| Net DC loss A2, 30 seeds (project row) | within 3.3% | -1.2% to +1.5% | -1.3% to +1.6% | -1.1% to +1.4% | met, extracted |
-| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.70% | 0.74% | 0.64% | met, extracted |
-| Supply rejection at f0, both supplies, 1 kHz setting (project row) | 5 nA/V max | 23.0 nA/V | 20.1 nA/V | 26.3 nA/V | pending, missed after three recorded attempts |
-| Supply rejection at f0, both supplies, 8 kHz setting (project row) | 5 nA/V max | 6.2 nA/V | 14.1 nA/V | 9.1 nA/V | pending, missed after three recorded attempts |
-| f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.3% | -8.8% | -9.8% | pending, missed after three recorded attempts |
-| Model peak frequency against the transistors | within 5% | +1.7% | +1.4% | +2.0% | met, model against extracted |
+| Skirt at f0/10, 8 kHz setting, worst of 30 seeds | 20 dB min | 24.9 dB | 24.7 dB | 25.0 dB | met, extracted |
+| Quiescent output, 1 kHz, 30 seeds | within 10% | -7.9% to +1.4% | -8.5% to +1.5% | -7.9% to +0.8% | met, extracted |
+| Quiescent output, 8 kHz, 30 seeds | within 10% | -4.9% to +4.2% | -5.5% to +4.4% | -4.4% to +3.9% | met, extracted |
+| THD, 8 kHz setting, tone I_DC/2 at the peak | 2% max | 1.16% | 1.04% | 1.26% | met, extracted |
+| THD, 1 kHz setting (project row) | 2% max | 0.97% | 0.83% | 1.15% | met, extracted |
+| Test-mode gain, 30 seeds | 94 to 106 | 97.1 to 102.7 | 97.0 to 102.9 | 97.4 to 102.5 | met, extracted |
+| Supply current, 8 kHz setting | 1 uA max | 0.717 uA |  |  | met, extracted |
+| Supply with ibias or idc absent (project row) | 1 uA max | 0.205 uA | 0.205 uA | 0.203 uA | met, extracted |
+| Recovery after ibias or idc returns (project row) | 20 ms max | 4.8 ms | 5.1 ms | 4.5 ms | met, extracted |
+| Whole channel, f0 over f0/10 and over 10 f0, both modes | 20 dB min | 25.6 dB | 25.5 dB | 25.5 dB | met, extracted |
+| Smallest loop phase margin | 45 deg min | 59.7 deg | 61.4 deg | 58.3 deg | met, extracted |
+| Start-up to within 10% of I_DC | 20 ms max | 13.0 ms | 15.8 ms | 9.9 ms | met, extracted |
+| Start-up, worst of 30 seeds (project row) | 20 ms max | 13.7 ms | 16.9 ms | 10.5 ms | met, extracted |
+| Far skirt at f0/100, 1 kHz setting (project row) | 38 dB min | 45.9 dB | 45.6 dB | 43.0 dB | met, extracted |
+| Far skirt at f0/100, 8 kHz setting (project row) | 38 dB min | 43.4 dB | 42.7 dB | 44.5 dB | met, extracted |
+| Far skirt, 1 kHz setting, worst of 30 seeds (project row) | 34 dB min | 41.9 dB | 40.8 dB | 39.0 dB | met, extracted |
+| Far skirt, 8 kHz setting, worst of 30 seeds (project row) | 34 dB min | 38.8 dB | 37.7 dB | 40.5 dB | met, extracted |
+| Effective lossless loss, 1 kHz setting (project row) | within 2% | +0.08% | +0.22% | -1.05% | met, extracted |
+| Effective lossless loss, 8 kHz setting (project row) | within 2% | +0.88% | +1.02% | +0.60% | met, extracted |
+| Net DC loss A2, 30 seeds (project row) | within 3.3% | -1.3% to +1.1% | -1.5% to +1.2% | -1.3% to +1.0% | met, extracted |
+| Sigma of A2 over 30 seeds (project row) | 0.8% max | 0.55% | 0.61% | 0.51% | met, extracted |
+| Supply rejection at f0, both supplies, 1 kHz setting (project row) | 5 nA/V max | 3.33 nA/V | 3.59 nA/V | 3.52 nA/V | met, extracted |
+| Supply rejection at f0, both supplies, 8 kHz setting (project row) | 5 nA/V max | 2.94 nA/V | 3.88 nA/V | 2.83 nA/V | met, extracted |
+| f0(8 kHz) / f0(1 kHz) against the nominal ratio (project row) | within 3% | -9.3% | -8.9% | -9.6% | pending, missed after three recorded attempts |
+| Model peak frequency against the transistors | within 5% | +1.9% | +1.6% | +2.3% | met, model against extracted |
+| Model far skirt, smaller of both settings (project row) | 38 dB min | 42.7 dB | 42.0 dB | 42.8 dB | met, model |
+| Model far skirt against the transistors' (project row) | within 0.5 dB | -0.66 dB | -0.71 dB | -0.55 dB | pending, 8 kHz setting (1 kHz within 0.30 dB) |
 
-Over the 30 seeds of each corner the quiescent output has a sigma of 1.8% to
-2.1% at both settings, the test-mode gain 0.75 to 0.87, and A2 0.64% to
-0.74%. The test-mode gain averages 100.0 at tt and ff_hot and 101.3 at
-ss_cold, where both copy cascodes run out of V_DS (`doc/design_notes.rst`,
-"Test-mode mirror" and "Pin copy cascode headroom"). The far-skirt and loss
-figures come from the small-signal benches swept from 1 Hz. The f0 tracking
-row misses by 9 to 10 points, and supply rejection misses its 5 nA/V at both
-settings (`doc/design_notes.rst`, "f0 tracking" and "Supply rejection").
-Both stay in `signoff/pending`, so `signoff run signoff/flonda.toml` ends in
-SIGNOFF OPEN and is not signed off. With the ripple on vdd alone the pin
-carries 20.5 to 26.1 nA/V at 1 kHz and 4.8 to 8.3 nA/V at 8 kHz. The
+Over the 30 seeds of each corner the quiescent output has a sigma of 2.0% to
+2.4% at both settings (1.8% to 2.1% before the supply-rejection revision),
+the test-mode gain 1.1 to 1.2, and A2 0.51% to 0.61%. The test-mode gain
+averages 100.1 to 100.2 at every corner, now that the pin and test copies'
+cascodes keep their V_DS at 1.62 V (`doc/design_notes.rst`, "Copy cascode
+bias"). The far-skirt and loss figures come from the small-signal benches
+swept from 1 Hz. The f0 tracking row misses by 9 to 10 points
+(`doc/design_notes.rst`, "f0 tracking"), and the model's far skirt at 8 kHz
+lies 0.55 to 0.71 dB below the transistors'. Both stay in `signoff/pending`,
+so `signoff run signoff/flonda.toml` ends in SIGNOFF OPEN and is not signed
+off. Supply rejection is met at both settings (`doc/design_notes.rst`,
+"Supply rejection of the bias tree" and "Copy cascode bias"): with the
+ripple on vdd alone the pin carries 3.3 to 3.5 nA/V at 1 kHz and 2.5 to
+3.2 nA/V at 8 kHz, and with the next stage's supply alone 0.08 to
+0.67 nA/V. 
+The
 noise bench (`signoff sim signoff/flonda.toml noise`, an estimate from
 .noise) is run by `make datasheet-plots`, and the datasheet gives its
 figures. The datasheet (`doc/datasheet.rst`) gives the same table with the
@@ -100,9 +107,9 @@ mode (at most 20 pA), and the test mirror's ratio over 30 seeds (19.2 to
 
 | Block | Size | Area |
 |---|---|---|
-| flonda_damped | 288 um by 237 um | 68,129 um2 |
+| flonda_damped | 291 um by 241 um | 70,058 um2 |
 | flonda_lossless | 261 um by 139 um | 36,245 um2 |
-| flonda_bias | 305 um by 309 um | 94,286 um2 |
+| flonda_bias | 305 um by 380 um | 116,057 um2 |
 | flonda_insw | 19 um by 44 um | 838 um2 |
 | flonda_tmirror | 103 um by 159 um | 16,443 um2 |
 
@@ -138,20 +145,32 @@ voltage is a state with I = I_s exp(V / (n U_T)), and each capacitor
 integrates its section's translinear current. The model bench
 (`signoff sim signoff/flonda.toml model`) takes n and its rise with current,
 C1 and C2 with their rise, the log-node capacitances, every bias ratio and
-the lossless section's loss (the net DC part from the operating point and
-the small-signal part from the response at 1 Hz) from operating points and
-small-signal runs of the transistor blocks at the same corner and seed,
-compiles the model in its run folder, and compares the peak frequencies at
-the 1 kHz and 8 kHz settings. It also prints the model's far skirt against
-the transistors'. The datasheet lists the parameters and the comparison.
+the lossless section's net DC loss from operating points and small-signal
+runs of the transistor blocks at the same corner and seed, and compiles the
+model in its run folder. It then runs the model once without a small-signal
+loss, takes that part as what the transistors' effective loss at 1 Hz holds
+beyond the model's own at the 1 kHz and 8 kHz settings (so the z2 clamp,
+which the model has, counts once), and compares the peak frequencies at both
+settings. It also prints both effective losses and far skirts. The rows
+model_far_skirt (the model's far skirt at 38 dB or more) and
+model_far_skirt_agreement (within 0.5 dB of the transistors') judge the low
+side; the second stays pending at 8 kHz, where the pedestal lifts the
+transistors' Q (`doc/design_notes.rst`, "Model far skirt"). The datasheet
+lists the parameters and the comparison.
 
-A planted fault in the bias tree (`tests/faults/sink_unit_on_damped_drain.patch`)
-wires the drain of one of the five units of the lossless I_b sink to the
-damped section's sink in the bias tree's layout script. The row
-lossless_a2 catches it. In a run of the loss and model benches at tt on the
-patched copy, the net DC loss A2 read -24.2%, and the model bench stopped at
-its check of the operating point, with the pin at 15.96 nA, outside 20% of
-I_DC, so it fits no model to that channel.
+Two planted faults in the bias tree's layout script test the low side. In
+`tests/faults/sink_cascode_on_kb_node.patch` one cascode of the lossless
+I_b sink has its source on the kb mirror's node, which takes a current that
+scales with I_b out of z2. The row model_far_skirt catches it at every
+corner: the model's fitted net loss reads +18% to +21%, and its far skirt
+18 to 20 dB (`doc/design_notes.rst`, "Planted fault that moves the model").
+In `tests/faults/sink_unit_on_damped_drain.patch` one of the five units of
+the lossless sink has its drain on the damped section's sink. It is a
+listed miss in `signoff/pending`: at some seeds the pin rests below 80% of
+I_DC, the loss bench refuses those operating points, and signoff counts the
+row lossless_a2 as an error, not as a catch. A third fault, in
+`flonda.spice`, leaves the damped section's Q sink on vss, and the row q_8k
+catches it.
 
 The channel has no clocked logic. Test mode is one static pin, decoded by
 transistor-level inverters in `flonda_insw` and `flonda_tmirror`, so the
