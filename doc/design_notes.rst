@@ -1239,3 +1239,14 @@ revision, which we did not split further. The test-mode gain's sigma
 rose from 0.75 to 0.89 to 1.1 to 1.2, with its mean now centred (100.1 to
 100.2). Both rows keep a margin (1.5 points of the 10% and 3.0 of the 6),
 and we keep the supply-rejection repair for the channel as a whole.
+
+The start-up, absent and psrr benches were run once more at the five
+crossings of ``benches/crossings.toml`` on the nominal seed (``signoff sim
+benches/crossings.toml startup psrr absent --samples 0``), because the
+pgate_bias decoupling slows start-up and the copy cascode bias depends on
+the supply. Start-up took 10.1 to 15.0 ms (slowest at ff, 0 C, 1.98 V), the
+supply with a bias input absent stayed at 0.21 uA or less with recovery
+within 5.3 ms, and the pin read at most 4.03 nA/V at 1 kHz and 4.29 nA/V at
+8 kHz (ss, 0 C, 1.62 V, capacitors low). The other benches of ``make
+crossings`` were not run again for this revision. A second clean-clone
+``.ci/run`` of the final tree took 15 min 20 s and exited 0.
