@@ -443,13 +443,13 @@ def main():
     # The model runs once without it, and takes the rest of the transistors'
     # effective loss at each setting.
     simulate(folder, "model_bare", model_deck(root, header, osdi, values, "bare_"))
-    transistors, bare, bias = {}, {}, {}
+    losses, bare, bias = {}, {}, {}
     for tag in COMPARED:
         checked_rest(read_op(os.path.join(folder, f"bare_op_{tag}.txt")), f"model without leak_ss, {tag}")
-        transistors[tag] = effective_loss(folder, f"response_complex_{tag}.txt")
+        losses[tag] = effective_loss(folder, f"response_complex_{tag}.txt")
         bare[tag] = effective_loss(folder, f"bare_response_complex_{tag}.txt")
         bias[tag] = abs(read_op(os.path.join(folder, f"op_{tag}.txt"))["i(vmbias)"])
-    values["leak_ss"], values["leak_ss_rise"] = small_signal_loss(transistors, bare, bias, values["bias_ref"])
+    values["leak_ss"], values["leak_ss_rise"] = small_signal_loss(losses, bare, bias, values["bias_ref"])
     for name in PARAMETERS:
         emit(name, values[name])
     emit("leak_pct", 100 * values["leak"])
@@ -467,7 +467,7 @@ def main():
         far = measure.skirt_db(*transistors, 100), measure.skirt_db(*model, 100)
         emit(f"far_skirt_transistors_{tag}_db", far[0])
         emit(f"far_skirt_model_{tag}_db", far[1])
-        emit(f"loss_transistors_{tag}_pct", 100 * effective_loss(folder, f"response_complex_{tag}.txt"))
+        emit(f"loss_transistors_{tag}_pct", 100 * losses[tag])
         emit(f"loss_model_{tag}_pct", 100 * effective_loss(folder, f"model_response_complex_{tag}.txt"))
         diffs.append(measure.error_pct(peaks[1], peaks[0]))
         skirts.append(far[1])
