@@ -28,8 +28,9 @@ Every leaf is drawn in Magic (`layout/flonda_core.tcl` for the two
 log-domain sections, `layout/flonda_bias.tcl`, `flonda_insw.tcl` and
 `flonda_tmirror.tcl` for the others). Every figure below is from their
 C-extracted netlists, with estimated wire loads on the nets between the
-leaves in `flonda.spice`, simulated by one `signoff run signoff/flonda.toml`
-with the benches in `benches/`. Corners are tt (1.8 V, 27 C),
+leaves in `flonda.spice`, simulated by the `signoff run
+signoff/flonda.toml` of a clean-clone `.ci/run` of this revision with the
+benches in `benches/`. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, capacitors high) and ff_hot (1.98 V, 70 C, capacitors
 low). Mismatch rows take 30 fixed seeds at each corner, and their sigma is
 read from the same run's values.
