@@ -364,7 +364,7 @@ attempts recorded in the design notes ("f0 tracking"). The kit's slope
 factor and the effective state capacitances rise with the bias current, so
 f0 grows by about 7.24 times from the 1 kHz to the 8 kHz setting where the
 bias grows by 8. The two-point trim (below) takes the error out at both
-settings.
+settings at the pad in test mode.
 
 Supply rejection
 ----------------
@@ -436,8 +436,10 @@ Noise
 
 Estimates from .noise, with the sensor as the input and the pin current
 read through a current-controlled source (``signoff sim signoff/flonda.toml
-noise --corner tt,ss_cold,ff_hot``, run by ``make datasheet-plots``). The
-range is the I_DC/2 tone at f0 against the noise over the octave around f0.
+noise --corner tt,ss_cold,ff_hot``). The figures and the plot are from the
+``make datasheet-plots`` step of a clean-clone ``.ci/run`` of this revision.
+The range is the I_DC/2 tone at f0 against the noise over the octave around
+f0.
 
 .. list-table::
    :header-rows: 1
@@ -447,17 +449,17 @@ range is the I_DC/2 tone at f0 against the noise over the octave around f0.
      - ss_cold
      - ff_hot
    * - Pin noise, octave around f0, 1 kHz / 8 kHz
-     - 45.7 / 48.5 pA rms
-     - 44.2 / 47.7 pA rms
-     - 46.2 / 47.1 pA rms
+     - 40.6 / 40.9 pA rms
+     - 39.4 / 40.1 pA rms
+     - 41.9 / 40.9 pA rms
    * - Input-referred at f0, 1 kHz / 8 kHz
-     - 3.9 / 1.6 pA/rtHz
-     - 4.0 / 1.6 pA/rtHz
-     - 3.8 / 1.5 pA/rtHz
+     - 3.5 / 1.3 pA/rtHz
+     - 3.6 / 1.4 pA/rtHz
+     - 3.4 / 1.3 pA/rtHz
    * - Dynamic range, 1 kHz / 8 kHz
-     - 38.3 / 37.7 dB
-     - 38.4 / 37.6 dB
-     - 38.2 / 37.7 dB
+     - 39.3 / 38.9 dB
+     - 39.4 / 38.9 dB
+     - 39.1 / 38.9 dB
 
 .. image:: img/input_noise.png
 
@@ -731,7 +733,8 @@ measured again. The procedure is ``flonda_meas/trim.py``, with its tests in
 seed and 30 mismatch seeds, and ``make trim-record`` ran the trim on the
 model of each of these 93 fits (``build/trim/residual.csv``). All 93 fits
 converged and all 93 cases were trimmed, none needing the second run with
-200 gmin steps. The residual f0 error after trim:
+200 gmin steps. The residual f0 error after trim, read from the model at the
+pad in test mode:
 
 .. list-table::
    :header-rows: 1
@@ -791,6 +794,20 @@ than I_bias and the trimmed currents are not the measured ones. The offset
 that straightens f0 between 1 kHz and 8 kHz is about half of the 250 Hz
 bias, so below the trim range the trim makes f0 much worse, and a channel
 used at 250 Hz must be trimmed at settings around its own.
+
+These residuals hold for f0 at the pad in test mode only. The model's test
+mode swaps the input and scales the pin by 100, so its f0 is the same in
+both modes, but the transistors' is not. The func bench drives the tester
+current at itst with the pad held at vdd/2, and reads each mode's f0 at the
+8 kHz setting. In the clean-clone ``.ci/run`` that gave the noise table,
+whose rows repeat the performance table's figures, f0 at ipad in test mode
+lay 3.1% below f0 at iout in normal mode at tt (7210 Hz against 7441 Hz),
+2.7% below at ss_cold (6655 Hz against 6837 Hz) and 3.8% below at ff_hot
+(7744 Hz against 8047 Hz). The test mirror accounts for 0.3 to 0.4 points
+of this, the pad's peak against the pin's in test mode, and the core
+itself in test mode for the rest. A trim made at the pad therefore leaves
+normal-mode f0 at the 8 kHz setting 2.7% to 3.9% high. No bench compares
+the two modes at the 1 kHz setting.
 
 Layout
 ------
@@ -867,7 +884,11 @@ Known limits of this revision
 
 * f0 rises by 7.23 to 7.29 times from the 1 kHz to the 8 kHz setting, 9% to
   10% short of the bias ratio, and the tracking row is pending. The
-  two-point trim takes the error out at its two settings.
+  two-point trim takes the error out at its two settings at the pad in
+  test mode.
+* f0 at the pad in test mode lies 2.7% to 3.8% below normal-mode f0 at the
+  8 kHz setting, so a trim made in test mode leaves normal-mode f0 about
+  3% high there (Production trim).
 * The pin rises by 2.9% from the 1 kHz to the 8 kHz setting, the price of
   a subtraction pair dense enough to keep its V_DS (design notes,
   "Subtraction density against the pin's drift").

@@ -879,9 +879,8 @@ Noise
 The noise bench runs .noise with the sensor as the input and the pin
 current read through a current-controlled source, so the next stage's own
 noise current, which circulates in its diode, stays out. It is an estimate.
-No row reads it, so ``make datasheet-plots`` runs it at the three corners;
-the datasheet gives its figures (45 to 48 pA rms over the octave around f0,
-about 38 dB below the I_DC/2 tone).
+No row reads it, so ``make datasheet-plots`` runs it at the three corners,
+and the datasheet gives its figures.
 
 Pin ammeter and the wiring capacitance
 --------------------------------------

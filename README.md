@@ -207,10 +207,15 @@ with f0 taken as linear in I_bias, and measures again. The residual error at
 both settings, and at 250 Hz (0.528 nA) and 16 kHz (33.8 nA) where the line
 is extrapolated, goes to `build/trim/residual.csv`. The target fails when a
 run folder is missing or any case fails. In the run that the datasheet
-records, all 93 cases were trimmed, and the residual stayed within 1.3% at
-both settings at every corner and seed. Extrapolated, it was about -3% at
-16 kHz and -27% to -42% at 250 Hz, where the trim's offset, about half of
-the 250 Hz bias because f0 rises more slowly than I_bias, does harm.
+records, all 93 cases were trimmed, and the model's residual at the pad in
+test mode stayed within 1.3% at both settings at every corner and seed.
+On the transistors f0 at the pad in test mode lies 2.7% to 3.8% below
+normal-mode f0 at the 8 kHz setting (f0_test_hz against f0_normal_hz of the
+func bench, in a clean-clone `.ci/run` of this revision), so normal-mode f0
+after a trim made in test mode is 2.7% to 3.9% high there. Extrapolated,
+the model's residual was about -3% at 16 kHz and -27% to -42% at 250 Hz,
+where the trim's offset, about half of the 250 Hz bias because f0 rises more
+slowly than I_bias, does harm.
 
 `make crossings` is run once before the corners count as closed, not in CI.
 It runs ac1k, ac8k, thd, quiescent, tgain, idd, stab, startup and absent on
